@@ -1,0 +1,27 @@
+* trackhold wake-up: 0.3 V differential DC, EN early and late in the clock period
+
+.include fixture.spice
+.include ../spice/trackhold.spice
+
+* EN 5 ns before a rising CLK edge, then 1 ns after one
+.param enable_at=20n
+
+vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n)
+venable en 0 pwl(0 0 {enable_at-0.1n} 0 {enable_at+0.1n} {vdd})
+vsignal_p srcp 0 0.55
+vsignal_n srcn 0 0.25
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(outp) v(outn) v(clk) v(en) v(ready)
+tran 50p 1.5u 0 50p
+wrdata wake_early.dat v(outp) v(outn) v(clk) v(en) v(ready)
+alterparam enable_at=26n
+reset
+tran 50p 1.5u 0 50p
+wrdata wake_late.dat v(outp) v(outn) v(clk) v(en) v(ready)
+.endc
+.end

@@ -1,0 +1,95 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from measure.waveform import (MeasureError, check_ready, crossings, decibels, fit_tone, fit_waveform,
+                              read_record, run, supply_voltage, value_at)
+
+COLUMNS = ["v(outp)", "v(outn)", "v(srcp)", "v(srcn)", "v(clk)", "v(ready)"]
+
+
+def aliased_bin(frequency, rate, count):
+    folded = np.mod(frequency, rate)
+    if folded > rate / 2:
+        folded = rate - folded
+    return int(round(folded * count / rate))
+
+
+def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
+    if discard < 1:
+        raise MeasureError("--discard must be 1 or more, since each sample belongs to the edge before its own")
+    if keep < 8:
+        raise MeasureError("--keep must be 8 or more")
+    record = read_record(path, COLUMNS)
+    time = record.time
+    level = vdd / 2
+
+    # samples and the edges that open them
+    edges = crossings(time, record["v(clk)"], level)
+    if edges.size < discard + keep:
+        raise MeasureError(f"{edges.size} clock edges, {discard + keep} needed")
+    chosen = np.arange(discard, discard + keep)
+    reads = edges[chosen] - read
+    opens = edges[chosen - 1]
+    if np.any(reads <= opens):
+        raise MeasureError("a read falls before the edge that opens its half period")
+    spacing = np.diff(reads)
+    mean_spacing = (reads[-1] - reads[0]) / (keep - 1)
+    if np.any(np.abs(spacing - mean_spacing) > 0.2 * mean_spacing):
+        raise MeasureError("the kept clock edges are not evenly spaced")
+    check_ready(time, record["v(ready)"], level, reads[0], reads[-1], "the first kept sample")
+
+    output = value_at(time, record["v(outp)"] - record["v(outn)"], reads)
+    source = record["v(srcp)"] - record["v(srcn)"]
+    rate = 1 / mean_spacing
+
+    # spectrum
+    spectrum = np.abs(np.fft.rfft(output))
+    carrier = int(round(fin * keep / rate))
+    if not 0 < carrier < keep / 2:
+        raise MeasureError(f"the carrier falls in bin {carrier} of {keep}")
+    others = spectrum[1:keep // 2 + 1].copy()
+    others[carrier - 1] = 0
+    if spectrum[carrier] == 0 or others.max() == 0:
+        raise MeasureError("the output samples hold no carrier or no spur")
+
+    def relative(index):
+        return decibels(spectrum[index] / spectrum[carrier])
+
+    # gain and sampling instant
+    amplitude_in, phase_in, _ = fit_waveform(time, source, fin, opens[0], reads[-1])
+    amplitude_out, phase_out, _ = fit_tone(opens, output, fin)
+    if amplitude_in == 0:
+        raise MeasureError("no tone at the source")
+    period = 1 / fin
+    delay = (phase_out - phase_in) / (2 * math.pi * fin)
+    delay -= period * math.ceil(delay / period - 0.5)
+
+    return {
+        "sfdr_db": decibels(spectrum[carrier] / others.max()),
+        "aperture_ns": delay * 1e9,
+        "gain": amplitude_out / amplitude_in,
+        "hd2_dbc": relative(aliased_bin(2 * fin, rate, keep)),
+        "hd3_dbc": relative(aliased_bin(3 * fin, rate, keep)),
+        "image_dbc": relative(aliased_bin(rate / 2 - fin, rate, keep)),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.sfdr",
+                                     description="SFDR, gain and aperture of the track-and-hold output")
+    parser.add_argument("file")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--fin", type=float, default=19.0625e6)
+    parser.add_argument("--discard", type=int, default=16)
+    parser.add_argument("--keep", type=int, default=128)
+    parser.add_argument("--read", type=float, default=0.5e-9)
+    args = parser.parse_args(argv)
+    return run(parser.prog, lambda: measure(args.file, supply_voltage(args.vdd), args.fin,
+                                            args.discard, args.keep, args.read))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

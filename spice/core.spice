@@ -1,0 +1,34 @@
+* trackhold core: switches, hold capacitors and edge driver
+
+.subckt core INP INN CLK DRIVE_EN BIAS_EN HAP HAN HBP HBN SELA SELAB SELB SELBB VDD VSS
+
+* edge driver
+xdriver CLK DRIVE_EN PHA PHAB PHB PHBB SELA SELAB SELB SELBB BIAS_EN VDD VSS edge_driver
+
+* pair A tracks while CLK is high
+xswitch_ap INP HAP PHA PHAB VDD VSS dbb_switch
+xswitch_an INN HAN PHA PHAB VDD VSS dbb_switch
+
+* pair B tracks while CLK is low
+xswitch_bp INP HBP PHB PHBB VDD VSS dbb_switch
+xswitch_bn INN HBN PHB PHBB VDD VSS dbb_switch
+
+xcaps HAP HAN HBP HBN VSS hold_caps
+
+* wire estimates: phase lines run about 150 um to two switches each
+cwire_pha PHA VSS 30f
+cwire_phb PHB VSS 30f
+cwire_phab PHAB VSS 20f
+cwire_phbb PHBB VSS 20f
+
+* wire estimates: hold nodes, about 80 um from switch to capacitor to mux
+cwire_hap HAP VSS 15f
+cwire_han HAN VSS 15f
+cwire_hbp HBP VSS 15f
+cwire_hbn HBN VSS 15f
+
+* wire estimates: input rails to the four switches
+cwire_inp INP VSS 20f
+cwire_inn INN VSS 20f
+
+.ends core

@@ -1,0 +1,175 @@
+import numpy as np
+
+VDD = 1.8
+FIN = 19.0625e6
+FIRST_EDGE = 12.5e-9
+HALF_PERIOD = 25e-9
+EDGE_TIME = 0.2e-9
+COMMON = 0.4
+
+
+def write_record(path, time, columns):
+    names = ["time", *columns]
+    data = np.column_stack([time, *columns.values()])
+    header = " " + "".join(f"{name:<17}" for name in names)
+    np.savetxt(path, data, fmt="% .9e", delimiter="  ", header=header, comments="")
+    return path
+
+
+def grid(stop, breakpoints, seed=1, smallest=0.05e-9, largest=0.25e-9):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(smallest, largest, int(stop / smallest) + 2)
+    times = np.cumsum(np.concatenate(([0.0], steps)))
+    times = times[times < stop]
+    points = np.asarray(breakpoints, dtype=float)
+    points = points[(points > 0) & (points < stop)]
+    return np.unique(np.concatenate((times, points, [stop])))
+
+
+def clock_edges(count):
+    return FIRST_EDGE + HALF_PERIOD * np.arange(count)
+
+
+def clock_points(edges, vdd=VDD):
+    times, values = [0.0], [0.0]
+    level = 0.0
+    for edge in edges:
+        times += [edge - EDGE_TIME / 2, edge + EDGE_TIME / 2]
+        values += [level, vdd - level]
+        level = vdd - level
+    return np.array(times), np.array(values)
+
+
+def held_points(changes, levels, ramp=EDGE_TIME, initial=0.0):
+    times, values = [0.0], [initial]
+    previous = initial
+    for change, level in zip(changes, levels):
+        times += [change, change + ramp]
+        values += [previous, level]
+        previous = level
+    return np.array(times), np.array(values)
+
+
+def step_points(when, low=0.0, high=VDD):
+    return np.array([0.0, when - EDGE_TIME / 2, when + EDGE_TIME / 2]), np.array([low, low, high])
+
+
+def differential(value):
+    return COMMON + value / 2, COMMON - value / 2
+
+
+def sfdr_record(path, delay=0.3e-9, gain=0.55, amplitude=0.3, hd2=1e-6, hd3=1e-6, image=1e-6, nyquist=0.0,
+                ready_at=330e-9, edge_count=150, tracking=False, inverted=False, phase=0.7, vdd=VDD):
+    omega = 2 * np.pi * FIN
+    edges = clock_edges(edge_count)
+    stop = edges[-1] + 10e-9
+
+    instants = edges + delay
+    samples = (gain * amplitude * np.sin(omega * instants + phase)
+               + hd2 * np.sin(2 * omega * edges + 0.4)
+               + hd3 * np.sin(3 * omega * edges + 1.1)
+               + image * (-1.0) ** np.arange(edge_count) * np.sin(omega * edges + 2.0)
+               + nyquist * (-1.0) ** np.arange(edge_count))
+    if inverted:
+        samples = -samples
+    output_points = held_points(edges + 1e-9, samples)
+    clock = clock_points(edges, vdd)
+    ready = step_points(ready_at, high=vdd)
+    time = grid(stop, np.concatenate((output_points[0], clock[0], ready[0])))
+
+    source = amplitude * np.sin(omega * time + phase)
+    if tracking:
+        output = gain * source
+    else:
+        output = np.interp(time, *output_points)
+    outp, outn = differential(output)
+    srcp, srcn = differential(source)
+    return write_record(path, time, {
+        "v(outp)": outp, "v(outn)": outn, "v(srcp)": srcp, "v(srcn)": srcn,
+        "v(clk)": np.interp(time, *clock), "v(ready)": np.interp(time, *ready),
+    })
+
+
+def feedthrough_record(path, feedthrough=10 ** (-52 / 20), amplitude=0.3, held_at_hold=0.25, drift=2e3,
+                       tracked=True, ready_at=330e-9, edge_count=20, cycles=16.0, vdd=VDD):
+    omega = 2 * np.pi * FIN
+    edges = clock_edges(edge_count)
+    hold = edges[-1]
+    stop = hold + 5e-9 + cycles / FIN + 1e-9
+    phase = np.arcsin(held_at_hold / amplitude) - omega * hold
+
+    clock = clock_points(edges, vdd)
+    ready = step_points(ready_at, high=vdd)
+    time = grid(stop, np.concatenate((clock[0], ready[0], [hold])))
+    driven = amplitude * np.sin(omega * time + phase)
+    held = np.where(time < hold, driven, held_at_hold + feedthrough * (driven - held_at_hold)
+                    + drift * (time - hold))
+    if not tracked:
+        held = feedthrough * driven
+    hap, han = differential(held)
+    inp, inn = differential(driven)
+    return write_record(path, time, {
+        "v(xdut.hap)": hap, "v(xdut.han)": han, "v(inp)": inp, "v(inn)": inn,
+        "v(clk)": np.interp(time, *clock), "v(ready)": np.interp(time, *ready),
+    })
+
+
+def power_record(path, ready_at=330e-9, vdd=VDD):
+    period = 25e-9
+    peaks = 400e-9 + period / 2 + period * np.arange(40)
+    troughs = 400e-9 + period * np.arange(41)
+    corners = np.sort(np.concatenate(([0.0, 399e-9], troughs, peaks, [1.401e-6, 1.5e-6])))
+    supply = np.where(np.isin(corners, peaks), 0.8e-3, 0.6e-3)
+    supply[corners < 400e-9] = 5e-3
+    supply[corners > 1.4005e-6] = 4e-3
+
+    # dense points near the peaks catch a mean that is not weighted by time
+    dense = np.concatenate([peak + np.linspace(-1e-9, 1e-9, 201) for peak in peaks])
+    sparse = np.arange(0.0, 1.5e-6, 0.5e-9)
+    ready = step_points(ready_at, high=vdd)
+    time = np.unique(np.concatenate((corners, dense, sparse, ready[0])))
+    bias = np.where(time < 400e-9, 50e-6, 10e-6)
+    return write_record(path, time, {
+        "i(vddpin)": np.interp(time, corners, supply), "i(vibiaspin)": bias,
+        "v(ready)": np.interp(time, *ready),
+    })
+
+
+def sleep_record(path, stop=2e-6):
+    time = grid(stop, [1.0e-6, 1.01e-6], largest=2e-9, smallest=0.5e-9)
+    supply = np.interp(time, [0.0, 1.0e-6, 1.01e-6, stop], [100e-6, 100e-6, 1.5e-6, 1.5e-6])
+    bias = np.interp(time, [0.0, 1.0e-6, 1.01e-6, stop], [10e-6, 10e-6, 0.2e-6, 0.2e-6])
+    return write_record(path, time, {"i(vddpin)": supply, "i(vibiaspin)": bias})
+
+
+def wake_record(path, enable_at, settle_at, ready_at, final=0.165, tail=5e-3, tail_time=50e-9,
+                ringing=0.0, stop=1.5e-6, columns=None, vdd=VDD):
+    edges = clock_edges(int((stop - FIRST_EDGE) / HALF_PERIOD) + 1)
+    clock = clock_points(edges, vdd)
+    enable = step_points(enable_at, high=vdd)
+    ready = step_points(ready_at, high=vdd)
+    ringing_points = held_points(edges + 1e-9, ringing * (-1.0) ** np.arange(edges.size))
+    time = grid(stop, np.concatenate((clock[0], enable[0], ready[0], ringing_points[0],
+                                      [settle_at, settle_at + EDGE_TIME])))
+
+    output = np.where(time < settle_at, 0.0,
+                      final + tail * np.exp(-np.maximum(time - settle_at - EDGE_TIME, 0) / tail_time))
+    ramp = (time >= settle_at) & (time < settle_at + EDGE_TIME)
+    output[ramp] *= (time[ramp] - settle_at) / EDGE_TIME
+    output += np.interp(time, *ringing_points)
+    outp, outn = differential(output)
+    record = {
+        "v(outp)": outp, "v(outn)": outn, "v(clk)": np.interp(time, *clock),
+        "v(en)": np.interp(time, *enable), "v(ready)": np.interp(time, *ready),
+    }
+    if columns is not None:
+        record = {name: record[name] for name in columns}
+    return write_record(path, time, record)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures

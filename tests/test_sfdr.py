@@ -1,0 +1,119 @@
+import math
+
+import pytest
+
+from measure import sfdr
+from measure.waveform import MeasureError
+from synthetic import VDD, parse_figures, sfdr_record
+
+CARRIER = 0.55 * 0.3
+
+
+def level(dbc):
+    return CARRIER * 10 ** (dbc / 20)
+
+
+@pytest.fixture(scope="module")
+def distorted(tmp_path_factory):
+    path = tmp_path_factory.mktemp("sfdr") / "distorted.txt"
+    return str(sfdr_record(path, hd2=level(-70), hd3=level(-62.5), image=level(-66)))
+
+
+def test_spectrum_and_gain(distorted):
+    figures = sfdr.measure(distorted, VDD)
+
+    assert figures["sfdr_db"] == pytest.approx(62.5, abs=0.1)
+    assert figures["hd2_dbc"] == pytest.approx(-70, abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(-62.5, abs=0.1)
+    assert figures["image_dbc"] == pytest.approx(-66, abs=0.1)
+    assert 20 * math.log10(figures["gain"] / 0.55) == pytest.approx(0, abs=0.1)
+    assert figures["aperture_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_image_sets_sfdr_when_largest(tmp_path):
+    path = sfdr_record(tmp_path / "image.txt", hd2=level(-75), hd3=level(-72), image=level(-58))
+    figures = sfdr.measure(str(path), VDD)
+
+    assert figures["sfdr_db"] == pytest.approx(58, abs=0.1)
+    assert figures["image_dbc"] == pytest.approx(-58, abs=0.1)
+
+
+def test_path_offset_at_half_the_sample_rate_counts(tmp_path):
+    path = sfdr_record(tmp_path / "offset.txt", hd2=level(-75), hd3=level(-72), image=level(-70),
+                       nyquist=level(-67))
+
+    # raw bins: an alternating offset fills the fs/2 bin twice as high as a tone of that amplitude
+    assert sfdr.measure(str(path), VDD)["sfdr_db"] == pytest.approx(67 - 20 * math.log10(2), abs=0.1)
+
+
+def test_command_line(distorted, capsys):
+    assert sfdr.main([distorted, "--vdd", "1.8"]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+
+    assert list(figures) == ["sfdr_db", "aperture_ns", "gain", "hd2_dbc", "hd3_dbc", "image_dbc"]
+    assert figures["sfdr_db"] == pytest.approx(62.5, abs=0.1)
+
+
+def test_supply_from_environment(distorted, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert sfdr.main([distorted]) == 0
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert sfdr.main([distorted]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, -0.2e-9])
+def test_aperture_sign(tmp_path, delay):
+    path = sfdr_record(tmp_path / "delay.txt", delay=delay, vdd=1.62)
+    figures = sfdr.measure(str(path), 1.62)
+
+    assert figures["aperture_ns"] == pytest.approx(delay * 1e9, abs=0.01)
+    assert figures["gain"] == pytest.approx(0.55, rel=0.01)
+
+
+def test_tracking_output_is_a_half_period_late(tmp_path):
+    path = sfdr_record(tmp_path / "tracking.txt", tracking=True)
+    figures = sfdr.measure(str(path), VDD)
+
+    assert figures["aperture_ns"] == pytest.approx(24.5, abs=0.05)
+
+
+def test_swapped_output_is_half_a_tone_period_away(tmp_path):
+    path = sfdr_record(tmp_path / "inverted.txt", delay=0.3e-9, inverted=True)
+    figures = sfdr.measure(str(path), VDD)
+    half = 0.5e9 / 19.0625e6
+
+    assert abs(figures["aperture_ns"]) > 20
+    assert abs(figures["aperture_ns"]) == pytest.approx(half - 0.3, abs=0.01)
+
+
+def test_record_before_ready_fails(tmp_path, capsys):
+    path = sfdr_record(tmp_path / "early.txt", ready_at=500e-9)
+    assert sfdr.main([str(path), "--vdd", "1.8"]) == 1
+    assert "READY" in capsys.readouterr().err
+
+
+def test_ready_dropping_fails(tmp_path):
+    path = sfdr_record(tmp_path / "dropped.txt", edge_count=150)
+    text = path.read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if 2e-6 < float(row[0]) < 2.1e-6:
+            row[6] = "0.0"
+    path.write_text("\n".join([text[0]] + ["  ".join(row) for row in rows]) + "\n")
+
+    with pytest.raises(MeasureError, match="READY fell"):
+        sfdr.measure(str(path), VDD)
+
+
+def test_short_record_fails(tmp_path, capsys):
+    path = sfdr_record(tmp_path / "short.txt", edge_count=140)
+    assert sfdr.main([str(path), "--vdd", "1.8"]) == 1
+    assert "clock edges" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    path = sfdr_record(tmp_path / "renamed.txt")
+    path.write_text(path.read_text().replace("v(srcp)", "v(src)", 1))
+    assert sfdr.main([str(path), "--vdd", "1.8"]) == 1
+    assert "v(srcp)" in capsys.readouterr().err
