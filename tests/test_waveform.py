@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +18,17 @@ def write(path, text):
     return str(path)
 
 
-def test_ngspice_file_is_read_by_name():
-    record = read_record(str(CASES / "rc_sine.txt"), ["v(out)", "v(in)", "i(vsrc)"])
+@pytest.fixture(scope="module")
+def rc_sine(tmp_path_factory):
+    # the deck is run here, so that the reader meets the format of the ngspice that the benches use
+    folder = tmp_path_factory.mktemp("rc_sine")
+    shutil.copy(CASES / "rc_sine.cir", folder)
+    subprocess.run(["ngspice", "-b", "rc_sine.cir"], cwd=folder, check=True, capture_output=True, timeout=120)
+    return str(folder / "rc_sine.txt")
+
+
+def test_ngspice_file_is_read_by_name(rc_sine):
+    record = read_record(rc_sine, ["v(out)", "v(in)", "i(vsrc)"])
     time = record.time
     omega = 2 * math.pi * 19.0625e6
 
@@ -28,8 +39,8 @@ def test_ngspice_file_is_read_by_name():
     assert np.allclose(record["i(vsrc)"], -(record["v(in)"] - record["v(out)"]) / 1e3, atol=1e-9)
 
 
-def test_ngspice_rc_response():
-    record = read_record(str(CASES / "rc_sine.txt"), ["v(in)", "v(out)"])
+def test_ngspice_rc_response(rc_sine):
+    record = read_record(rc_sine, ["v(in)", "v(out)"])
     omega = 2 * math.pi * 19.0625e6
     lag = omega * 1e3 * 1e-12
 

@@ -1,5 +1,5 @@
 rc low pass driven by a sine, for the waveform reader
-* run here as ngspice -b rc_sine.cir, which writes rc_sine.txt
+* the waveform test runs it as ngspice -b rc_sine.cir, which writes rc_sine.txt
 vsrc in 0 sin(0.9 0.3 19.0625e6)
 rload in out 1k
 cload out 0 1p
