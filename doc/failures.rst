@@ -8,3 +8,18 @@ Well junction stalls the transient
 
 Switch on-resistance at the slow corner
    A 16 um switch measured 131 ohm at 0.55 V input, ss, 85 C, 1.62 V, against the 100 ohm budget, because the lvt device's mobility at that corner is lower than the hand estimate. The switch was widened to 24 um (87 ohm) and its dummy to 12 um.
+
+Bias current at ss, -40 C
+   The first bias gave 7 uA instead of 10 uA at ss, -40 C, 1.62 V, because the nfet_01v8 switch in series with the IBIAS diode had 0.89 V of gate drive against a 0.93 V threshold. The switch is now an nfet_01v8_lvt.
+
+VBP headroom at ss, -40 C
+   VBP sat too high at ss, -40 C, and the tails gave 92 uA, because the PMOS diode and the NMOS mirror below it needed more than 1.62 V. The PMOS diode and the tails were widened, and so were the NMOS mirror and its diode.
+
+Mux third harmonic
+   The mux bench gives -61.9 dBc of third harmonic at tt and -52.0 dBc at ff_hot against a -72 dBc budget. The input device whose gate is at 0.25 V drives the higher output, about 0.47 V, so it runs about 0.1 V from triode at the hot corners, where the lvt threshold drops to 0.34 V, and its output conductance at L 0.35 um is large (gds/gm about 0.08). Three attempts were recorded. A PMOS cascode on the drains was worse (-41 to -60 dBc), because its source sits at 0.6 V to 0.7 V and pushes the input device into triode. Wider input devices (W 150 and 200 um), an output common mode of 0.34 V to 0.36 V, and half the current with twice the resistors each moved the figure by 1.5 dB or less. With the drains held deep in saturation the same pair still gives only -72.3 dBc at tt, so the budget is out of reach for this topology with a 0.4 V output common mode, and the row stays on the pending list.
+
+Edge driver skew
+   The receiver decides each clock edge against a VDD/2 reference, and the skew between the two sampling edges came out at -44 ps (tt), -134 ps (ss, -40 C), -71 ps (ss, 85 C) and +2 ps (ff, 85 C) against an 8 ps budget. A single-ended clock against a static reference moves the pair's common mode with CLK: on a rising edge the clock transistor turns on through its gate, on a falling edge the reference transistor takes over only as the tail node discharges, and slow internal nodes turn that difference into tens of ps. Three receivers were tried: a symmetric OTA (-172 ps at tt), the same behind an R-C compensated attenuator (-7 ps at tt but -89 ps at ff, 85 C, and no swing at ss, -40 C), and a linear lvt preamplifier followed by two comparators with swapped inputs (the figures above).
+
+Edge driver non-overlap gap
+   The gap from one switch gate falling below 0.3 V to the other rising is 0.44 ns to 0.72 ns against a 0.2 ns to 0.3 ns window. No overlap was seen at any corner, but a chain of plain gates varies too much between the fast and the slow corner to hold a 0.1 ns window.

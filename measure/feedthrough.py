@@ -5,8 +5,9 @@ from measure.waveform import (MeasureError, check_ready, crossings, decibels, fi
                               run, supply_voltage, value_at)
 
 COLUMNS = ["v(xdut.hap)", "v(xdut.han)", "v(inp)", "v(inn)", "v(clk)", "v(ready)"]
-SETTLE = 5e-9
-TRACK_CHECK = 2e-9
+# the mux pair that takes over at the hold kicks the held node for several ns
+SETTLE = 20e-9
+TRACK_CHECK = 1e-9
 TRACK_LIMIT = 20.0
 
 
@@ -34,10 +35,11 @@ def measure(path, vdd, fin=19.0625e6, cycles=16):
     driven = record["v(inp)"] - record["v(inn)"]
 
     # pair A tracked before the hold
-    tracked = abs(value_at(time, held, [hold + TRACK_CHECK])[0] - value_at(time, driven, [hold])[0]) * 1e3
+    before = [hold - TRACK_CHECK]
+    tracked = abs(value_at(time, held, before)[0] - value_at(time, driven, before)[0]) * 1e3
     if tracked > TRACK_LIMIT:
         raise MeasureError(
-            f"the held node is {tracked:.1f} mV from the input at the hold, so pair A did not track"
+            f"the held node is {tracked:.1f} mV from the input just before the hold, so pair A did not track"
         )
 
     held_amplitude = fit_waveform(time, held, fin, start, stop, drift=True)[0]

@@ -1,5 +1,7 @@
 import numpy as np
 
+from measure.feedthrough import SETTLE as feedthrough_settle
+
 VDD = 1.8
 FIN = 19.0625e6
 FIRST_EDGE = 12.5e-9
@@ -95,7 +97,7 @@ def feedthrough_record(path, feedthrough=10 ** (-52 / 20), amplitude=0.3, held_a
     omega = 2 * np.pi * FIN
     edges = clock_edges(edge_count)
     hold = edges[-1]
-    stop = hold + 5e-9 + cycles / FIN + 1e-9
+    stop = hold + feedthrough_settle + cycles / FIN + 1e-9
     phase = np.arcsin(held_at_hold / amplitude) - omega * hold
 
     clock = clock_points(edges, vdd)
