@@ -23,3 +23,9 @@ Edge driver skew
 
 Edge driver non-overlap gap
    The gap from one switch gate falling below 0.3 V to the other rising is 0.44 ns to 0.72 ns against a 0.2 ns to 0.3 ns window. No overlap was seen at any corner, but a chain of plain gates varies too much between the fast and the slow corner to hold a 0.1 ns window.
+
+Mux turn-on kicks the held node
+   In the first whole-circuit run at tt the output had -47.9 dBc of third harmonic, against -62 dBc from the mux alone. The held node at the read instant already carried -51.3 dBc and 15 % more signal than it had 1.5 ns after the sampling edge. When a pair's tails turn on after its sample is taken, the channel of each input device forms and its source moves by a signal-dependent step, and both couple through the gate into the floating hold node. Halving the input devices to 50 um gave -68 dBc on the held node and -56 dBc at the output. Doubling the hold capacitors as well gave -71.5 dBc on the held node, but 2.2 pF breaks the 0.4 ns track time constant with the 200 ohm source, so the hold capacitors stay at 1.1 pF. The degeneration resistors were shortened from 110 um to 105 um to bring the path gain back inside 0.5 to 0.6 at ff, 85 C.
+
+Feedthrough post mistook the kick for a missed track
+   The feedthrough post first compared the held node 2 ns after the hold with the input at the hold, and failed every corner with about 46 mV, which is the kick of the pair that takes over, not a missed track. It now compares both 1 ns before the hold, while pair A still tracks, and starts its window 20 ns after the hold, once the kick has settled.
