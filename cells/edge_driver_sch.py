@@ -1,16 +1,15 @@
 """Types out cells/edge_driver.sch from the device list below."""
 
+import sys
 from pathlib import Path
 
 P = dict(
-    # reference dividers
-    ru_l=154, rsw_p_w=4, cu=4,
-    # bias and OTA
-    rbias_l=300, nb_w=2, nb_l=1, pt_w=10, st_w=5,
-    pair_w=1.2, pair_l=1, rl_l=51,
-    s_w=2, s_l=0.25, sp_w=2.4, spo_w=4.8,
+    # receiver
+    rn_w=3, rp_w=3.6, rcv_l=0.35, rh_w=12,
+    # split
+    hi_n=1.1, hi_p=2.2, tg_n=0.42, tg_p=0.84, xc_n=0.42, xc_p=0.84, xc_l=0.35,
+    dl_n=0.84, dl_p=1.68, dl_pairs=3,
     # logic
-    inx_n=0.42, inx_p=0.84,
     nand3_n=2, nand3_p=1.5,
     drv_n=4, drv_p=8, dum_n=2.4, dum_p=4.8,
     sen_n=1, sen_p=0.84, sen_pl=0.15,
@@ -35,20 +34,19 @@ def nfet(*a):
     fet("nfet_01v8", *a)
 
 
-def nlvt(*a):
-    fet("nfet_01v8_lvt", *a)
+# pfet_01v8 leaks about 50 nA/um at 0.15 um and 0.13 nA/um at 0.2 um (ff, 85 C, off), which the
+# sleep current can't afford, so pfet_01v8 is 0.2 um long but in the split, whose two small pmos
+# set the balance of the two edges
+PMOS_LENGTH = 0.2
+SPLIT = ("MPHI", "MPTG")
 
 
-def pfet(*a):
-    fet("pfet_01v8", *a)
+def pfet(name, d, g, s, w, l, why):
+    fet("pfet_01v8", name, d, g, s, w, l if name in SPLIT else max(l, PMOS_LENGTH), why)
 
 
-def res(name, p, m, w, l, why):
-    dev.append(dict(kind="res_high_po", name=name, pins=dict(P=p, M=m, B="VSS"), W=w, L=l, why=why))
-
-
-def cap(name, top, bot, w, l, why):
-    dev.append(dict(kind="cap_mim_m3_1", name=name, pins=dict(c0=top, c1=bot), W=w, L=l, why=why))
+def plvt(*a):
+    fet("pfet_01v8_lvt", *a)
 
 
 def inv(name, a, y, wn, wp, why, l=0.15):
@@ -73,57 +71,36 @@ def nand3(name, a, b, c, y, wn, wp, why):
 
 
 # sleep control
-inv("BE", "BIAS_EN", "bias_enb", 0.5, 1, ("minimum sleep control inverter", "minimum sleep control inverter"))
+inv("BE", "BIAS_EN", "bias_enb", 0.42, 0.84, ("minimum sleep control inverter", "minimum sleep control inverter"))
 
-# mid-supply reference and clock attenuator
-pfet("MPREF", "ref_top", "bias_enb", "VDD", P["rsw_p_w"], 0.15, "wide, its drop is negligible against 450 kohm")
-pfet("MPCLK", "clk_top", "bias_enb", "VDD", P["rsw_p_w"], 0.15, "wide, its drop is negligible against 150 kohm")
-chain = [("ref_top", "vref", 3), ("vref", "VSS", 5), ("clk_top", "clk_in", 1), ("clk_in", "VSS", 2), ("CLK", "clk_in", 2)]
-for a_, b_, n in chain:
-    nodes = [a_] + ["%s_%s_%d" % (a_.lower(), b_.lower(), k) for k in range(1, n)] + [b_]
-    for k in range(n):
-        name = "R%s%s%d" % (a_.upper().replace("_", "")[:4], b_.upper().replace("_", "")[:4], k + 1)
-        res(name, nodes[k], nodes[k + 1], 0.35, P["ru_l"], "150 kohm unit, every ratio in whole units")
-cap("CREF1", "vref", "VSS", P["cu"], P["cu"], "one unit, holds vref against the pair's kickback")
-cap("CCLK", "CLK", "clk_in", P["cu"], P["cu"], "one unit across the clock resistors, compensates the divider")
-for k in range(3):
-    cap("CCLKB%d" % (k + 1), "clk_in", "VSS", P["cu"], P["cu"], "third of the 1:3 compensated ratio")
+# receiver
+pfet("MPRH", "rcv_top", "bias_enb", "VDD", P["rh_w"], 0.15, "wide so that its drop is small, opens the receiver in sleep")
+plvt("MPR", "clk_n", "CLK", "rcv_top", P["rp_w"], P["rcv_l"],
+     "L 0.35 lvt against the nmos keeps the threshold within 40 mV of mid-supply at every corner")
+nfet("MNR", "clk_n", "CLK", "VSS", P["rn_w"], P["rcv_l"], "same L as the pmos, drives the light split alone")
+nfet("MNRO", "clk_n", "bias_enb", "VSS", 0.42, 0.15, "minimum, holds the receiver output low in sleep")
 
-# bias
-pfet("MPBIAS", "bias_top", "bias_enb", "VDD", 1, 0.15, "switch of a 4 uA path")
-res("RBIAS", "bias_top", "nbias", 0.35, P["rbias_l"], "about 4 uA at tt")
-nfet("MNBIAS", "nbias", "nbias", "VSS", P["nb_w"], P["nb_l"], "long diode for mirror accuracy")
-nfet("MNBOFF", "nbias", "bias_enb", "VSS", 0.42, 0.15, "minimum, grounds the bias in sleep")
+# split into matched falling edges
+inv("HI", "clk_n", "clk_hi", P["hi_n"], P["hi_p"],
+    ("sized against the pass gate, sets the mean skew", "twice the nmos"))
+nfet("MNTG", "clk_lo", "VDD", "clk_n", P["tg_n"], 0.15, "minimum pass gate, the non-inverting branch")
+pfet("MPTG", "clk_lo", "VSS", "clk_n", P["tg_p"], 0.15, "twice the nmos")
+keep = ("weak, lines up the crossings of clk_hi and clk_lo", "weak, lines up the crossings of clk_hi and clk_lo")
+inv("XH", "clk_lo", "clk_hi", P["xc_n"], P["xc_p"], keep, P["xc_l"])
+inv("XL", "clk_hi", "clk_lo", P["xc_n"], P["xc_p"], keep, P["xc_l"])
 
-# linear preamplifier
-nfet("MNPT", "pa_tail", "nbias", "VSS", P["pt_w"], P["nb_l"], "five times the diode, 20 uA tail")
-nlvt("MNPA1", "pa1", "clk_in", "pa_tail", P["pair_w"], P["pair_l"], "low W/L keeps the pair near linear over the clk_in swing")
-nlvt("MNPA2", "pa2", "vref", "pa_tail", P["pair_w"], P["pair_l"], "matched to MNPA1, body on the tail in its own p-well")
-dev[-1]["pins"]["B"] = "pa_tail"
-dev[-2]["pins"]["B"] = "pa_tail"
-res("RPA1", "VDD", "pa1", 0.35, P["rl_l"], "50 kohm, 0.5 V drop leaves headroom at ss_cold")
-res("RPA2", "VDD", "pa2", 0.35, P["rl_l"], "matched to RPA1")
-
-# two identical comparators with swapped inputs
-for k, (pos, neg) in ((1, ("pa2", "pa1")), (2, ("pa1", "pa2"))):
-    d, o, t = "s%dd" % k, "o%d" % k, "s%dt" % k
-    nfet("MNS%dT" % k, t, "nbias", "VSS", P["st_w"], P["nb_l"], "2.5 times the diode, 10 uA")
-    nfet("MNS%dD" % k, d, pos, t, P["s_w"], P["s_l"], "short pair, its input is already amplified")
-    nfet("MNS%dO" % k, o, neg, t, P["s_w"], P["s_l"], "matched to the diode side")
-    pfet("MPS%dD" % k, d, d, "VDD", P["sp_w"], 0.15, "short mirror, its pole sets the receiver delay")
-    pfet("MPS%dO" % k, o, d, "VDD", P["spo_w"], 0.15, "twice the diode for a faster output rise")
-    pfet("MPOFF%dD" % k, d, "BIAS_EN", "VDD", 0.42, 0.15, "minimum sleep clamp, one on each side")
-    pfet("MPOFF%dO" % k, o, "BIAS_EN", "VDD", 0.42, 0.15, "minimum sleep clamp, one on each side")
-
-# decisions
-light = ("minimum, light load on the comparator", "twice the nmos")
-inv("X", "o2", "clk_hi", P["inx_n"], P["inx_p"], light)
-inv("Y", "o1", "clk_lo", P["inx_n"], P["inx_p"], light)
+# equal delay in both paths
+hi, lo = "clk_hi", "clk_lo"
+chain = ("same chain in both paths, sets the delay at ff_hot", "twice the nmos")
+for k in range(2 * P["dl_pairs"]):
+    inv("DH%d" % (k + 1), hi, "hi%d" % (k + 1), P["dl_n"], P["dl_p"], chain)
+    inv("DL%d" % (k + 1), lo, "lo%d" % (k + 1), P["dl_n"], P["dl_p"], chain)
+    hi, lo = "hi%d" % (k + 1), "lo%d" % (k + 1)
 
 # phase gates
 stack = ("three-high stack, wider than the pmos", "drives both phase inverters")
-nand3("GA", "clk_hi", "low_b", "DRIVE_EN", "pha_n", P["nand3_n"], P["nand3_p"], stack)
-nand3("GB", "clk_lo", "low_a", "DRIVE_EN", "phb_n", P["nand3_n"], P["nand3_p"], stack)
+nand3("GA", hi, "low_b", "DRIVE_EN", "pha_n", P["nand3_n"], P["nand3_p"], stack)
+nand3("GB", lo, "low_a", "DRIVE_EN", "phb_n", P["nand3_n"], P["nand3_p"], stack)
 switch = ("drives 100 fF of switch gate in about 100 ps", "twice the nmos")
 dummy = ("0.6 of the switch driver for 60 fF", "twice the nmos")
 inv("PHA", "pha_n", "PHA", P["drv_n"], P["drv_p"], switch)
@@ -140,8 +117,8 @@ pfet("MPSB", "low_b", "PHB", "VDD", P["sen_p"], P["sen_pl"], "its rise sets most
 # mux select
 logic = ("small select logic", "small select logic")
 line = ("drives a 30 fF select line", "drives a 30 fF select line")
-nand2("HA", "low_b", "clk_hi", "hold_a", P["nand2_n"], P["nand2_p"], logic)
-nand2("HB", "low_a", "clk_lo", "hold_b", P["nand2_n"], P["nand2_p"], logic)
+nand2("HA", "low_b", hi, "hold_a", P["nand2_n"], P["nand2_p"], logic)
+nand2("HB", "low_a", lo, "hold_b", P["nand2_n"], P["nand2_p"], logic)
 nand2("SA", "low_a", "hold_a", "SELAB", P["seln_n"], P["seln_p"], line)
 nand2("SB", "low_b", "hold_b", "SELBB", P["seln_n"], P["seln_p"], line)
 inv("SELA", "SELAB", "SELA", P["seli_n"], P["seli_p"], line)
@@ -158,8 +135,6 @@ TEMPL = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0
 PINXY = {
     "nfet": dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
     "pfet": dict(D=(20, 30), G=(-20, 0), S=(20, -30), B=(20, 0)),
-    "res_high_po": dict(P=(0, -30), M=(0, 30), B=(-20, 0)),
-    "cap_mim_m3_1": dict(c0=(0, -30), c1=(0, 30)),
 }
 
 out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -172,17 +147,10 @@ cols = 8
 for i, d in enumerate(dev):
     x, y = 200 + 260 * (i % cols), 100 + 200 * (i // cols)
     k = d["kind"]
-    if k.startswith("nfet") or k.startswith("pfet"):
-        base = "nfet" if k.startswith("nfet") else "pfet"
-        attrs = "name=%s W=%s L=%s nf=1 mult=1 %s model=%s spiceprefix=X" % (
-            d["name"], fmt(d["W"]), fmt(d["L"]), TEMPL, k)
-        xy = PINXY[base]
-    elif k == "res_high_po":
-        attrs = "name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1" % (d["name"], fmt(d["W"]), fmt(d["L"]))
-        xy = PINXY[k]
-    else:
-        attrs = "name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X" % (d["name"], fmt(d["W"]), fmt(d["L"]))
-        xy = PINXY[k]
+    base = "nfet" if k.startswith("nfet") else "pfet"
+    attrs = "name=%s W=%s L=%s nf=1 mult=1 %s model=%s spiceprefix=X" % (
+        d["name"], fmt(d["W"]), fmt(d["L"]), TEMPL, k)
+    xy = PINXY[base]
     out.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {%s}" % (k, x, y, attrs))
     for pin, (dx, dy) in xy.items():
         lab += 1
@@ -191,4 +159,5 @@ for i, d in enumerate(dev):
     if d["why"]:
         out.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (d["why"], x + 40, y + 40))
 
-Path(__file__).with_name("edge_driver.sch").write_text("\n".join(out) + "\n")
+target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("edge_driver.sch")
+target.write_text("\n".join(out) + "\n")

@@ -19,10 +19,15 @@ Mux third harmonic
    The mux bench gives -61.9 dBc of third harmonic at tt and -52.0 dBc at ff_hot against a -72 dBc budget. The input device whose gate is at 0.25 V drives the higher output, about 0.47 V, so it runs about 0.1 V from triode at the hot corners, where the lvt threshold drops to 0.34 V, and its output conductance at L 0.35 um is large (gds/gm about 0.08). Three attempts were recorded. A PMOS cascode on the drains was worse (-41 to -60 dBc), because its source sits at 0.6 V to 0.7 V and pushes the input device into triode. Wider input devices (W 150 and 200 um), an output common mode of 0.34 V to 0.36 V, and half the current with twice the resistors each moved the figure by 1.5 dB or less. With the drains held deep in saturation the same pair still gives only -72.3 dBc at tt, so the budget is out of reach for this topology with a 0.4 V output common mode, and the row stays on the pending list.
 
 Edge driver skew
-   The receiver decides each clock edge against a VDD/2 reference, and the skew between the two sampling edges came out at -44 ps (tt), -134 ps (ss, -40 C), -71 ps (ss, 85 C) and +2 ps (ff, 85 C) against an 8 ps budget. A single-ended clock against a static reference moves the pair's common mode with CLK: on a rising edge the clock transistor turns on through its gate, on a falling edge the reference transistor takes over only as the tail node discharges, and slow internal nodes turn that difference into tens of ps. Three receivers were tried: a symmetric OTA (-172 ps at tt), the same behind an R-C compensated attenuator (-7 ps at tt but -89 ps at ff, 85 C, and no swing at ss, -40 C), and a linear lvt preamplifier followed by two comparators with swapped inputs (the figures above).
+   The first receivers decided each clock edge against a VDD/2 reference, and the skew between the two sampling edges came out at -44 ps (tt), -134 ps (ss, -40 C), -71 ps (ss, 85 C) and +2 ps (ff, 85 C) against an 8 ps budget. A single-ended clock against a static reference moves the pair's common mode with CLK: on a rising edge the clock transistor turns on through its gate, on a falling edge the reference transistor takes over only as the tail node discharges, and slow internal nodes turn that difference into tens of ps. At ss, -40 C a pair at a 0.81 V common mode also has almost no tail headroom. Six such receivers were tried: a symmetric OTA, the same behind an R-C compensated attenuator, a linear preamplifier with two comparators, a linear low-pass in front of the preamplifier, and two AC-coupled variants. None held 8 ps at every corner.
+
+   The receiver is now a CMOS inverter, whose switching point stays within 12 mV to 36 mV of mid-supply at the four corners with an nfet_01v8 and a pfet_01v8_lvt of equal length (0.35 um). Its output is split into the two falling edges by an inverter and a pass gate of matched delay, and a weak cross-coupled pair lines up their crossings, which cut the spread of skew over the corners from about 29 ps to about 5 ps. The skew is now -4.4 ps (tt), -2.0 ps (ss, -40 C), +2.9 ps (ss, 85 C) and -3.4 ps (ff, 85 C). A receiver pair of length 0.5 um added -20 ps to -40 ps at ss, -40 C from its unequal rise and fall, and a first latch at 0.15 um held the receiver output at 0.6 V so that no edge came through.
+
+Edge driver sleep leakage
+   With the inverter receiver the sleep current at ff, 85 C, 1.98 V rose to 2.19 uA against 2 uA. An off pfet_01v8 of 0.15 um leaks about 50 nA/um there, and 0.13 nA/um at 0.2 um. Every pfet_01v8 of the driver but the two small ones of the split is now 0.2 um long, and the macro draws 6 nA in sleep. The skew held, and the delay at ff, 85 C rose from 0.46 ns to 0.56 ns.
 
 Edge driver non-overlap gap
-   The gap from one switch gate falling below 0.3 V to the other rising is 0.44 ns to 0.72 ns against a 0.2 ns to 0.3 ns window. No overlap was seen at any corner, but a chain of plain gates varies too much between the fast and the slow corner to hold a 0.1 ns window.
+   The gap from one switch gate falling below 0.3 V to the other rising is 0.26 ns (ff, 85 C) to 0.61 ns (ss, -40 C) against a 0.2 ns to 0.3 ns window. No overlap was seen at any corner, but a chain of plain gates varies too much between the fast and the slow corner to hold a 0.1 ns window.
 
 Mux turn-on kicks the held node
    In the first whole-circuit run at tt the output had -47.9 dBc of third harmonic, against -62 dBc from the mux alone. The held node at the read instant already carried -51.3 dBc and 15 % more signal than it had 1.5 ns after the sampling edge. When a pair's tails turn on after its sample is taken, the channel of each input device forms and its source moves by a signal-dependent step, and both couple through the gate into the floating hold node. Halving the input devices to 50 um gave -68 dBc on the held node and -56 dBc at the output. Doubling the hold capacitors as well gave -71.5 dBc on the held node, but 2.2 pF breaks the 0.4 ns track time constant with the 200 ohm source, so the hold capacitors stay at 1.1 pF. The degeneration resistors were shortened from 110 um to 105 um to bring the path gain back inside 0.5 to 0.6 at ff, 85 C.
