@@ -42,20 +42,18 @@ for k, t in enumerate(falls, 1):
 L.append("\n* sampling delays, pair b at the rising clock edges")
 for k, t in enumerate(rises, 1):
     L.append(f".meas tran db{k} trig v(clk) val={{vdd/2}} rise=1 td={t-3}n targ v(phb) val={{vdd/2}} fall=1 td={t-3}n")
-L.append("\n* gate crossings at the falling clock edges")
-for k, t in enumerate(falls, 1):
-    for nm, sig, lv, d in (("fa3", "pha", 0.3, "fall"), ("fa6", "pha", 0.6, "fall"),
-                           ("rb3", "phb", 0.3, "rise"), ("rb6", "phb", 0.6, "rise"),
-                           ("rab3", "phab", 0.3, "rise")):
-        L.append(f".meas tran {nm}_{k} when v({sig})={lv} {d}=1 td={t-3}n")
-L.append("\n* gate crossings at the rising clock edges")
-for k, t in enumerate(rises, 1):
-    for nm, sig, lv, d in (("fb3", "phb", 0.3, "fall"), ("fb6", "phb", 0.6, "fall"),
-                           ("ra3", "pha", 0.3, "rise"), ("ra6", "pha", 0.6, "rise"),
-                           ("rbb3", "phbb", 0.3, "rise")):
-        L.append(f".meas tran {nm}_{k} when v({sig})={lv} {d}=1 td={t-3}n")
+CROSSINGS = (
+    ("falling", falls, (("fa3", "pha", 0.3, "fall"), ("fa6", "pha", 0.6, "fall"), ("rb3", "phb", 0.3, "rise"),
+                        ("rb6", "phb", 0.6, "rise"), ("rab3", "phab", 0.3, "rise"))),
+    ("rising", rises, (("fb3", "phb", 0.3, "fall"), ("fb6", "phb", 0.6, "fall"), ("ra3", "pha", 0.3, "rise"),
+                       ("ra6", "pha", 0.6, "rise"), ("rbb3", "phbb", 0.3, "rise"))),
+)
+for edge, times, gates in CROSSINGS:
+    L.append(f"\n* gate crossings at the {edge} clock edges")
+    for k, t in enumerate(times, 1):
+        for nm, sig, lv, d in gates:
+            L.append(f".meas tran {nm}_{k} when v({sig})={lv} {d}=1 td={t-3}n")
 L.append("\n* overlap and gap per edge")
-ovs, gaps = [], []
 for k in range(1, 4):
     L.append(f".meas tran ova_{k} param='max(fa3_{k}-rb6_{k}, fa6_{k}-rb3_{k})'")
     L.append(f".meas tran ovb_{k} param='max(fb3_{k}-ra6_{k}, fb6_{k}-ra3_{k})'")

@@ -34,3 +34,6 @@ Mux turn-on kicks the held node
 
 Feedthrough post mistook the kick for a missed track
    The feedthrough post first compared the held node 2 ns after the hold with the input at the hold, and failed every corner with about 46 mV, which is the kick of the pair that takes over, not a missed track. It now compares both 1 ns before the hold, while pair A still tracks, and starts its window 20 ns after the hold, once the kick has settled.
+
+SFDR rows
+   The specification's SFDR rows (64 dB at tt, 60 dB at every corner) are missed after three recorded attempts on the schematic. First whole circuit: 47.9 dB at tt, set by -47.9 dBc of third harmonic, with -52.5 dBc of image from the sampling skew. Mux input devices halved to 50 um: 50.8 dB at tt and 41.5 dB at ss, -40 C, now set by the image of -134 ps of skew. Inverter receiver in the edge driver: 56.8 dB at tt, 62.5 dB at ss, -40 C, 48.5 dB at ss, 85 C and 47.5 dB at ff, 85 C, with the image at -62.5 dBc or below. What is left is the third harmonic of the mux at the hot corners (see Mux third harmonic) and of the kick on the held node, and the rows stay on the pending list.

@@ -29,7 +29,23 @@ trackhold is a hard-macro differential dual-edge track-and-hold for the 10-bit S
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/trackhold.toml`, run by `.ci/run` on a clean clone of main on 2026-12-23, and are read from its spec/values.csv. Every figure is from the schematic: leaf cells as netlisted from xschem, with the kit's junction areas and the estimated wire loads of the upper levels, and the wake-up controller as the kit's standard-cell transistor netlists. Nothing is extracted yet, and there is no model yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.39 | 0.64 | 0.57 | 0.28 | met |
+| sfdr_typical (dB) | 64 min, tt | 56.8 | | | | missed |
+| sfdr (dB) | 60 min | 56.8 | 62.5 | 48.5 | 47.5 | missed |
+| sfdr_stretch (dB) | 66 min, stretch | 56.8 | 62.5 | 48.5 | 47.5 | missed, gates nothing |
+| feedthrough (dB) | -45 max | -52.3 | -52.5 | -52.0 | -52.5 | met |
+| power (mW) | 1.8 max, tt | 0.93 | | | | met |
+| sleep_current (uA) | 2 max, ff_hot | | | | 0.006 | met |
+| wake_settle (ns) | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | met |
+| wake_ready (ns) | 0 min | 75.7 | 75.8 | 75.8 | 75.6 | met |
+| tail_headroom (V) | 0.2 min, ss_cold | | 0.323 | | | met |
+| image, model_sfdr, noise, logic, flow | | | | | | not built yet |
+
+In the sfdr runs the third harmonic is -56.8 dBc at tt, -62.5 dBc at ss_cold, -48.5 dBc at ss_hot and -47.5 dBc at ff_hot, and the image at fs/2 - fin is -73.3, -65.7, -80.0 and -62.5 dBc. The mux alone gives -61.5 dBc of third harmonic at tt and -52.5 dBc at ff_hot, and the edge driver's sampling skew is within 4.4 ps at the four corners. Every row that is missed is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts.
 
 ## Use
 
@@ -42,7 +58,11 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/.
 
-## Layout of the repository
+## Layout
+
+Nothing is drawn yet. The drawn block will be core: the four switches with their dummies and body transistors, the common-centroid hold capacitors and the edge driver, in one Magic script, so that the phase wires to both pairs are drawn alike. Once drawn, core is listed in the sign-off configuration as the drawn block in place of its leaf cells, and the sfdr, feedthrough and image benches take its extracted netlist and fail without it, because a skew of 30 ps between the phase wires would give an image near -55 dBc that no schematic bench sees. The mux, bias, clamp and controller stay schematic with estimated wire loads.
+
+## Repository
 
 | folder | content |
 |---|---|
