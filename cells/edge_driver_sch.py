@@ -124,6 +124,7 @@ nand2("SB", "low_b", "hold_b", "SELBB", P["seln_n"], P["seln_p"], line)
 inv("SELA", "SELAB", "SELA", P["seli_n"], P["seli_p"], line)
 inv("SELB", "SELBB", "SELB", P["seli_n"], P["seli_p"], line)
 
+
 def fmt(v):
     return ("%g" % v)
 
