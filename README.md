@@ -56,7 +56,7 @@ make sfdr
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. On the 8-core design machine the whole of `.ci/run` took 301 s on 2026-12-23, of which the sign-off run took 294 s for about 33 CPU minutes of simulation; the sfdr bench, the longest, takes about 3.5 minutes a corner.
+The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. On the 8-core design machine the whole of `.ci/run` took 301 s on 2026-12-23, of which the sign-off run took 294 s; the sfdr bench, the longest, takes about 3.5 minutes a corner.
 
 ## Layout
 
