@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from measure.waveform import average, check_ready, read_record, run, supply_voltage
+from measure.waveform import check_ready, pin_currents, read_record, run, supply_voltage
 
 COLUMNS = ["i(vddpin)", "i(vibiaspin)", "v(ready)"]
 
@@ -11,8 +11,7 @@ def measure(path, vdd, start=400e-9, stop=1.4e-6):
     time = record.time
     check_ready(time, record["v(ready)"], vdd / 2, start, stop, "the averaging window")
 
-    supply = average(time, record["i(vddpin)"], start, stop)
-    bias = average(time, record["i(vibiaspin)"], start, stop)
+    supply, bias = pin_currents(record, start, stop)
     return {
         "power_mw": vdd * (supply + bias) * 1e3,
         "idd_ma": supply * 1e3,

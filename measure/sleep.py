@@ -1,18 +1,15 @@
 import argparse
 import sys
 
-from measure.waveform import average, read_record, run
+from measure.waveform import pin_currents, read_record, run
 
 COLUMNS = ["i(vddpin)", "i(vibiaspin)"]
 
 
 def measure(path, last=0.5e-6):
     record = read_record(path, COLUMNS)
-    time = record.time
-    start = time[-1] - last
-
-    supply = average(time, record["i(vddpin)"], start, time[-1])
-    bias = average(time, record["i(vibiaspin)"], start, time[-1])
+    stop = record.time[-1]
+    supply, bias = pin_currents(record, stop - last, stop)
     return {
         "idd_ua": (supply + bias) * 1e6,
         "vdd_pin_ua": supply * 1e6,

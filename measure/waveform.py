@@ -121,6 +121,11 @@ def average(time, values, start, stop):
     return np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start)
 
 
+def pin_currents(record, start, stop):
+    return (average(record.time, record["i(vddpin)"], start, stop),
+            average(record.time, record["i(vibiaspin)"], start, stop))
+
+
 def check_ready(time, ready, level, start, stop, what):
     rises = crossings(time, ready, level, "rise")
     rises = rises[rises < start]
