@@ -1,4 +1,4 @@
-CELLS := dbb_switch hold_caps edge_driver mux bias out_clamp
+CELLS := dbb_switch hold_caps lift_driver edge_driver mux bias out_clamp
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/wake_ctrl.spice
 PYTHON ?= python3
 

@@ -10,7 +10,7 @@ xref1 mirror mirror bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=
 xref2 ibias mirror bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ven bias_en 0 {vdd}
 venb bias_enb 0 0
-xbias ibias vbp bias_en bias_enb vdd vss bias
+xbias ibias vbp vbpt bias_en bias_enb vdd vss bias
 
 * held inputs
 * Four static points of 200 ns each: A selected with each polarity, then B.
@@ -23,7 +23,7 @@ vselab selab 0 pwl(0 0 400n 0 400.1n {vdd})
 vselb selb 0 pwl(0 0 400n 0 400.1n {vdd})
 vselbb selbb 0 pwl(0 {vdd} 400n {vdd} 400.1n 0)
 
-xmux hap han hbp hbn outp outn sela selab selb selbb vbp vdd vss mux
+xmux hap han hbp hbn outp outn sela selab selb selbb vbp vbpt vdd vss mux
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

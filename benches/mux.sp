@@ -11,16 +11,16 @@ xref2 reference mirror bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 
 vibias reference ibias 0
 ven bias_en 0 {vdd}
 venb bias_enb 0 0
-xbias ibias vbp bias_en bias_enb vdd vss bias
+xbias ibias vbp vbpt bias_en bias_enb vdd vss bias
 
 * held inputs
 * A carries a 1 MHz full-scale sine from 300 ns to 1300 ns, B from 1400 ns to 2400 ns.
 * Both then hold 0.3 V differential of opposite sign while the selects toggle.
-.param fin=1e6 amp=0.15
-bhap hap 0 v = 0.4 + (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
-bhan han 0 v = 0.4 - (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
-bhbp hbp 0 v = 0.4 + (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
-bhbn hbn 0 v = 0.4 - (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
+.param fin=1e6 amp=0.15 hcm=0.4
+bhap hap 0 v = hcm + (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
+bhan han 0 v = hcm - (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
+bhbp hbp 0 v = hcm + (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
+bhbn hbn 0 v = hcm - (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
 
 * selects
 * A is selected to 1350 ns and B from then on. From 2500 ns the selects
@@ -30,7 +30,7 @@ vselab selab 0 pwl(0 0 1350n 0 1350.1n {vdd} 2500n {vdd} 2500.1n 0 2525n 0 2525.
 vselb selb 0 pwl(0 0 1350n 0 1350.1n {vdd} 2500n {vdd} 2500.1n 0 2525n 0 2525.1n {vdd} 2550n {vdd} r=2500n)
 vselbb selbb 0 pwl(0 {vdd} 1350n {vdd} 1350.1n 0 2500n 0 2500.1n {vdd} 2525n {vdd} 2525.1n 0 2550n 0 r=2500n)
 
-xmux hap han hbp hbn outp outn sela selab selb selbb vbp vdd vss mux
+xmux hap han hbp hbn outp outn sela selab selb selbb vbp vbpt vdd vss mux
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -8,9 +8,9 @@ xwake CLK EN BIAS_EN DRIVE_EN CLAMP READY VDD VSS wake_ctrl
 xbias_inverter BIAS_EN VSS VSS VDD VDD BIAS_ENB sky130_fd_sc_hd__inv_2
 xclamp_inverter CLAMP VSS VSS VDD VDD CLAMPB sky130_fd_sc_hd__inv_2
 
-xcore INP INN CLK DRIVE_EN BIAS_EN HAP HAN HBP HBN SELA SELAB SELB SELBB VDD VSS core
-xbias IBIAS VBP BIAS_EN BIAS_ENB VDD VSS bias
-xmux HAP HAN HBP HBN OUTP OUTN SELA SELAB SELB SELBB VBP VDD VSS mux
+xcore INP INN CLK DRIVE_EN BIAS_EN HAP HAN HBP HBN SELA SELAB SELB SELBB VBP VDD VSS core
+xbias IBIAS VBP VBPT BIAS_EN BIAS_ENB VDD VSS bias
+xmux HAP HAN HBP HBN OUTP OUTN SELA SELAB SELB SELBB VBP VBPT VDD VSS mux
 xclamp OUTP OUTN CLAMP CLAMPB VDD VSS out_clamp
 
 * wire estimates: VBP runs about 200 um to the four tail groups
