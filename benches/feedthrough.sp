@@ -3,8 +3,8 @@
 .include fixture.spice
 .include ../spice/trackhold.spice
 
-* eight whole periods, so that READY is up and pair A has tracked, then CLK stays low from 400 ns
-vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n 8)
+* 28 whole periods: READY, then 20 samples of pair A for the path gain; CLK stays low from 1400 ns
+vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n 28)
 venable en 0 pwl(0 0 19.9n 0 20.1n {vdd})
 vsignal_p srcp 0 sin(0.4 0.15 19.0625meg)
 vsignal_n srcn 0 sin(0.4 -0.15 19.0625meg)
@@ -14,8 +14,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xdut.hap) v(xdut.han) v(inp) v(inn) v(clk) v(ready)
-tran 50p 1.3u 0 50p
-wrdata feedthrough.dat v(xdut.hap) v(xdut.han) v(inp) v(inn) v(clk) v(ready)
+save v(xdut.hap) v(xdut.han) v(outp) v(outn) v(inp) v(inn) v(clk) v(ready)
+tran 50p 2.27u 0 50p
+wrdata feedthrough.dat v(xdut.hap) v(xdut.han) v(outp) v(outn) v(inp) v(inn) v(clk) v(ready)
 .endc
 .end

@@ -13,8 +13,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready)
+save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn)
 tran 50p 3.602u 0 50p
-wrdata sfdr.dat v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready)
+wrdata sfdr.dat v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn)
 .endc
 .end

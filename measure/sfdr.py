@@ -8,6 +8,7 @@ from measure.waveform import (MeasureError, check_ready, crossings, decibels, fi
                               read_record, run, supply_voltage, value_at)
 
 COLUMNS = ["v(outp)", "v(outn)", "v(srcp)", "v(srcn)", "v(clk)", "v(ready)"]
+HELD = ["v(xdut.hap)", "v(xdut.han)", "v(xdut.hbp)", "v(xdut.hbn)"]
 
 
 def aliased_bin(frequency, rate, count):
@@ -22,7 +23,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
         raise MeasureError("--discard must be 1 or more, since each sample belongs to the edge before its own")
     if keep < 8:
         raise MeasureError("--keep must be 8 or more")
-    record = read_record(path, COLUMNS)
+    record = read_record(path, COLUMNS + HELD)
     time = record.time
     level = vdd / 2
 
@@ -58,6 +59,16 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     def relative(index):
         return decibels(spectrum[index] / spectrum[carrier])
 
+    # held node of the pair being read: A while CLK is low, B while it is high
+    reading_b = value_at(time, record["v(clk)"], reads) > level
+    if np.all(reading_b[1:] == reading_b[:-1]):
+        raise MeasureError("the kept samples do not alternate between the pairs")
+    held_a = value_at(time, record["v(xdut.hap)"] - record["v(xdut.han)"], reads)
+    held_b = value_at(time, record["v(xdut.hbp)"] - record["v(xdut.hbn)"], reads)
+    held_spectrum = np.abs(np.fft.rfft(np.where(reading_b, held_b, held_a)))
+    if held_spectrum[carrier] == 0:
+        raise MeasureError("the held samples hold no carrier")
+
     # gain and sampling instant
     amplitude_in, phase_in, _ = fit_waveform(time, source, fin, opens[0], reads[-1])
     amplitude_out, phase_out, _ = fit_tone(opens, output, fin)
@@ -74,6 +85,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
         "hd2_dbc": relative(aliased_bin(2 * fin, rate, keep)),
         "hd3_dbc": relative(aliased_bin(3 * fin, rate, keep)),
         "image_dbc": relative(aliased_bin(rate / 2 - fin, rate, keep)),
+        "held_hd3_dbc": decibels(held_spectrum[aliased_bin(3 * fin, rate, keep)] / held_spectrum[carrier]),
     }
 
 

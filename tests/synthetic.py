@@ -60,8 +60,23 @@ def differential(value):
     return COMMON + value / 2, COMMON - value / 2
 
 
+def held_nodes(time, edges, delay, amplitude, phase, held_hd3, track_hd3):
+    # pair A holds from each falling edge (odd index), pair B from each rising edge
+    omega = 2 * np.pi * FIN
+    last = np.searchsorted(edges, time, side="right") - 1
+    tracking = amplitude * np.sin(omega * time + phase) + track_hd3 * np.sin(3 * (omega * time + phase))
+    nodes = []
+    for parity, hd3 in ((1, held_hd3[0]), (0, held_hd3[1])):
+        holding = (last >= 0) & (last % 2 == parity)
+        instants = edges[np.maximum(last, 0)]
+        held = amplitude * np.sin(omega * (instants + delay) + phase) + hd3 * np.sin(3 * omega * instants + 1.1)
+        nodes.append(np.where(holding, held, tracking))
+    return nodes
+
+
 def sfdr_record(path, delay=0.3e-9, gain=0.55, amplitude=0.3, hd2=1e-6, hd3=1e-6, image=1e-6, nyquist=0.0,
-                ready_at=330e-9, edge_count=150, tracking=False, inverted=False, phase=0.7, vdd=VDD):
+                ready_at=330e-9, edge_count=150, tracking=False, inverted=False, phase=0.7, vdd=VDD,
+                held_hd3=(1e-6, 1e-6), track_hd3=0.0, swap_pairs=False):
     omega = 2 * np.pi * FIN
     edges = clock_edges(edge_count)
     stop = edges[-1] + 10e-9
@@ -86,32 +101,51 @@ def sfdr_record(path, delay=0.3e-9, gain=0.55, amplitude=0.3, hd2=1e-6, hd3=1e-6
         output = np.interp(time, *output_points)
     outp, outn = differential(output)
     srcp, srcn = differential(source)
+    held_a, held_b = held_nodes(time, edges, delay, amplitude, phase, held_hd3, track_hd3)
+    if swap_pairs:
+        held_a, held_b = held_b, held_a
+    hap, han = differential(held_a)
+    hbp, hbn = differential(held_b)
     return write_record(path, time, {
         "v(outp)": outp, "v(outn)": outn, "v(srcp)": srcp, "v(srcn)": srcn,
         "v(clk)": np.interp(time, *clock), "v(ready)": np.interp(time, *ready),
+        "v(xdut.hap)": hap, "v(xdut.han)": han, "v(xdut.hbp)": hbp, "v(xdut.hbn)": hbn,
     })
 
 
-def feedthrough_record(path, feedthrough=10 ** (-52 / 20), amplitude=0.3, held_at_hold=0.25, drift=2e3,
-                       tracked=True, ready_at=330e-9, edge_count=20, cycles=16.0, vdd=VDD):
+def feedthrough_record(path, feedthrough=10 ** (-52 / 20), output_feedthrough=10 ** (-55 / 20), gain=0.55,
+                       amplitude=0.3, held_at_hold=0.25, drift=2e3, tracked=True, ready_at=330e-9,
+                       edge_count=60, cycles=16.0, delay=0.3e-9, offset=2e-3, vdd=VDD):
     omega = 2 * np.pi * FIN
     edges = clock_edges(edge_count)
     hold = edges[-1]
     stop = hold + feedthrough_settle + cycles / FIN + 1e-9
     phase = np.arcsin(held_at_hold / amplitude) - omega * hold
 
+    def source(instants):
+        return amplitude * np.sin(omega * instants + phase)
+
+    # each half period shows the sample taken at the edge that opened it
+    samples = gain * source(edges + delay) + offset
+    output_points = held_points(edges + 1e-9, samples)
+
     clock = clock_points(edges, vdd)
     ready = step_points(ready_at, high=vdd)
-    time = grid(stop, np.concatenate((clock[0], ready[0], [hold])))
-    driven = amplitude * np.sin(omega * time + phase)
+    time = grid(stop, np.concatenate((clock[0], ready[0], output_points[0], [hold])))
+    driven = source(time)
     held = np.where(time < hold, driven, held_at_hold + feedthrough * (driven - held_at_hold)
                     + drift * (time - hold))
     if not tracked:
         held = feedthrough * driven
+    output = np.interp(time, *output_points)
+    late = time >= edges[-1] + 1e-9
+    output[late] = (gain * (held_at_hold + output_feedthrough * (driven[late] - held_at_hold)) + offset
+                    - drift * (time[late] - hold))
     hap, han = differential(held)
+    outp, outn = differential(output)
     inp, inn = differential(driven)
     return write_record(path, time, {
-        "v(xdut.hap)": hap, "v(xdut.han)": han, "v(inp)": inp, "v(inn)": inn,
+        "v(xdut.hap)": hap, "v(xdut.han)": han, "v(outp)": outp, "v(outn)": outn, "v(inp)": inp, "v(inn)": inn,
         "v(clk)": np.interp(time, *clock), "v(ready)": np.interp(time, *ready),
     })
 
@@ -175,3 +209,42 @@ def parse_figures(text):
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
+
+
+def headroom_record(path, conditions, change_at=612.5e-9, stop=860e-9, ready_at=330e-9, polarities=(1, -1),
+                    vdd=VDD, columns=None):
+    # conditions[(pair, polarity)] = (tail V_SD, margin) of the P and N sides and the held common mode
+    edges = clock_edges(int((stop - FIRST_EDGE) / HALF_PERIOD) + 1)
+    clock = clock_points(edges, vdd)
+    ready = step_points(ready_at, high=vdd)
+    time = grid(stop, np.concatenate((clock[0], ready[0], [change_at, change_at + EDGE_TIME])))
+
+    polarity = np.where(time < change_at, polarities[0], polarities[1])
+    last = np.searchsorted(edges, time, side="right") - 1
+    reading_b = (last >= 0) & (last % 2 == 0)
+    srcp, srcn = differential(0.3 * polarity)
+    record = {"v(vdd)": np.full_like(time, vdd), "v(srcp)": srcp, "v(srcn)": srcn,
+              "v(clk)": np.interp(time, *clock), "v(ready)": np.interp(time, *ready)}
+
+    vdsat = 0.15
+    for pair, read in (("a", ~reading_b), ("b", reading_b)):
+        for side, sign in (("p", 1), ("n", -1)):
+            tail = np.full_like(time, 0.02)
+            margin = np.full_like(time, -0.3)
+            held = np.where(polarity > 0, srcp, srcn) if sign > 0 else np.where(polarity > 0, srcn, srcp)
+            for state in (1, -1):
+                if (pair, state) not in conditions:
+                    continue
+                tails, margins, common = conditions[(pair, state)]
+                chosen = read & (polarity == state)
+                tail[chosen] = tails[0 if sign > 0 else 1]
+                margin[chosen] = margins[0 if sign > 0 else 1]
+                held[chosen] = common + sign * state * 0.15
+            source = vdd - tail
+            record[f"v(xdut.h{pair}{side})"] = held
+            record[f"v(xdut.xmux.s{pair}{side})"] = source
+            record[f"v(xdut.xmux.d{pair}{side})"] = source - margin - vdsat
+            record[f"vdsat_{pair}{side}"] = np.where(read, vdsat, 0.0)
+    if columns is not None:
+        record = {name: value for name, value in record.items() if name in columns}
+    return write_record(path, time, record)

@@ -50,7 +50,7 @@ def test_command_line(distorted, capsys):
     assert sfdr.main([distorted, "--vdd", "1.8"]) == 0
     figures = parse_figures(capsys.readouterr().out)
 
-    assert list(figures) == ["sfdr_db", "aperture_ns", "gain", "hd2_dbc", "hd3_dbc", "image_dbc"]
+    assert list(figures) == ["sfdr_db", "aperture_ns", "gain", "hd2_dbc", "hd3_dbc", "image_dbc", "held_hd3_dbc"]
     assert figures["sfdr_db"] == pytest.approx(62.5, abs=0.1)
 
 
@@ -85,6 +85,37 @@ def test_swapped_output_is_half_a_tone_period_away(tmp_path):
 
     assert abs(figures["aperture_ns"]) > 20
     assert abs(figures["aperture_ns"]) == pytest.approx(half - 0.3, abs=0.01)
+
+
+def held_level(dbc):
+    return 0.3 * 10 ** (dbc / 20)
+
+
+def test_held_node_of_the_pair_being_read(tmp_path):
+    # the tracking half of each node is far more distorted, so reading the wrong pair shows
+    path = sfdr_record(tmp_path / "held.txt", held_hd3=(held_level(-68), held_level(-68)),
+                       track_hd3=held_level(-45))
+    assert sfdr.measure(str(path), VDD)["held_hd3_dbc"] == pytest.approx(-68, abs=0.1)
+
+
+def test_held_node_of_one_pair_counts_half(tmp_path):
+    path = sfdr_record(tmp_path / "held.txt", held_hd3=(held_level(-62), held_level(-120)))
+    assert sfdr.measure(str(path), VDD)["held_hd3_dbc"] == pytest.approx(-68.02, abs=0.1)
+    path = sfdr_record(tmp_path / "held.txt", held_hd3=(held_level(-120), held_level(-62)))
+    assert sfdr.measure(str(path), VDD)["held_hd3_dbc"] == pytest.approx(-68.02, abs=0.1)
+
+
+def test_swapped_pairs_change_the_held_figure(tmp_path):
+    path = sfdr_record(tmp_path / "swapped.txt", held_hd3=(held_level(-68), held_level(-68)),
+                       track_hd3=held_level(-45), swap_pairs=True)
+    assert sfdr.measure(str(path), VDD)["held_hd3_dbc"] == pytest.approx(-45, abs=0.5)
+
+
+def test_missing_held_node_fails(tmp_path, capsys):
+    path = sfdr_record(tmp_path / "renamed.txt")
+    path.write_text(path.read_text().replace("v(xdut.hbn)", "v(xdut.hb)", 1))
+    assert sfdr.main([str(path), "--vdd", "1.8"]) == 1
+    assert "v(xdut.hbn)" in capsys.readouterr().err
 
 
 def test_record_before_ready_fails(tmp_path, capsys):
