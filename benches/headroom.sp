@@ -1,51 +1,34 @@
-mux tail headroom at the input extremes
+* trackhold mux headroom: 0.3 V differential DC of each polarity on the whole circuit
 
-vdd vdd 0 {vdd}
-vss vss 0 0
+.include fixture.spice
+.include ../spice/trackhold.spice
 
-* bias reference
-vbench bench 0 {vdd}
-iref mirror 0 10u
-xref1 mirror mirror bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref2 ibias mirror bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ven bias_en 0 {vdd}
-venb bias_enb 0 0
-xbias ibias vbp bias_en bias_enb vdd vss bias
+vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n)
+venable en 0 pwl(0 0 19.9n 0 20.1n {vdd})
 
-* held inputs
-* Four static points of 200 ns each: A selected with each polarity, then B.
-vhap hap 0 pwl(0 0.55 200n 0.55 200.1n 0.25)
-vhan han 0 pwl(0 0.25 200n 0.25 200.1n 0.55)
-vhbp hbp 0 pwl(0 0.55 600n 0.55 600.1n 0.25)
-vhbn hbn 0 pwl(0 0.25 600n 0.25 600.1n 0.55)
-vsela sela 0 pwl(0 {vdd} 400n {vdd} 400.1n 0)
-vselab selab 0 pwl(0 0 400n 0 400.1n {vdd})
-vselb selb 0 pwl(0 0 400n 0 400.1n {vdd})
-vselbb selbb 0 pwl(0 {vdd} 400n {vdd} 400.1n 0)
-
-xmux hap han hbp hbn outp outn sela selab selb selbb vbp vdd vss mux
-cloadp outp 0 0.5p
-cloadn outn 0 0.5p
+* polarity turns over in the middle of a half period, after 4 samples of each pair
+vsignal_p srcp 0 pwl(0 0.55 612.4n 0.55 612.6n 0.25)
+vsignal_n srcn 0 pwl(0 0.25 612.4n 0.25 612.6n 0.55)
 
 .control
 set num_threads=1
-save v(vdd) v(xmux.sap) v(xmux.san) v(xmux.sbp) v(xmux.sbn)
-tran 1n 800n 0 1n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vdd) v(srcp) v(srcn) v(clk) v(ready) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn)
++ v(xdut.xmux.sap) v(xdut.xmux.san) v(xdut.xmux.sbp) v(xdut.xmux.sbn)
++ v(xdut.xmux.dap) v(xdut.xmux.dan) v(xdut.xmux.dbp) v(xdut.xmux.dbn)
++ @m.xdut.xmux.xma3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmux.xma4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xmux.xmb3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmux.xmb4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 50p 860n 0 50p
 
-* source-drain voltage of each conducting tail at the end of each point
-let vsd_ap = v(vdd) - v(xmux.sap)
-let vsd_an = v(vdd) - v(xmux.san)
-let vsd_bp = v(vdd) - v(xmux.sbp)
-let vsd_bn = v(vdd) - v(xmux.sbn)
-meas tran ap1 find vsd_ap at=195n
-meas tran an1 find vsd_an at=195n
-meas tran ap2 find vsd_ap at=395n
-meas tran an2 find vsd_an at=395n
-meas tran bp1 find vsd_bp at=595n
-meas tran bn1 find vsd_bn at=595n
-meas tran bp2 find vsd_bp at=795n
-meas tran bn2 find vsd_bn at=795n
-let tail_vsd_v = min(min(min(ap1, an1), min(ap2, an2)), min(min(bp1, bn1), min(bp2, bn2)))
-print tail_vsd_v
+let vdsat_ap = @m.xdut.xmux.xma3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat_an = @m.xdut.xmux.xma4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat_bp = @m.xdut.xmux.xmb3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vdsat_bn = @m.xdut.xmux.xmb4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+wrdata headroom.dat v(vdd) v(srcp) v(srcn) v(clk) v(ready) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn)
++ v(xdut.xmux.sap) v(xdut.xmux.san) v(xdut.xmux.sbp) v(xdut.xmux.sbn)
++ v(xdut.xmux.dap) v(xdut.xmux.dan) v(xdut.xmux.dbp) v(xdut.xmux.dbn)
++ vdsat_ap vdsat_an vdsat_bp vdsat_bn
 .endc
 .end
