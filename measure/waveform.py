@@ -19,12 +19,16 @@ class Record:
         return self.columns[name.lower()]
 
 
-def read_record(path, names):
+def run_path(path):
     # relative names are taken in the run folder of signoff, where the deck wrote them
     folder = os.environ.get("SIGNOFF_DIR")
     if folder and not os.path.isabs(path):
         path = os.path.join(folder, path)
+    return path
 
+
+def read_record(path, names, axis="time"):
+    path = run_path(path)
     try:
         with open(path) as handle:
             lines = handle.read().rstrip().splitlines()
@@ -34,8 +38,8 @@ def read_record(path, names):
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = [name.lower() for name in lines[0].split()]
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: the first line is not a header starting with time (set wr_vecnames)")
+    if not header or header[0] != axis:
+        raise MeasureError(f"{path}: the first line is not a header starting with {axis} (set wr_vecnames)")
     for name in names:
         if name.lower() not in header:
             raise MeasureError(f"{path}: no column {name} (has {' '.join(header)})")
@@ -63,10 +67,37 @@ def read_record(path, names):
     time = data[:, 0]
     backwards = np.flatnonzero(np.diff(time) < 0)
     if backwards.size:
-        raise MeasureError(f"{path}:{backwards[0] + 3}: time runs backwards")
+        raise MeasureError(f"{path}:{backwards[0] + 3}: {axis} runs backwards")
 
     columns = {name.lower(): data[:, header.index(name.lower())] for name in names}
     return Record(path, time, columns)
+
+
+def read_values(path):
+    path = run_path(path)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition(" = ")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or not name.strip() or not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not a line of the form name = number: {line.strip()!r}")
+        if name.strip() in values:
+            raise MeasureError(f"{path}:{number}: {name.strip()} appears twice")
+        values[name.strip()] = value
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
 
 
 def supply_voltage(value):
