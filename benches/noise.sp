@@ -4,6 +4,7 @@
 .include ../spice/core.spice
 
 * every source scales with on, so that on=0 leaves the circuit dead for the resistance check
+* held_cm is the input common mode, without the lift and the kick that the headroom bench shows
 .param on=1 held_cm=0.4
 vsupply vdd 0 {vdd*on}
 vbench_supply bench_supply 0 {vdd*on}

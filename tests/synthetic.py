@@ -248,3 +248,25 @@ def headroom_record(path, conditions, change_at=612.5e-9, stop=860e-9, ready_at=
     if columns is not None:
         record = {name: value for name, value in record.items() if name in columns}
     return write_record(path, time, record)
+
+
+def image_record(path, gains=(0.6, 0.6), delays=(0.6e-9, 0.6e-9), offsets=(0.0, 0.0), hd3=0.0, tone=17.5e6,
+                 amplitude=0.3, phase=0.4, edge_count=24, vdd=VDD):
+    # pair A samples at the falling edges (odd index), pair B at the rising ones
+    omega = 2 * np.pi * tone
+    edges = clock_edges(edge_count)
+    pair = np.arange(edge_count) % 2 == 0
+    gain = np.where(pair, gains[1], gains[0])
+    delay = np.where(pair, delays[1], delays[0])
+    offset = np.where(pair, offsets[1], offsets[0])
+    angle = omega * (edges + delay) + phase
+    samples = gain * (amplitude * np.sin(angle) + hd3 * np.sin(3 * angle)) + offset
+
+    output_points = held_points(edges + 1e-9, samples)
+    clock = clock_points(edges, vdd)
+    stop = edges[-1] + 10e-9
+    time = grid(stop, np.concatenate((output_points[0], clock[0])))
+    outp, outn = differential(np.interp(time, *output_points))
+    srcp, srcn = differential(amplitude * np.sin(omega * time + phase))
+    return write_record(path, time, {"v(outp)": outp, "v(outn)": outn, "v(srcp)": srcp, "v(srcn)": srcn,
+                                     "v(clk)": np.interp(time, *clock)})
