@@ -1,4 +1,4 @@
-mux and bias with ideal held inputs
+mux and bias with ideal held inputs at the lifted common mode
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -13,14 +13,23 @@ ven bias_en 0 {vdd}
 venb bias_enb 0 0
 xbias ibias vbp vbpt bias_en bias_enb vdd vss bias
 
+* held common mode: the input common mode plus the lift that the lift driver gives at this corner,
+* times 0.93, the hold capacitor's share of the held node that the headroom bench shows at tt
+vphab phab 0 {vdd}
+vphbb phbb 0 {vdd}
+xlift phab phbb lifta liftb vbp vdd vss lift_driver
+clift_a lifta 0 2.2p
+clift_b liftb 0 2.2p
+bheld_cm hcm 0 v = 0.4 + 0.93*v(lifta)
+
 * held inputs
 * A carries a 1 MHz full-scale sine from 300 ns to 1300 ns, B from 1400 ns to 2400 ns.
 * Both then hold 0.3 V differential of opposite sign while the selects toggle.
-.param fin=1e6 amp=0.15 hcm=0.4
-bhap hap 0 v = hcm + (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
-bhan han 0 v = hcm - (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
-bhbp hbp 0 v = hcm + (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
-bhbn hbn 0 v = hcm - (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
+.param fin=1e6 amp=0.15
+bhap hap 0 v = v(hcm) + (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
+bhan han 0 v = v(hcm) - (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
+bhbp hbp 0 v = v(hcm) + (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
+bhbn hbn 0 v = v(hcm) - (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
 
 * selects
 * A is selected to 1350 ns and B from then on. From 2500 ns the selects
@@ -36,7 +45,7 @@ cloadn outn 0 0.5p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vbp) i(vdd) i(vibias)
+save v(outp) v(outn) v(vbp) v(hcm) i(vdd) i(vibias)
 + @m.xmux.xma5.msky130_fd_pr__nfet_01v8[id] @m.xmux.xma6.msky130_fd_pr__nfet_01v8[id]
 + @m.xmux.xmb5.msky130_fd_pr__nfet_01v8[id] @m.xmux.xmb6.msky130_fd_pr__nfet_01v8[id]
 tran 20p 2750n 0 0.5n
@@ -71,6 +80,7 @@ let hd3_a = 20*log10(sqrt(s3a^2 + c3a^2)/sqrt(s1a^2 + c1a^2))
 let hd3_b = 20*log10(sqrt(s3b^2 + c3b^2)/sqrt(s1b^2 + c1b^2))
 let hd3_dbc = max(hd3_a, hd3_b)
 let outcm_v = (cm_a + cm_b)/2
+meas tran held_cm_v avg v(hcm) from=300n to=1300n
 
 * bias settling and the idle pair, 5.5 ns and 0.5 ns before the last four select edges
 meas tran vbp_static_a find v(vbp) at=1345n
@@ -96,6 +106,30 @@ meas tran ivdd avg i(vdd) from=2650n to=2750n
 meas tran ipin avg i(vibias) from=2650n to=2750n
 let idd_ua = 1e6*(ipin - ivdd)
 
-print gain_a gain_b hd3_a hd3_b hd3_dbc outcm_v vbp_error_mv off_na idd_ua
+print gain_a gain_b hd3_a hd3_b hd3_dbc outcm_v held_cm_v vbp_error_mv off_na idd_ua
+
+* the same at 1.1 times full scale
+alterparam amp=0.165
+reset
+tran 20p 2400n 0 0.5n
+let out = v(outp) - v(outn)
+let sin1a = out * sin(2*pi*1e6*(time - 300n))
+let cos1a = out * cos(2*pi*1e6*(time - 300n))
+let sin3a = out * sin(6*pi*1e6*(time - 300n))
+let cos3a = out * cos(6*pi*1e6*(time - 300n))
+let sin1b = out * sin(2*pi*1e6*(time - 1400n))
+let cos1b = out * cos(2*pi*1e6*(time - 1400n))
+let sin3b = out * sin(6*pi*1e6*(time - 1400n))
+let cos3b = out * cos(6*pi*1e6*(time - 1400n))
+meas tran s1a_over integ sin1a from=300n to=1300n
+meas tran c1a_over integ cos1a from=300n to=1300n
+meas tran s3a_over integ sin3a from=300n to=1300n
+meas tran c3a_over integ cos3a from=300n to=1300n
+meas tran s1b_over integ sin1b from=1400n to=2400n
+meas tran c1b_over integ cos1b from=1400n to=2400n
+meas tran s3b_over integ sin3b from=1400n to=2400n
+meas tran c3b_over integ cos3b from=1400n to=2400n
+let hd3_over_dbc = max(20*log10(sqrt(s3a_over^2 + c3a_over^2)/sqrt(s1a_over^2 + c1a_over^2)), 20*log10(sqrt(s3b_over^2 + c3b_over^2)/sqrt(s1b_over^2 + c1b_over^2)))
+print hd3_over_dbc
 .endc
 .end

@@ -24,11 +24,11 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=NREF}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
 T {reference diode} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -150 0 0 {name=R1 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 -150 0 0 {name=R1 W=1 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -180 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 500 -120 0 1 {name=l10 lab=SREP}
 C {lab_pin.sym} 480 -150 0 0 {name=l11 lab=VSS}
-T {0.31 V at 16 uA: the tail's source-drain voltage at the input peak} 540 -170 0 0 0.2 0.2 {}
+T {0.34 V at 16 uA: the tail's source-drain voltage at the input peak} 540 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 W=5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l12 lab=GREP}
 C {lab_pin.sym} 480 0 0 0 {name=l13 lab=GREP}
