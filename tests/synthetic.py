@@ -270,3 +270,35 @@ def image_record(path, gains=(0.6, 0.6), delays=(0.6e-9, 0.6e-9), offsets=(0.0, 
     srcp, srcn = differential(amplitude * np.sin(omega * time + phase))
     return write_record(path, time, {"v(outp)": outp, "v(outn)": outn, "v(srcp)": srcp, "v(srcn)": srcn,
                                      "v(clk)": np.interp(time, *clock)})
+
+
+def switch_record(path, gain=1.04, amplitude=0.3, hd3=1e-6, lift_a=0.09, lift_b=0.09, delay=0.4e-9,
+                  swap_a=False, swap_b=False, edge_count=150, phase=0.3, vdd=VDD):
+    omega = 2 * np.pi * FIN
+    edges = clock_edges(edge_count)
+    stop = edges[-1] + 10e-9
+    clock = clock_points(edges, vdd)
+    time = grid(stop, np.concatenate((clock[0], edges + 1e-9)))
+    source = amplitude * np.sin(omega * time + phase)
+
+    # pair A samples on falling edges and holds while CLK is low, pair B the other way round
+    level = np.interp(time, *clock)
+    columns = {}
+    for pair, first, lift, swap in (("a", 1, lift_a, swap_a), ("b", 0, lift_b, swap_b)):
+        instants = edges[first::2] + delay
+        samples = gain * amplitude * np.sin(omega * instants + phase) + hd3 * np.sin(3 * (omega * instants + phase))
+        held = np.interp(time, *held_points(edges[first::2] + 1e-9, samples))
+        low = level < vdd / 2
+        holding = (low if pair == "a" else ~low) & (time > edges[first] + 1e-9)
+        difference = np.where(holding, held, source)
+        if swap:
+            difference = -difference
+        common = COMMON + np.where(holding, lift, 0.0)
+        columns[f"v(h{pair}p)"] = common + difference / 2
+        columns[f"v(h{pair}n)"] = common - difference / 2
+    srcp, srcn = differential(source)
+    return write_record(path, time, {
+        "v(hap)": columns["v(hap)"], "v(han)": columns["v(han)"],
+        "v(hbp)": columns["v(hbp)"], "v(hbn)": columns["v(hbn)"],
+        "v(srcp)": srcp, "v(srcn)": srcn, "v(clk)": np.interp(time, *clock),
+    })
