@@ -190,4 +190,4 @@ C {lab_pin.sym} 3300 30 0 1 {name=l130 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 300 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3300 270 0 1 {name=l131 lab=OUTN}
 C {lab_pin.sym} 3300 330 0 1 {name=l132 lab=VSS}
-T {1.2 pF per output: the output node's kT/C sets the noise, and the time constant stays near 3.5 ns} 3340 -20 0 0 0.2 0.2 {}
+T {1.2 pF per output against the tails' and loads' noise; more would leave the output unsettled at the read, by a different amount after each edge} 3340 -20 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, and the review of the held common-mode revision added C1 to C4 and H1 to H5.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,48 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - wake_ready passes a broken circuit
      - ready_margin_ns is the time of READY at 50 % minus the read time of the settled sample, and the smaller of the two runs is reported.
      - wake post; test_ready_after_settling_in_both, test_early_settles_last_late_readies_first
+   * - C1
+     - The mux input device nearest triode set the third harmonic: its saturation margin at the worst peak was 0.41 V to 0.09 V from ss, -40 C to ff, 85 C, and mux HD3 followed it (-70.7 dBc to -52.5 dBc).
+     - Breaks sfdr and sfdr_typical
+     - Path gain about 0.41, a common-mode lift of the held nodes set by a replica of the tail drop and of an input device at its peak density, tails of 320 um, 40 um drain switches.
+     - headroom bench (tail_vsd_v, held_cm_min_v, held_cm_max_v, margin_v); mux bench at the lifted common mode and at 1.1 times full scale (mux_hd3 at every corner, hd3_over_dbc)
+   * - C2
+     - The headroom bench drove ideal static held inputs, so it missed the kick and the lift, and the feedthrough bench read only the held node.
+     - A bench that measures the wrong thing
+     - Headroom runs the whole circuit and reads 0.5 ns before each edge. Feedthrough reads the held node and the output.
+     - headroom bench (tail_headroom row); feedthrough bench; test_worst_of_both_pairs_and_polarities, test_worse_of_held_node_and_output
+   * - C3
+     - A track time-constant budget of 0.4 ns capped the hold capacitor near 1 pF, although the product of on-resistance and capacitance sets the switch distortion.
+     - A budget that blocks the fix
+     - The budget is gone. The hold capacitor stays at 1.1 pF with the 24 um switch, since the held node meets its row at that size.
+     - switch bench (switch_held_hd3 at every corner, ron_ohm_025, ron_ohm_055, switch_ron_ratio)
+   * - C4
+     - The first circuit's sfdr bench gave 44.3 dB at ff, 85 C, 1.62 V, outside the four locked corners, and the image rose to -57 dBc at sf and at ss, 1.98 V, -40 C.
+     - Breaks sfdr at a corner that was not run
+     - A fifth locked corner, ff_hot_1v62. The lift grows as the lvt threshold falls. The skew is held to 8 ps at the crossings too.
+     - sfdr at ff_hot_1v62 in every sign-off run; make crossings outside it, recorded in doc/crossings.rst
+   * - H1
+     - The budget gave nothing to the kick, and the first whole circuit was 4.7 dB to 8.2 dB worse than its mux bench.
+     - Breaks sfdr at the hot corners
+     - Whole-path budget of -64.5 dBc. The idle pair keeps a trickle through its tail and sends it to VSS, so its sources and channels stay near their operating point.
+     - sfdr bench (held_hd3_dbc); switch bench, clocked with the lift and the real mux (switch_held_hd3)
+   * - H2
+     - A MOS-capacitor lift has a charge that depends on the held voltage, which attenuates the held signal and bends near threshold at ss, -40 C.
+     - Breaks sfdr at ss and the noise budget
+     - The hold capacitors' own bottom plates are the lift capacitors, stepped by a follower from the replica level. No MOS capacitor is on the held node.
+     - switch bench (lift_mv, held_gain, held_hd3_dbc at every corner); headroom at ss_cold; the image decks run the whole sampled path
+   * - H3
+     - At a path gain near 0.42 the output node alone gives 0.29 mV at the input, and the total is about 0.5 mV against a 0.3 mV budget.
+     - Breaks the noise budget, and the estimate reads low
+     - A 1.2 pF cap_mim_m3_1 at each output. The noise estimate adds the poly resistors' 4kTR by hand and checks it against the models' own resistor noise.
+     - noise bench (a stretch row); test_hold_and_loads_give_kt_over_c, test_silent_resistors_are_added_once
+   * - H4
+     - Tails twice as wide push 0.7 pC to 0.96 pC into VBP at each select edge, and 1 mV to 2 mV remain 5.5 ns before the edge.
+     - Breaks the VBP budget
+     - A 160 uA VBP diode grown with the tail area, and the idle tail's gate on VBPT, a trickle level, so that the gate swings by about 0.25 V.
+     - mux bench (mux_vbp_settling at every corner)
+   * - H5
+     - Feedthrough read at the output alone can pass a circuit whose held node fails, because the idle pair's path can cancel part of it.
+     - The feedthrough row could pass on a changed definition
+     - feedthrough_db is the worse of the held-node ratio and the output ratio, with the path gain from the same deck.
+     - feedthrough bench (held_db, out_db, feedthrough_db); test_worse_of_held_node_and_output, test_output_is_referred_through_the_path_gain

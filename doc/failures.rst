@@ -37,3 +37,24 @@ Feedthrough post mistook the kick for a missed track
 
 SFDR rows
    The specification's SFDR rows (64 dB at tt, 60 dB at every corner) are missed after three recorded attempts on the schematic. First whole circuit: 47.9 dB at tt, set by -47.9 dBc of third harmonic, with -52.5 dBc of image from the sampling skew. Mux input devices halved to 50 um: 50.8 dB at tt and 41.5 dB at ss, -40 C, now set by the image of -134 ps of skew. Inverter receiver in the edge driver: 56.8 dB at tt, 62.5 dB at ss, -40 C, 48.5 dB at ss, 85 C and 47.5 dB at ff, 85 C, with the image at -62.5 dBc or below. What is left is the third harmonic of the mux at the hot corners (see Mux third harmonic) and of the kick on the held node, and the rows stay on the pending list.
+
+Held common mode at the hot corners
+   With both common modes at 0.4 V the mux input device that carries the most current ran out of saturation margin at the hot corners, and the first whole circuit gave 44.3 dB of SFDR at ff, 85 C, 1.62 V. A sweep of the held common mode on the mux alone (1.1 times full scale, 200 uA tails) showed a window at every corner, bounded below by the input device's margin and above by the tail leaving saturation: 0.36 V to 0.46 V at ss, -40 C, 0.53 V to 0.65 V at ss, 85 C, 0.54 V and up at tt, 0.72 V to 0.88 V at ff, 85 C, 1.62 V and 0.72 V and up at ff, 85 C, 1.98 V. The best point of each lies where the selected tail has about 0.31 V of source-drain voltage at the input peak. A lift of 60 mV to 120 mV is too small at the fast corners, and no fixed lift fits both ss, -40 C and ff, 85 C. The lift driver now derives its level from a replica of the tail drop and of one input device at its peak current density, so that the held common mode puts every tail near that point.
+
+Lift level floor at ss, -40 C
+   The first replica subtracted the input common mode and the peak with a second resistor and buffered the result with a follower whose Vgs a matched diode cancelled. Its output could not go below the sink's saturation voltage, and at ss, -40 C, where the lift should be zero, it gave 110 mV and put the held common mode at 0.51 V, past the tail's limit (61.9 dB of SFDR, set by the third harmonic). The follower's gate now sits on the replica's gate node and its own Vgs takes the place of the second resistor. The nfet threshold is highest where the lift must vanish, so the lift is 18 mV at ss, -40 C and 0.18 V to 0.70 V elsewhere.
+
+Lift pull-down and the image
+   With a 4 um pull-down on the bottom plates the whole circuit at tt gave an image of -63.5 dBc, from 0.13 % of path gain difference between the pairs. The held common mode dipped by 40 mV through the bottom plates while the switch was still turning off, and the dip differed between the rising and the falling clock edge. A 40 um pull-down keeps the bottom plates at VSS through the sampling instant, and the image at tt is below -77 dBc.
+
+Tail gate charge on VBP
+   Tails of 320 um switched between VBP and VDD dump about 2.9 pC into VBP at every select edge, more than the 160 uA diode can take back in a half period, and VBP was still 5.4 mV off at ss, 85 C. The idle tail's gate now goes to VBPT, a level set by a second diode at a sixteenth of the current density, where the idle tail keeps about 12 uA. The gate swings by about 0.25 V instead of about 1 V, VBP settles to 0.3 mV or better, and the trickle that keeps the idle pair's sources near their operating point comes from the tail itself.
+
+Sleep figure below the command's unit check
+   After the redesign the macro sleeps at 0.5 nA, and the sign-off command took 0.0005 uA for a current printed in the wrong unit and did not judge the row. The sleep bench now declares idd_ua as printed in uA.
+
+Output capacitors and the noise budget
+   The noise estimate at tt is 0.39 mV at the input with 1.2 pF at each output, against the plan's 0.3 mV. The mux tails give most of it (0.13 mV of 0.16 mV at the output), and their gm cannot fall without taking the headroom that ss, -40 C needs. With 2.6 pF per output the estimate came to 0.30 mV, but the output time constant grew to about 6.5 ns, the sample was 2 % short of settled at the read, and because the select edge comes at a different delay after a rising and a falling clock edge the shortfall differed between the pairs: the image at tt rose from -77.5 dBc to -61.2 dBc. The outputs keep 1.2 pF, and the noise budget is missed.
+
+Switch width and the held node
+   With a 24 um switch the held node's third harmonic in the switch bench was -73.8 dBc at ff, 85 C, 1.62 V against -74 dBc. A 32 um switch gave -76.2 dBc there but -69.4 dBc at ss, -40 C, where the heavier gate load slows the sampling edge and the switch opens at an instant that depends on the input. A 28 um switch gave -74.4 dBc at ff, 85 C, 1.62 V, but -65.4 dBc at ss, -40 C and a held image of -62.3 dBc at tt, so the figure does not follow the width smoothly and the cause at ss, -40 C is not yet found. The switch stays at 24 um, and the row stays on the pending list at -73.8 dBc after these two attempts.
