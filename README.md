@@ -1,16 +1,19 @@
 # trackhold
 
-trackhold is a hard-macro differential dual-edge track-and-hold for the 10-bit SAR ADC of a SKY130 microcontroller. It samples at 40 MS/s from a 20 MHz clock, one sample on each clock edge, and runs from 1.62 V to 1.98 V between -40 C and 85 C. Two pairs of dynamic body bias switches take turns: pair A tracks while CLK is high and samples on its falling edge, pair B tracks while CLK is low and samples on its rising edge. Each switch is an nfet_01v8_lvt in a p-well of its own over deep n-well, with a half-width dummy and a body transistor that ties the body to the input while tracking and lets it float in hold. The samples sit on cap_mim_m3_1 hold capacitors, and a 2:1 PMOS mux passes the pair that is holding to the output. A matched edge driver makes both sampling edges, a bias mirror with power-down makes the mux tail bias, and a SystemVerilog wake-up controller sequences enable.
+trackhold is a hard-macro differential dual-edge track-and-hold for the 10-bit SAR ADC of a SKY130 microcontroller. It samples at 40 MS/s from a 20 MHz clock, one sample on each clock edge, and runs from 1.62 V to 1.98 V between -40 C and 85 C. Two pairs of dynamic body bias switches take turns: pair A tracks while CLK is high and samples on its falling edge, pair B tracks while CLK is low and samples on its rising edge. Each switch is an nfet_01v8_lvt in a p-well of its own over deep n-well, with a half-width dummy and a body transistor that ties the body to the input while tracking and lets it float in hold. The samples sit on cap_mim_m3_1 hold capacitors, and a 2:1 PMOS mux with a path gain of about 0.41 passes the pair that is holding to the output. A matched edge driver makes both sampling edges, a bias mirror with power-down makes the mux tail bias, and a SystemVerilog wake-up controller sequences enable.
+
+After each sampling instant a lift driver raises the bottom plates of the pair's hold capacitors, and so the held common mode, to the point where the selected mux tail keeps about 0.3 V of source-drain voltage at the input peak. The level comes from a replica of the tail drop and of one mux input device, so the lift is near zero at slow, cold corners, where the tail needs the room, and grows to about 0.7 V at fast, hot corners, where the low lvt threshold leaves the input devices short of saturation. The idle mux pair keeps a trickle of about 12 uA through its tail and sends it to VSS, so that its sources and channels stay near their operating point and the held node is kicked little when the pair is selected.
 
 ```
-            +------------------------------ core -----------------------------+
- INP --+--->| dbb_switch A+ --+-- hold_caps --+                                |
- INN --|--->| dbb_switch A- --+               |                                |
-       +--->| dbb_switch B+ --+               +--> HAP HAN HBP HBN ------------+--> mux ---> OUTP
-       +--->| dbb_switch B- --+                                                |     ^  ^    OUTN
- CLK ------>| edge_driver ---> PHA PHAB PHB PHBB, SELA SELAB SELB SELBB --------+-----+  |
-            +-----------------------------------------------------------------+        |
- IBIAS ---> bias (power-down) ---> VBP ----------------------------------------------------+
+            +---------------------------------- core ---------------------------------+
+ INP --+--->| dbb_switch A+ --+-- hold_caps --+                                        |
+ INN --|--->| dbb_switch A- --+   ^ bottom    |                                        |
+       +--->| dbb_switch B+ --+   | plates    +--> HAP HAN HBP HBN --------------------+--> mux ---> OUTP
+       +--->| dbb_switch B- --+   LIFTA LIFTB                                          |     ^  ^    OUTN
+ CLK ------>| edge_driver ---> PHA PHAB PHB PHBB --> lift_driver                       |     |  |
+            |              \--> SELA SELAB SELB SELBB -------------------------------------+  |
+            +------------------------------------------------------------------- VBP -+     |
+ IBIAS ---> bias (power-down) ---> VBP, VBPT -------------------------------------------------+
  EN -----> wake_ctrl ---> BIAS_EN, DRIVE_EN, CLAMP ---> out_clamp (OUTP to OUTN)
                      \--> READY
 ```
@@ -29,23 +32,47 @@ trackhold is a hard-macro differential dual-edge track-and-hold for the 10-bit S
 
 ## Results
 
-The figures below come from `signoff run signoff/trackhold.toml`, run by `.ci/run` on a clean clone of main on 2026-12-23, and are read from its spec/values.csv. Every figure is from the schematic: leaf cells as netlisted from xschem, with the kit's junction areas and the estimated wire loads of the upper levels, and the wake-up controller as the kit's standard-cell transistor netlists. Nothing is extracted yet, and there is no model yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+The figures below come from `signoff run signoff/trackhold.toml` on main on 2026-12-24 (the run that this README was written from), read from its spec/values.csv and the benches' logs. Every figure is from the schematic: leaf cells as netlisted from xschem, with the kit's junction areas and the estimated wire loads of the upper levels, and the wake-up controller as the kit's standard-cell transistor netlists. Nothing is extracted yet, and there is no model yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C).
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.39 | 0.64 | 0.57 | 0.28 | met |
-| sfdr_typical (dB) | 64 min, tt | 56.8 | | | | missed |
-| sfdr (dB) | 60 min | 56.8 | 62.5 | 48.5 | 47.5 | missed |
-| sfdr_stretch (dB) | 66 min, stretch | 56.8 | 62.5 | 48.5 | 47.5 | missed, gates nothing |
-| feedthrough (dB) | -45 max | -52.3 | -52.5 | -52.0 | -52.5 | met |
-| power (mW) | 1.8 max, tt | 0.93 | | | | met |
-| sleep_current (uA) | 2 max, ff_hot | | | | 0.006 | met |
-| wake_settle (ns) | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | met |
-| wake_ready (ns) | 0 min | 75.7 | 75.8 | 75.8 | 75.6 | met |
-| tail_headroom (V) | 0.2 min, ss_cold | | 0.323 | | | met |
-| image, model_sfdr, noise, logic, flow | | | | | | not built yet |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
+|---|---|---|---|---|---|---|---|
+| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.45 | 0.70 | 0.64 | 0.34 | 0.49 | met |
+| sfdr_typical (dB) | 64 min, tt | 77.2 | | | | | met |
+| sfdr (dB) | 60 min | 77.2 | 68.7 | 75.3 | 65.9 | 71.7 | met |
+| sfdr_stretch (dB) | 66 min, stretch | 77.2 | 68.7 | 75.3 | 65.9 | 71.7 | missed at ff_hot, gates nothing |
+| feedthrough (dB) | -45 max | -53.1 | -52.6 | -52.7 | -54.5 | -54.2 | met |
+| image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -50.55 | | | | met |
+| power (mW) | 1.8 max, tt | 1.675 | | | | | met |
+| sleep_current (uA) | 2 max, ff_hot | | | | 0.006 | | met |
+| wake_settle (ns) | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | 273.5 | met |
+| wake_ready (ns) | 0 min | 75.7 | 75.8 | 75.8 | 75.6 | 75.7 | met |
+| tail_headroom (V) | 0.2 min, ss_cold | | 0.310 | | | | met |
+| noise, output (uV), estimate | stretch | 159 | 149 | 168 | 166 | 161 | printed |
+| model_sfdr, logic, flow | | | | | | | not built yet |
 
-In the sfdr runs the third harmonic is -56.8 dBc at tt, -62.5 dBc at ss_cold, -48.5 dBc at ss_hot and -47.5 dBc at ff_hot, and the image at fs/2 - fin is -73.3, -65.7, -80.0 and -62.5 dBc. The mux alone gives -61.5 dBc of third harmonic at tt and -52.5 dBc at ff_hot, and the edge driver's sampling skew is within 4.4 ps at the four corners. Every row that is missed is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts.
+In the sfdr runs the third harmonic is -77.2 dBc at tt, -76.5 at ss_cold, -75.3 at ss_hot, -77.6 at ff_hot and -71.7 at ff_hot_1v62, and the image at fs/2 - fin is -77.5, -68.7, -76.7, -65.9 and -72.9 dBc, which sets the SFDR at ss_cold and ff_hot. The held node of the pair being read carries -73.7 to -84.0 dBc of third harmonic. The held common mode at ss_cold is 0.43 V, and the lift measured in the switch bench is 28 mV at ss_cold, 208 mV at ss_hot, 353 mV at tt, 437 mV at ff_hot_1v62 and 679 mV at ff_hot.
+
+The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain they are 0.34 mV to 0.43 mV rms, over the plan's 0.3 mV, with the mux tails the largest part (doc/failures.rst, Output capacitors and the noise budget).
+
+The image row runs 20 fixed mismatch seeds at ss_cold through short decks of the whole sampled path. Their random sampling skew reaches 45 ps and their path gain difference 0.3 %, so the worst seed sits 0.55 dB inside the row, and the offset difference between the pairs gives an fs/2 tone of -20.9 dBc at the worst seed, which no row judges and the planned trim must cover. Every row that is missed is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts.
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/ run by `signoff`, with a post script in measure/ where it writes a record. The whole-circuit benches drive INP and INN through 200 ohm at 0.4 V common mode, load each output with 0.5 pF, feed 10 uA into IBIAS from a mirror on a supply of its own, start with EN low and use nothing from before READY.
+
+| bench | circuit | figures |
+|---|---|---|
+| sfdr | whole circuit, 0.6 Vpp at 19.0625 MHz, 128 samples | sfdr_db, aperture_ns, gain, hd2_dbc, hd3_dbc, image_dbc, held_hd3_dbc |
+| feedthrough | whole circuit, CLK stopped low after READY so that pair A holds | feedthrough_db (the worse of held_db and out_db), held_db, out_db, path_gain |
+| power, sleep, wake | whole circuit | power_mw, idd_ua, settle_ns and ready_margin_ns (EN early and late in the clock period) |
+| headroom | whole circuit, 0.3 V differential DC of each polarity | tail_vsd_v, held_cm_min_v, held_cm_max_v, margin_v |
+| switch | core with the real mux and bias, both pairs, so that its record is the same 40 MS/s record as the sfdr bench | held_hd3_dbc, held_gain, lift_mv, ron_ohm_025, ron_ohm_055, ron_ratio |
+| mux | mux, bias and lift driver, held inputs at the lifted common mode, full scale and 1.1 times full scale | gain_a, gain_b, hd3_dbc, hd3_over_dbc, vbp_error_mv, off_na |
+| edge_driver | edge driver with estimated loads | skew_ps, overlap_ps, gap_ns, gap_max_ns, delay_a_ns, delay_b_ns |
+| noise | .noise of the tracking path and of the mux | output_uv, input_uv and each contribution, as an estimate |
+| image (command) | core, mux and bias per mismatch seed at ss_cold | image_dbc, fs2_dbc, gain_mismatch_pct, skew_ps |
+
+The planted fault tests/faults/switch_body_to_vss.patch ties the body transistor of the switch to VSS, the plain switch that this design replaces, and must fail the switch bench's on-resistance ratio.
 
 ## Use
 
@@ -56,11 +83,11 @@ make sfdr
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. On the 8-core design machine the whole of `.ci/run` took 301 s on 2026-12-23, of which the sign-off run took 294 s; the sfdr bench, the longest, takes about 3.5 minutes a corner.
+The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. On the 8-core design machine the sign-off run took about 14 minutes on 2026-12-24; the sfdr bench, the longest, takes about 5 minutes a corner.
 
 ## Layout
 
-Nothing is drawn yet. The drawn block will be core: the four switches with their dummies and body transistors, the common-centroid hold capacitors and the edge driver, in one Magic script, so that the phase wires to both pairs are drawn alike. Once drawn, core is listed in the sign-off configuration as the drawn block in place of its leaf cells, and the sfdr, feedthrough and image benches take its extracted netlist and fail without it, because a skew of 30 ps between the phase wires would give an image near -55 dBc that no schematic bench sees. The mux, bias, clamp and controller stay schematic with estimated wire loads.
+Nothing is drawn yet. The drawn block will be core: the four switches with their dummies and body transistors, the common-centroid hold capacitors, the lift driver and the edge driver, in one Magic script, so that the phase wires to both pairs are drawn alike. Once drawn, core is listed in the sign-off configuration as the drawn block in place of its leaf cells, and the sfdr, feedthrough, switch and image benches take its extracted netlist and fail without it, because a skew of 30 ps between the phase wires would give an image near -55 dBc that no schematic bench sees. The mux, bias, clamp and controller stay schematic with estimated wire loads.
 
 ## Repository
 
@@ -71,6 +98,6 @@ Nothing is drawn yet. The drawn block will be core: the four switches with their
 | rtl/ | wake_ctrl in SystemVerilog, its synthesis script and the netlister that writes it as kit cells |
 | benches/ | ngspice benches |
 | measure/ | the measurements that the benches' post scripts run |
-| tests/ | tests of the measurements |
+| tests/ | tests of the measurements, their cases and the planted faults |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | doc/ | design review and design failures |
