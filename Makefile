@@ -1,8 +1,9 @@
 CELLS := dbb_switch hold_caps edge_driver mux bias out_clamp
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/wake_ctrl.spice
 PYTHON ?= python3
+CROSSING_BENCHES ?= sfdr mux edge_driver
 
-.PHONY: all netlists logic test signoff sfdr clean
+.PHONY: all netlists logic test signoff sfdr crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -33,3 +34,6 @@ build/netlists/wake_ctrl.spice: build/logic/wake_ctrl.json rtl/netlist_spice.py
 
 sfdr: netlists
 	signoff sim signoff/trackhold.toml sfdr --corner tt
+
+crossings: netlists
+	crossings/run $(CROSSING_BENCHES)

@@ -15,11 +15,11 @@ RCLK clk_src clk 50
 
 XDUT clk drive_en pha phab phb phbb sela selab selb selbb bias_en vdd 0 edge_driver
 
-* switch gates with their wires, dummies, mux select lines
+* switch gates with their wires, dummies with the lift driver, mux select lines
 CPHA pha 0 100f
 CPHB phb 0 100f
-CPHAB phab 0 60f
-CPHBB phbb 0 60f
+CPHAB phab 0 70f
+CPHBB phbb 0 70f
 CSELA sela 0 30f
 CSELAB selab 0 30f
 CSELB selb 0 30f
