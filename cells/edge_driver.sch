@@ -89,7 +89,7 @@ T {CC: 12 um square, large against the receiver gates, so that rcv_in
 follows about 0.9 of the CLK swing around the receiver threshold
 MPRR, MNRR: quarter-size replica of MPR and MNR, sets vref at the threshold
 RB: 80 um, with CC a 20 ns time constant, settled long before READY
-R2: 950 um against RB, lifts rcv_in about 70 mV above vref at tt
+R2: 950 um against RB, lifts rcv_in about 60 mV above vref
 to cancel the slower rise of clk_n; MPRS opens it in sleep
 MPR, MNR: L 0.35, lvt pmos three times the nmos keeps both edges
 of clk_n alike from cold to hot
@@ -445,8 +445,9 @@ RSA: 10 um, about 9 kohm into the gate stack, a delay that spreads less
 over the corners than a gate delay
 MNDA: 1 um, a narrower diode moves the trip near VDD at ss, -40 C,
 where the phases start to overlap} 4760 -230 0 0 0.2 0.2 {}
-T {low_a and low_b rest one threshold above VSS, not at VSS,
-while their gate is high, which the gates they drive tolerate} 4760 540 0 0 0.2 0.2 {}
+T {low_a and low_b rest at 0.43 V to 0.66 V, not at VSS, while their gate is high.
+The nmos they drive are then near threshold, but each of their stacks is held
+off by its clock or hold input in that phase.} 4760 540 0 0 0.2 0.2 {}
 
 T {mux select} 5460 -720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5500 -550 0 0 {name=MPHAA W=1 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
