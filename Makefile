@@ -2,7 +2,7 @@ CELLS := dbb_switch hold_caps lift_driver edge_driver mux bias out_clamp
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/wake_ctrl.spice
 PYTHON ?= python3
 
-.PHONY: all netlists logic test signoff sfdr clean
+.PHONY: all netlists logic test signoff sfdr clean layout layout-png layout-check
 all: netlists
 
 netlists: $(NETLISTS)
@@ -33,3 +33,24 @@ build/netlists/wake_ctrl.spice: build/logic/wake_ctrl.json rtl/netlist_spice.py
 
 sfdr: netlists
 	signoff sim signoff/trackhold.toml sfdr --corner tt
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1
+	@cat build/layout/core.drc
+
+# the switch as drawn has no well diode and no VSS pin
+build/drawn/dbb_switch.spice: build/netlists/dbb_switch.spice
+	@mkdir -p $(@D)
+	sed -e '/^D1 /d' -e '/^\*\.iopin VSS/d' -e 's/^\(\*\*\.subckt dbb_switch .*\) VSS$$/\1/' $< > $@
+
+layout-check: layout build/drawn/dbb_switch.spice build/netlists/hold_caps.spice
+	signoff extract layout/draw.toml hold_caps dbb_switch core_drawn
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
