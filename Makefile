@@ -35,10 +35,9 @@ build/netlists/wake_ctrl.spice: build/logic/wake_ctrl.json rtl/netlist_spice.py
 sfdr: netlists
 	signoff sim signoff/trackhold.toml sfdr --corner tt
 
-<<<<<<< HEAD
 crossings: netlists
 	crossings/run $(CROSSING_BENCHES)
-=======
+
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -59,4 +58,3 @@ layout-check: layout build/drawn/dbb_switch.spice build/netlists/hold_caps.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
->>>>>>> layout
