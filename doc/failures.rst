@@ -58,3 +58,12 @@ Output capacitors and the noise budget
 
 Switch width and the held node
    With a 24 um switch the held node's third harmonic in the switch bench was -73.8 dBc at ff, 85 C, 1.62 V against -74 dBc. A 32 um switch gave -76.2 dBc there but -69.4 dBc at ss, -40 C, where the heavier gate load slows the sampling edge and the switch opens at an instant that depends on the input. A 28 um switch gave -74.4 dBc at ff, 85 C, 1.62 V, but -65.4 dBc at ss, -40 C and a held image of -62.3 dBc at tt, so the figure does not follow the width smoothly and the cause at ss, -40 C is not yet found. The switch stays at 24 um, and the row stays on the pending list at -73.8 dBc after these two attempts.
+
+Edge driver skew at sf and fs
+   With the inverter receiver the sampling skew in the driver bench reached -30 ps at sf, 1.62 V, -40 C and at sf, 1.98 V, -40 C, -12 ps at ss, 1.98 V, -40 C and +12 ps at fs, 1.62 V, 85 C, against the 8 ps budget, because the inverter's threshold moves by -200 mV to +70 mV at sf and fs and its pmos-driven edge is slower than its nmos-driven one by an amount that changes with temperature. A receiver AC-coupled through a 12 um MIM capacitor onto the threshold of a quarter-size replica, with a pmos three times the nmos and no keeper, held the skew to -6.7 ps to +7.2 ps over the five corners and 18 crossings in the driver bench. In the whole circuit, though, it gave 7 ps to 12 ps of skew and 0.13 % of path gain difference between the pairs, and the SFDR fell to 62.4 dB at tt (image -62.4 dBc) and to 62.7 dB at ss, 85 C, and the held node's third harmonic at ss, -40 C rose from -76 dBc to -67 dBc. Its non-overlap gap was 0.1 ns shorter, which starts the lift sooner after the switch gate falls. That receiver was taken back, and the skew at sf and fs stays as the crossings record shows.
+
+Edge driver non-overlap window
+   Gate delays spread by about 2.3 between ff, 85 C and ss, -40 C, and a 0.2 ns to 0.3 ns window allows only 1.5. Three attempts are recorded in the driver_gap_max row: a faster sense and gate stack (0.14 ns to 0.34 ns), a sense nmos over a diode-connected nfet (0.21 ns to 0.39 ns, and a 0.42 um diode made the phases overlap by 0.13 ns at ss, -40 C), and the diode sense with a 10 um poly resistor into the gate stack (0.21 ns to 0.37 ns). The third came with the receiver above and was taken back with it, so the gap is 0.27 ns to 0.61 ns, with no overlap at any corner.
+
+Random sampling skew
+   Twenty mismatch seeds of the edge driver bench at ss, -40 C give a sampling skew of -31 ps to +32 ps, a sigma of about 17 ps against the 10 ps budget, and the image bench's worst seed is -50.55 dBc against the -50 dBc row. Four times the width in the 12 delay-chain inverters did not help (sigma 21.6 ps) and moved the nominal skew by 60 ps, so the spread comes from elsewhere in the two paths. The row is met, with 0.55 dB to spare.
