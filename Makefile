@@ -1,7 +1,7 @@
 CELLS := dbb_switch hold_caps lift_driver edge_driver mux bias out_clamp
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/wake_ctrl.spice
 PYTHON ?= python3
-CROSSING_BENCHES ?= sfdr mux edge_driver
+CROSSING_BENCHES ?= sfdr switch mux edge_driver
 
 .PHONY: all netlists logic test signoff sfdr crossings clean layout layout-png layout-check
 all: netlists

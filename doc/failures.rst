@@ -67,3 +67,6 @@ Edge driver non-overlap window
 
 Random sampling skew
    Twenty mismatch seeds of the edge driver bench at ss, -40 C give a sampling skew of -31 ps to +32 ps, a sigma of about 17 ps against the 10 ps budget, and the image bench's worst seed is -50.55 dBc against the -50 dBc row. Four times the width in the 12 delay-chain inverters did not help (sigma 21.6 ps) and moved the nominal skew by 60 ps, so the spread comes from elsewhere in the two paths. The row is met, with 0.55 dB to spare.
+
+First cut of the drawn core
+   The local interconnect around the well ring's n-taps overlapped each contact by 0.07 um where the rule asks 0.08 um, 32 DRC errors in core; it is now as wide as the tap diffusion. The lift lines' extension into the lift driver's region first stopped short of the array's trunks, and LVS found two orphan nets of two bottom plates each. Magic extracts the p-well to deep n-well junction as 12.6 fF of wire capacitance per switch, not as a diode, and the drawn p-well is 89 um^2 against the 144 um^2 typed into the switch schematic, so LVS of the drawn switch runs against its netlist without that diode until the schematic is made to agree.

@@ -83,11 +83,13 @@ make sfdr
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. On the 8-core design machine the sign-off run took about 14 minutes on 2026-12-24; the sfdr bench, the longest, takes about 5 minutes a corner.
+The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the sign-off run took about 14 minutes on 2026-12-24; the sfdr bench, the longest, takes about 5 minutes a corner.
 
 ## Layout
 
-Nothing is drawn yet. The drawn block will be core: the four switches with their dummies and body transistors, the common-centroid hold capacitors, the lift driver and the edge driver, in one Magic script, so that the phase wires to both pairs are drawn alike. Once drawn, core is listed in the sign-off configuration as the drawn block in place of its leaf cells, and the sfdr, feedthrough, switch and image benches take its extracted netlist and fail without it, because a skew of 30 ps between the phase wires would give an image near -55 dBc that no schematic bench sees. The mux, bias, clamp and controller stay schematic with estimated wire loads.
+The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout, `make layout-check` runs the match of the drawn part through `signoff extract` with the scratch configuration layout/draw.toml, and `make layout-png` draws the picture below. So far it holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A and the phase wires to both pairs are drawn alike, and the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units. Magic finds no DRC error in it, and the drawn part matches its netlist. The lift driver and the edge driver are not drawn yet, core is not yet the drawn block of the sign-off configuration, and every figure above is from the schematic. Once it is, sfdr, feedthrough, switch and image take its extracted netlist and fail without it.
+
+![core as drawn so far](doc/core_layout.png)
 
 ## Repository
 
@@ -100,4 +102,6 @@ Nothing is drawn yet. The drawn block will be core: the four switches with their
 | measure/ | the measurements that the benches' post scripts run |
 | tests/ | tests of the measurements, their cases and the planted faults |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the crossings record and the layout picture |
+| layout/ | the Magic script of the drawn core and its scratch match configuration |
+| crossings/ | the configuration and runner of `make crossings` |
