@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from measure.waveform import (MeasureError, check_ready, crossings, decibels, fit_tone, fit_waveform,
-                              read_record, run, supply_voltage, value_at)
+from measure.waveform import (MeasureError, add_sample_options, check_ready, decibels, fit_tone, fit_waveform,
+                              read_record, run, sample_reads, supply_voltage, value_at)
 
 COLUMNS = ["v(outp)", "v(outn)", "v(srcp)", "v(srcn)", "v(clk)", "v(ready)"]
 HELD = ["v(xdut.hap)", "v(xdut.han)", "v(xdut.hbp)", "v(xdut.hbn)"]
@@ -28,18 +28,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     level = vdd / 2
 
     # samples and the edges that open them
-    edges = crossings(time, record["v(clk)"], level)
-    if edges.size < discard + keep:
-        raise MeasureError(f"{edges.size} clock edges, {discard + keep} needed")
-    chosen = np.arange(discard, discard + keep)
-    reads = edges[chosen] - read
-    opens = edges[chosen - 1]
-    if np.any(reads <= opens):
-        raise MeasureError("a read falls before the edge that opens its half period")
-    spacing = np.diff(reads)
-    mean_spacing = (reads[-1] - reads[0]) / (keep - 1)
-    if np.any(np.abs(spacing - mean_spacing) > 0.2 * mean_spacing):
-        raise MeasureError("the kept clock edges are not evenly spaced")
+    _, _, reads, opens, mean_spacing = sample_reads(time, record["v(clk)"], level, discard, keep, read)
     check_ready(time, record["v(ready)"], level, reads[0], reads[-1], "the first kept sample")
 
     output = value_at(time, record["v(outp)"] - record["v(outn)"], reads)
@@ -92,12 +81,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.sfdr",
                                      description="SFDR, gain and aperture of the track-and-hold output")
-    parser.add_argument("file")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--fin", type=float, default=19.0625e6)
-    parser.add_argument("--discard", type=int, default=16)
-    parser.add_argument("--keep", type=int, default=128)
-    parser.add_argument("--read", type=float, default=0.5e-9)
+    add_sample_options(parser)
     args = parser.parse_args(argv)
     return run(parser.prog, lambda: measure(args.file, supply_voltage(args.vdd), args.fin,
                                             args.discard, args.keep, args.read))

@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 from measure.sfdr import aliased_bin
-from measure.waveform import (MeasureError, crossings, decibels, fit_tone, fit_waveform, read_record, run,
-                              supply_voltage, value_at)
+from measure.waveform import (MeasureError, add_sample_options, crossings, decibels, fit_tone, fit_waveform,
+                              read_record, run, sample_reads, supply_voltage, value_at)
 
 COLUMNS = ["v(hap)", "v(han)", "v(hbp)", "v(hbn)", "v(srcp)", "v(srcn)", "v(clk)"]
 
@@ -21,21 +21,10 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     level = vdd / 2
 
     # edges that end each hold
-    edges = crossings(time, record["v(clk)"], level)
-    if edges.size < discard + keep:
-        raise MeasureError(f"{edges.size} clock edges, {discard + keep} needed")
+    edges, chosen, reads, opens, mean_spacing = sample_reads(time, record["v(clk)"], level, discard, keep, read)
     rising = np.isin(edges, crossings(time, record["v(clk)"], level, "rise"))
-    chosen = np.arange(discard, discard + keep)
     if np.any(rising[chosen][1:] == rising[chosen][:-1]):
         raise MeasureError("the kept clock edges do not alternate between rising and falling")
-    reads = edges[chosen] - read
-    opens = edges[chosen - 1]
-    if np.any(reads <= opens):
-        raise MeasureError("a read falls before the edge that opens its half period")
-    spacing = np.diff(reads)
-    mean_spacing = (reads[-1] - reads[0]) / (keep - 1)
-    if np.any(np.abs(spacing - mean_spacing) > 0.2 * mean_spacing):
-        raise MeasureError("the kept clock edges are not evenly spaced")
 
     # pair A holds while CLK is low, so a rising edge ends its hold
     held_a = value_at(time, record["v(hap)"] - record["v(han)"], reads)
@@ -85,12 +74,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.switch",
                                      description="held-node distortion, gain and lift of the clocked switch pairs")
-    parser.add_argument("file")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--fin", type=float, default=19.0625e6)
-    parser.add_argument("--discard", type=int, default=16)
-    parser.add_argument("--keep", type=int, default=128)
-    parser.add_argument("--read", type=float, default=0.5e-9)
+    add_sample_options(parser)
     args = parser.parse_args(argv)
     return run(parser.prog, lambda: measure(args.file, supply_voltage(args.vdd), args.fin,
                                             args.discard, args.keep, args.read))

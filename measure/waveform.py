@@ -131,6 +131,31 @@ def crossings(time, values, level, direction="both"):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def sample_reads(time, clock, level, discard, keep, read):
+    edges = crossings(time, clock, level)
+    if edges.size < discard + keep:
+        raise MeasureError(f"{edges.size} clock edges, {discard + keep} needed")
+    chosen = np.arange(discard, discard + keep)
+    reads = edges[chosen] - read
+    opens = edges[chosen - 1]
+    if np.any(reads <= opens):
+        raise MeasureError("a read falls before the edge that opens its half period")
+    spacing = np.diff(reads)
+    mean_spacing = (reads[-1] - reads[0]) / (keep - 1)
+    if np.any(np.abs(spacing - mean_spacing) > 0.2 * mean_spacing):
+        raise MeasureError("the kept clock edges are not evenly spaced")
+    return edges, chosen, reads, opens, mean_spacing
+
+
+def add_sample_options(parser):
+    parser.add_argument("file")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--fin", type=float, default=19.0625e6)
+    parser.add_argument("--discard", type=int, default=16)
+    parser.add_argument("--keep", type=int, default=128)
+    parser.add_argument("--read", type=float, default=0.5e-9)
+
+
 def value_at(time, values, instants):
     instants = np.asarray(instants, dtype=float)
     if np.any(instants < time[0]) or np.any(instants > time[-1]):
