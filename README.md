@@ -54,7 +54,7 @@ In the sfdr runs the third harmonic is -77.2 dBc at tt, -76.5 at ss_cold, -75.3 
 
 The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain they are 0.34 mV to 0.43 mV rms, over the plan's 0.3 mV, with the mux tails the largest part (doc/failures.rst, Output capacitors and the noise budget).
 
-The image row runs 20 fixed mismatch seeds at ss_cold through short decks of the whole sampled path. Their random sampling skew reaches 45 ps and their path gain difference 0.3 %, so the worst seed sits 0.55 dB inside the row, and the offset difference between the pairs gives an fs/2 tone of -20.9 dBc at the worst seed, which no row judges and the planned trim must cover. Every row that is missed is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts.
+The image row runs 20 fixed mismatch seeds at ss_cold through short decks of the whole sampled path. Their random sampling skew reaches 45 ps and their path gain difference 0.3 %, so the worst seed sits 0.55 dB inside the row, and the offset difference between the pairs gives an fs/2 tone of -20.9 dBc at the worst seed, which no row judges and the planned trim must cover. Outside the locked corners, `make crossings` (doc/crossings.rst) finds the SFDR below 60 dB at nine of 18 crossings, 54.0 dB at worst at sf, 1.62 V, -40 C, each time set by the image of the edge driver's sampling skew, which reaches -30 ps at sf and +13 ps at fs. Every row that is missed, and these crossings, are in signoff/pending with their figures and reasons, and doc/failures.rst keeps the attempts.
 
 ## Benches
 
