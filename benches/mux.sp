@@ -14,7 +14,7 @@ venb bias_enb 0 0
 xbias ibias vbp vbpt bias_en bias_enb vdd vss bias
 
 * held common mode: the input common mode plus the lift that the lift driver gives at this corner,
-* times 0.93, the hold capacitor's share of the held node that the headroom bench shows at tt
+* times 0.93, the share of the lift that reaches the held node in the whole circuit at tt (0.35 V of 0.37 V)
 vphab phab 0 {vdd}
 vphbb phbb 0 {vdd}
 xlift phab phbb lifta liftb vbp vdd vss lift_driver

@@ -11,7 +11,7 @@ C {opin.sym} -400 -540 0 0 {name=p4 lab=LIFTB}
 C {ipin.sym} -400 -520 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=VSS}
-T {lift level: VDD less the mux tail's 0.31 V at the input peak, less a replica input device's Vsg, less a follower's Vgs} 0 -300 0 0 0.2 0.2 {}
+T {lift level: VDD less the mux tail's 0.34 V at the input peak, less a replica input device's Vsg, less a follower's Vgs} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 W=26 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=NREF}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=VBP}

@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - C3
      - A track time-constant budget of 0.4 ns capped the hold capacitor near 1 pF, although the product of on-resistance and capacitance sets the switch distortion.
      - A budget that blocks the fix
-     - The budget is gone. The hold capacitor stays at 1.1 pF with the 24 um switch, since the held node meets its row at that size.
+     - The budget is gone. The hold capacitor stays at 1.1 pF with the 24 um switch, because 28 um and 32 um switches lost more at ss, -40 C than they gained at ff, 85 C, 1.62 V, where the held node misses its row by 0.2 dB.
      - switch bench (switch_held_hd3 at every corner, ron_ohm_025, ron_ohm_055, switch_ron_ratio)
    * - C4
      - The first circuit's sfdr bench gave 44.3 dB at ff, 85 C, 1.62 V, outside the four locked corners, and the image rose to -57 dBc at sf and at ss, 1.98 V, -40 C.
