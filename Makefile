@@ -53,8 +53,8 @@ build/drawn/dbb_switch.spice: build/netlists/dbb_switch.spice
 	@mkdir -p $(@D)
 	sed -e '/^D1 /d' -e '/^\*\.iopin VSS/d' -e 's/^\(\*\*\.subckt dbb_switch .*\) VSS$$/\1/' $< > $@
 
-layout-check: layout build/drawn/dbb_switch.spice build/netlists/hold_caps.spice
-	signoff extract layout/draw.toml hold_caps dbb_switch core_drawn
+layout-check: layout build/drawn/dbb_switch.spice build/netlists/hold_caps.spice build/netlists/lift_driver.spice
+	signoff extract layout/draw.toml hold_caps dbb_switch lift_driver core_drawn
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp

@@ -4,8 +4,13 @@ snap internal
 
 proc um {value} { expr {round($value * 200.0)} }
 
+# x is negated while the mirrored half of a block is drawn
+set mirror 1
+
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    set x1 [expr {$::mirror * $x1}]
+    set x2 [expr {$::mirror * $x2}]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -28,6 +33,10 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 proc place {cell x y {orientation 0}} {
+    if {$::mirror < 0} {
+        set x [expr {-$x}]
+        set orientation [dict get {0 0h 0h 0} $orientation]
+    }
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell $orientation child 0 0
 }
@@ -260,6 +269,231 @@ pin PHI metal3 1.9 2.1 2.3 2.6
 pin PHIB metal3 5.9 2.1 6.3 2.6
 pin DNW metal1 [expr {$wx1 - 0.95}] -0.5 [expr {$wx1 - 0.45}] 0.5
 
+# rectangles of a generated device, by layer, in um
+proc shapes {cell} {
+    load $cell
+    set here [pwd]
+    cd $::build
+    save $cell
+    cd $here
+    set file [open $::build/$cell.mag]
+    set layer ""
+    set found {}
+    set scale 100.0
+    foreach line [split [read $file] \n] {
+        if {[lindex $line 0] eq "magscale"} { set scale [expr {100.0 * [lindex $line 2] / [lindex $line 1]}] }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lindex $line 0] eq "rect"} {
+            dict lappend found $layer [lmap v [lrange $line 1 4] {expr {$v / $scale}}]
+        }
+    }
+    close $file
+    return $found
+}
+
+proc span {rects index} {
+    set values [lmap r $rects {lindex $r $index}]
+    list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+}
+
+# strap rails, channel tracks and ring tops, from the top edge of the driver down
+set rail_vdd -4.2
+set rail_vss -40.4
+set top_p -5.2
+set top_n -22.6
+set tracks {NREF -16.2 GREP -17.1 SREP -18.0 TRACK -18.9 FEED -19.8 LIFT -20.7 PHAB -21.6}
+set taps {}
+
+proc target {net} {
+    if {$net in {VDD VSS}} { return [set ::rail_[string tolower $net]] }
+    return [dict get $::tracks $net]
+}
+
+# vertical m3 from a strap or gate to its rail or track
+proc riser {net x y} {
+    set end [target $net]
+    rect metal3 [expr {$x - 0.25}] [expr {min($y, $end)}] [expr {$x + 0.25}] [expr {max($y, $end)}]
+    via23 $x $y
+    if {$net in {VDD VSS}} {
+        via13 $x $end
+    } else {
+        via23 $x $end
+        dict lappend ::taps $net [expr {$::mirror * $x}]
+    }
+}
+
+# one transistor with its nets per diffusion column, tapped to its rail, gate comb on the +x side
+proc transistor {device x row nets gate} {
+    lassign $device cell found
+    set contacts [concat {*}[lmap layer {ndiffc pdiffc} {expr {[dict exists $found $layer] ? [dict get $found $layer] : {}}}]]
+    set columns [lsort -real [lmap r $contacts {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
+    lassign [span $contacts 1] diff_low
+    lassign [span $contacts 3] - diff_high
+    lassign [span [dict get $found locali] 2] - ring_x
+    lassign [span [dict get $found locali] 1] ring_low
+    lassign [span [dict get $found locali] 3] - ring_top
+    set y [expr {[set ::top_$row] - $ring_top}]
+    set rail [expr {$row eq "n" ? $::rail_vss : $::rail_vdd}]
+    set toward [expr {$row eq "n" ? 1 : -1}]
+    place $cell $x $y
+
+    # ring to its rail
+    set mid [expr {($diff_low + $diff_high) / 2.0}]
+    set ring_row {}
+    foreach r [dict get $found viali] {
+        if {([lindex $r 1] - $mid) * $toward < -($diff_high - $mid) - 0.3} { lappend ring_row $r }
+    }
+    lassign [span $ring_row 0] ring_left
+    lassign [span $ring_row 2] - ring_right
+    lassign [span $ring_row 1] ring_y
+    rect metal1 [expr {$x + $ring_left}] [expr {$y + $ring_y}] [expr {$x + $ring_right}] $rail
+
+    # source and drain straps
+    set outside [expr {[llength $columns] == 2 || $diff_high - $diff_low < 1.9}]
+    set offset [expr {$diff_high - $diff_low < 1.9 ? 0.27 : 0.45}]
+    set height [expr {$diff_high - $diff_low < 1.9 ? 0.4 : 0.5}]
+    set order [lsort -unique $nets]
+    if {[lindex $order 0] ne [lindex $nets 0]} { set order [lreverse $order] }
+    foreach net $order side {-1 1} {
+        set strap_y [expr {$y + $mid + $side * $toward * $offset}]
+        set xs {}
+        foreach column $columns name $nets {
+            if {$name ne $net} continue
+            set column_x [expr {$x + $column}]
+            lappend xs $column_x
+            rect metal1 [expr {$column_x - 0.16}] [expr {$strap_y - 0.18}] [expr {$column_x + 0.16}] [expr {$strap_y + 0.18}]
+            square via1 $column_x $strap_y 0.26
+        }
+        if {$outside} {
+            set riser_x [expr {$x + ($side < 0 ? -$ring_x - 0.9 : $ring_x + 1.3)}]
+        } else {
+            set riser_x [expr {$side < 0 ? [lindex $xs 0] : [lindex $xs end]}]
+        }
+        lappend xs $riser_x
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$strap_y - $height / 2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$strap_y + $height / 2}]
+        riser $net $riser_x $strap_y
+    }
+
+    # gate comb
+    set comb [expr {$x + $ring_x + 0.45}]
+    set rows {}
+    foreach pad [dict get $found polycont] {
+        dict lappend rows [expr {[lindex $pad 1] > $mid ? "top" : "bottom"}] $pad
+    }
+    set ends {}
+    dict for {key pads} $rows {
+        lassign [span $pads 0] pad_left
+        lassign [span $pads 1] pad_low
+        lassign [span $pads 3] - pad_high
+        set low [expr {$y + $pad_low - 0.03}]
+        set high [expr {$y + $pad_high + 0.03}]
+        rect metal1 [expr {$x + $pad_left - 0.06}] $low [expr {$comb + 0.15}] $high
+        dict set ends $key [expr {($low + $high) / 2.0}]
+    }
+    # the comb's via sits just past the ring, clear of the straps and gate rows
+    set gate_y [expr {$toward > 0 ? $y + $ring_top + 0.3 : $y + $ring_low - 0.3}]
+    set gate_ys [concat [dict values $ends] $gate_y]
+    rect metal1 [expr {$comb - 0.15}] [tcl::mathfunc::min {*}$gate_ys] [expr {$comb + 0.15}] [tcl::mathfunc::max {*}$gate_ys]
+    via12 $comb $gate_y
+
+    # the bias input leaves through the top edge, not through a track
+    if {$gate eq "VBP"} {
+        via23 $comb $gate_y
+        rect metal3 [expr {$comb - 0.2}] $gate_y [expr {$comb + 0.2}] 0
+        return
+    }
+    riser $gate $comb $gate_y
+}
+
+proc kit {type args} {
+    set cell [device $type viagt 100 viagb 100 {*}$args]
+    return [list $cell [shapes $cell]]
+}
+
+# lift driver devices
+set switch_n [kit sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1]
+set pull_down [kit sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 4]
+set follower [kit sky130_fd_pr__nfet_01v8 w 15 l 0.5 nf 4]
+set sink [kit sky130_fd_pr__nfet_01v8 w 1 l 1 nf 2]
+set mirror_n [kit sky130_fd_pr__nfet_01v8 w 8 l 1 nf 2]
+set switch_p [kit sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1]
+set feed [kit sky130_fd_pr__pfet_01v8 w 8 l 0.2 nf 1]
+# the 26 um reference source is folded into four fingers to fit the row height
+set source_p [kit sky130_fd_pr__pfet_01v8 w 6.5 l 0.5 nf 4]
+set replica [kit sky130_fd_pr__pfet_01v8_lvt w 5 l 0.35 nf 1]
+# the generator takes no 1 um width of its own, so its limits are widened to the schematic's
+set resistor [kit sky130_fd_pr__res_high_po_0p69 w 1.0 wmax 1.0 l 55 guard 0]
+load lift_driver -silent
+
+# bias: reference, replica and resistor shared by both pairs
+lassign [span [dict get [lindex $source_p 1] locali] 2] - source_ring
+transistor $source_p [expr {-$source_ring - 0.45}] p {VDD NREF VDD NREF VDD} VBP
+transistor $replica 4.0 p {SREP GREP} GREP
+transistor $mirror_n -7.5 n {VSS NREF VSS} NREF
+transistor $mirror_n 7.5 n {VSS GREP VSS} NREF
+
+set resistor_y -1.8
+place [lindex $resistor 0] 0 $resistor_y 90
+set ends [lmap r [dict get [lindex $resistor 1] metal1] {expr {abs(([lindex $r 1] + [lindex $r 3]) / 2.0)}}]
+set resistor_end [tcl::mathfunc::max {*}$ends]
+rect metal1 [expr {-$resistor_end - 0.2}] $rail_vdd [expr {-$resistor_end + 0.2}] $resistor_y
+via13 $resistor_end $resistor_y
+rect metal3 [expr {$resistor_end - 0.2}] [dict get $tracks SREP] [expr {$resistor_end + 0.2}] $resistor_y
+via23 $resistor_end [dict get $tracks SREP]
+dict lappend taps SREP $resistor_end
+
+# pair A on the left, pair B its mirror image
+foreach sign {1 -1} {
+    set mirror $sign
+    set taps [dict remove $taps TRACK FEED LIFT PHAB]
+    transistor $switch_n -38.5 n {VSS TRACK} PHAB
+    transistor $pull_down -32.3 n {VSS LIFT VSS LIFT VSS} TRACK
+    transistor $follower -26.5 n {LIFT FEED LIFT FEED LIFT} GREP
+    transistor $sink -19.0 n {VSS LIFT VSS} NREF
+    transistor $switch_p -38.5 p {VDD TRACK} PHAB
+    transistor $feed -33.5 p {VDD FEED} TRACK
+
+    # pair tracks, the lift out to its trunk and the phase in from the left edge
+    foreach net {TRACK FEED LIFT PHAB} {
+        set xs [lmap v [dict get $taps $net] {expr {$sign * $v}}]
+        if {$net eq "LIFT"} { lappend xs -41.6 }
+        if {$net eq "PHAB"} { lappend xs -47.2 }
+        set track_y [dict get $tracks $net]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$track_y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$track_y + 0.25}]
+    }
+    via12 -41.6 [dict get $tracks LIFT]
+    rect metal1 -42.0 [dict get $tracks LIFT] -41.2 0
+    via23 -47.2 [dict get $tracks PHAB]
+    via34 -47.2 [dict get $tracks PHAB]
+    rect metal4 -47.5 [dict get $tracks PHAB] -46.9 0
+
+    # supplies out to the trunks
+    rect metal1 -40.6 [expr {$rail_vdd - 0.5}] 0 [expr {$rail_vdd + 0.5}]
+    via12 -40.3 $rail_vdd
+    rect metal2 -45.85 [expr {$rail_vdd - 0.25}] -40.3 [expr {$rail_vdd + 0.25}]
+    via23 -45.6 $rail_vdd
+    via34 -45.6 $rail_vdd
+    rect metal4 -45.9 $rail_vdd -45.3 0
+    rect metal1 -43.6 [expr {$rail_vss - 0.5}] 0 [expr {$rail_vss + 0.5}]
+    rect metal1 -43.6 $rail_vss -42.8 0
+}
+set mirror 1
+
+# shared tracks
+foreach net {NREF GREP SREP} {
+    set xs [dict get $taps $net]
+    set track_y [dict get $tracks $net]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$track_y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$track_y + 0.25}]
+}
+
+pin LIFTA metal1 -42.0 -0.6 -41.2 0
+pin LIFTB metal1 41.2 -0.6 42.0 0
+pin PHAB metal4 -47.5 -0.6 -46.9 0
+pin PHBB metal4 46.9 -0.6 47.5 0
+pin VDD metal4 -45.9 -0.6 -45.3 0
+pin VSS metal1 -43.6 -0.6 -42.8 0
+pin VBP metal3 -0.2 -0.6 0.2 0
+
 # core
 load core -silent
 
@@ -354,6 +588,24 @@ foreach {net x} {LIFTA -41.6 LIFTB 41.6} {
 rect metal3 -0.25 [expr {$lift_top - 0.5}] 0.25 $lift_top
 pin VBP metal3 -0.25 [expr {$lift_top - 0.5}] 0.25 $lift_top
 
+place lift_driver 0 $lift_top
+foreach x [list -$trunk_x_vss $trunk_x_vss] {
+    rect metal1 [expr {$x - 0.4}] $lift_top [expr {$x + 0.4}] $vss_low
+}
+
+# inverted phases down the sides to the lift driver, VDD beside them
+foreach sign {1 -1} {
+    set mirror $sign
+    rect metal4 -47.5 79.5 [switch_x AP 6.1] 80.1
+    rect metal4 -47.5 $lift_top -46.9 80.1
+    rect metal4 -45.9 $lift_top -45.3 $switch_y
+    via34 -45.6 $switch_y
+    via23 -45.6 $switch_y
+    via12 -45.6 $switch_y
+    rect metal1 -45.6 [expr {$switch_y - 0.5}] [switch_x AP $ring_in] [expr {$switch_y + 0.5}]
+}
+set mirror 1
+
 # edge driver region above the phase lines: its own ports end at its top edge
 set driver_top 116.0
 set x -27.0
@@ -371,7 +623,7 @@ drc catchup
 set errors [drc list count total]
 puts "drc errors: $errors"
 set report [open $build/core.drc w]
-foreach cell {hold_caps dbb_switch core} {
+foreach cell {hold_caps dbb_switch lift_driver core} {
     load $cell
     select top cell
     drc check
