@@ -66,7 +66,7 @@ Edge driver non-overlap window
    Gate delays spread by about 2.3 between ff, 85 C and ss, -40 C, and a 0.2 ns to 0.3 ns window allows only 1.5. Three attempts are recorded in the driver_gap_max row: a faster sense and gate stack (0.14 ns to 0.34 ns), a sense nmos over a diode-connected nfet (0.21 ns to 0.39 ns, and a 0.42 um diode made the phases overlap by 0.13 ns at ss, -40 C), and the diode sense with a 10 um poly resistor into the gate stack (0.21 ns to 0.37 ns). The third came with the receiver above and was taken back with it, so the gap is 0.27 ns to 0.61 ns, with no overlap at any corner.
 
 Random sampling skew
-   Twenty mismatch seeds of the edge driver bench at ss, -40 C give a sampling skew of -31 ps to +32 ps, a sigma of about 17 ps against the 10 ps budget, and the image bench's worst seed is -50.55 dBc against the -50 dBc row. Four times the width in the 12 delay-chain inverters did not help (sigma 21.6 ps) and moved the nominal skew by 60 ps, so the spread comes from elsewhere in the two paths. The row is met, with 0.55 dB to spare.
+   Twenty mismatch seeds of the edge driver bench at ss, -40 C give a sampling skew of -31 ps to +32 ps, a sigma of about 17 ps against the 10 ps budget, and the image bench's worst seed was -50.55 dBc against the -50 dBc row. The edge driver's schematic, redrawn by hand with the same devices in another order, draws other mismatch values for the same seeds, and the worst seed is now -50.89 dBc, with a skew sigma of 21 ps in the whole sampled path. Four times the width in the 12 delay-chain inverters did not help (sigma 21.6 ps) and moved the nominal skew by 60 ps, so the spread comes from elsewhere in the two paths. The row is met, with less than 1 dB to spare.
 
 First cut of the drawn core
    The local interconnect around the well ring's n-taps overlapped each contact by 0.07 um where the rule asks 0.08 um, 32 DRC errors in core; it is now as wide as the tap diffusion. The lift lines' extension into the lift driver's region first stopped short of the array's trunks, and LVS found two orphan nets of two bottom plates each. Magic extracts the p-well to deep n-well junction as 12.6 fF of wire capacitance per switch, not as a diode, and the drawn p-well is 89 um^2 against the 144 um^2 typed into the switch schematic, so LVS of the drawn switch runs against its netlist without that diode until the schematic is made to agree.
