@@ -87,7 +87,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Layout
 
-The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout, `make layout-check` runs the match of the drawn part through `signoff extract` with the scratch configuration layout/draw.toml, and `make layout-png` draws the picture below. So far it holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A and the phase wires to both pairs are drawn alike, and the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units. Magic finds no DRC error in it, and the drawn part matches its netlist. The lift driver and the edge driver are not drawn yet, core is not yet the drawn block of the sign-off configuration, and every figure above is from the schematic. Once it is, sfdr, feedthrough, switch and image take its extracted netlist and fail without it.
+The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout, `make layout-check` runs the match of the drawn part through `signoff extract` with the scratch configuration layout/draw.toml, and `make layout-png` draws the picture below. So far it holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A and the phase wires to both pairs are drawn alike, the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units, and the lift driver below the array with its pair B half the mirror image of its pair A half, in 96 um by 213 um. Magic finds no DRC error in it, and the drawn part matches its netlist. KLayout's DRC has not been run on it. The edge driver is not drawn yet, core is not yet the drawn block of the sign-off configuration, and every figure above is from the schematic. Once it is, sfdr, feedthrough, switch and image take its extracted netlist and fail without it.
 
 ![core as drawn so far](doc/core_layout.png)
 
