@@ -50,7 +50,7 @@ The figures below come from the `signoff run signoff/trackhold.toml` that `.ci/r
 | noise, output (uV), estimate | stretch | 159 | 149 | 168 | 166 | 161 | printed |
 | model_sfdr, logic, flow | | | | | | | not built yet |
 
-In the sfdr runs the third harmonic is -77.1 dBc at tt, -76.5 at ss_cold, -75.3 at ss_hot, -77.6 at ff_hot and -71.7 at ff_hot_1v62, and the image at fs/2 - fin is -77.0, -68.7, -76.7, -65.9 and -72.9 dBc, which sets the SFDR at ss_cold and ff_hot. The held node of the pair being read carries -73.7 to -84.0 dBc of third harmonic. The held common mode at ss_cold is 0.43 V, and the lift measured in the switch bench is 28 mV at ss_cold, 208 mV at ss_hot, 353 mV at tt, 437 mV at ff_hot_1v62 and 679 mV at ff_hot.
+In the sfdr runs the third harmonic is -77.1 dBc at tt, -76.5 at ss_cold, -75.3 at ss_hot, -77.6 at ff_hot and -71.7 at ff_hot_1v62, and the image at fs/2 - fin is -77.0, -68.7, -76.7, -65.9 and -72.9 dBc, which sets the SFDR at ss_cold and ff_hot. The held node of the pair being read carries -73.7 to -84.0 dBc of third harmonic. Of the project's own rows, the mux meets -72 dBc at every corner (-72.9 dBc at worst, at ss_hot, and -70.3 dBc or better at 1.1 times full scale), the switch bench's held node misses -74 dBc by 0.2 dB at ff_hot_1v62, and the edge driver's non-overlap gap spreads from 0.27 ns to 0.61 ns against a 0.2 ns to 0.3 ns window, with no overlap at any corner. The held common mode at ss_cold is 0.43 V, and the lift measured in the switch bench is 28 mV at ss_cold, 208 mV at ss_hot, 353 mV at tt, 437 mV at ff_hot_1v62 and 679 mV at ff_hot.
 
 The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain they are 0.34 mV to 0.43 mV rms, over the plan's 0.3 mV, with the mux tails the largest part (doc/failures.rst, Output capacitors and the noise budget).
 
