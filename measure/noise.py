@@ -1,12 +1,11 @@
 import argparse
 import math
-import os
 import re
 import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, read_record, read_values, run
+from measure.waveform import MeasureError, corner_number, read_record, read_values, run
 
 BOLTZMANN = 1.380649e-23
 # the integral of the mux spectrum must match ngspice's own total, and the hand figure of the poly
@@ -23,14 +22,7 @@ POLY = re.compile(r"r\.xmux\.")
 
 
 def temperature(value):
-    if value is None:
-        text = os.environ.get("SIGNOFF_TEMP", "").strip()
-        if not text:
-            raise MeasureError("no temperature: give --temp or set SIGNOFF_TEMP")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+    value = corner_number(value, "SIGNOFF_TEMP", "temperature", "--temp")
     if not -273.15 < value < 500:
         raise MeasureError(f"temperature {value} C is out of range")
     return value + 273.15

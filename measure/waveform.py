@@ -100,15 +100,21 @@ def read_values(path):
     return values
 
 
+def corner_number(value, variable, what, option):
+    # a figure given on the command line wins over the one that signoff sets for the corner
+    if value is not None:
+        return value
+    text = os.environ.get(variable, "").strip()
+    if not text:
+        raise MeasureError(f"no {what}: give {option} or set {variable}")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{variable} is not a number: {text!r}") from None
+
+
 def supply_voltage(value):
-    if value is None:
-        text = os.environ.get("SIGNOFF_VDD", "").strip()
-        if not text:
-            raise MeasureError("no supply voltage: give --vdd or set SIGNOFF_VDD")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    value = corner_number(value, "SIGNOFF_VDD", "supply voltage", "--vdd")
     if not (math.isfinite(value) and value > 0):
         raise MeasureError(f"supply voltage {value} is not a positive number")
     return value
