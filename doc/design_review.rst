@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With gm R_L fixed by the output common mode, mux HD3 is about 5.5e-3 g^3 Vov, -67.5 dBc at a path gain of 0.8.
      - Breaks a budget
      - Path gain 0.5 to 0.6 and Vov 0.15 V or less.
-     - mux bench (mux_hd3 row; missed, on the pending list)
+     - mux bench (mux_hd3 row, met at every corner at the lifted common mode)
    * - R5
      - The aperture is the driver delay less the track lag, so a fast driver makes it slightly negative, and a row with a minimum of 0 fails a good circuit.
      - Risk to the aperture rows
@@ -51,17 +51,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Degeneration resistors 1.41 um wide give 0.6 % sigma of path gain difference, about -44 dBc worst image over 20 seeds.
      - Breaks the image row
      - Each degeneration resistor is about 9 um wide and 1000 um^2.
-     - mux schematic; image bench at ss_cold with 20 seeds, not built yet and listed as pending
+     - mux schematic; image bench at ss_cold with 20 seeds (image row); test_gain_and_skew_of_each_sign, test_equation_terms
    * - R9
      - The offset difference between the two mux pairs makes an fs/2 tone that no row sees, because the sfdr rows run without mismatch.
      - Budget gap
      - The image bench records each seed's fs/2 tone, and the datasheet states it.
-     - image bench, not built yet and listed as pending
+     - image bench prints fs2_dbc per seed; test_offset_difference_at_half_the_sample_rate
    * - R10
      - Mux tail and load noise dominate, about four times the kT/C figure.
      - Breaks the noise budget of the stretch row
      - Noise budget restated at 0.3 mV rms input-referred.
-     - noise bench, not built yet and listed as pending
+     - noise bench (an estimate, the stretch noise row); test_hold_and_loads_give_kt_over_c
    * - R11
      - A deselected pair's floating sources discharge through its input devices into the shared loads, about 0.38 uA at the read instant at ff_hot, steered by the live input.
      - Breaks sfdr at ff_hot
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The plan keeps the drawn core out of the sign-off configuration, so a skew between the drawn phase wires to A and B (30 ps gives -55 dBc of image) would pass on schematic benches.
      - Breaks the extracted SFDR row once core is drawn
      - When core is drawn it is listed as the drawn block in place of its leaf cells, and sfdr, feedthrough and image take its extracted netlist and fail without it.
-     - Not built yet: the drawn core is on the pending list with this rule
+     - Not built yet: layout/core.tcl draws the switches, the hold capacitor array and the lift driver, but core is not yet the drawn block of the sign-off; the pending row layout_core keeps this rule
    * - D2
      - ready_margin_ns measured from the first sample after READY passes a READY that rises up to half a period before the output has settled.
      - wake_ready passes a broken circuit

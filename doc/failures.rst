@@ -72,3 +72,6 @@ First cut of the drawn core
    The local interconnect around the well ring's n-taps overlapped each contact by 0.07 um where the rule asks 0.08 um, 32 DRC errors in core; it is now as wide as the tap diffusion. The lift lines' extension into the lift driver's region first stopped short of the array's trunks, and LVS found two orphan nets of two bottom plates each. Magic extracts the p-well to deep n-well junction as 12.6 fF of wire capacitance per switch, not as a diode, and the drawn p-well is 89 um^2 against the 144 um^2 typed into the switch schematic, so LVS of the drawn switch runs against its netlist without that diode until the schematic is made to agree.
 
    Drawing the lift driver, a metal3 riser of a pfet and one of the nfet beside it overlapped in the routing channel and shorted TRACKA to FEEDA; DRC stayed clean because the shapes merged, and only the match found it, so MA6 and MB6 moved 0.7 um inward. R1 was first missing, leaving SREP open, because a generated cell saved under a folder path was renamed and its placement failed with a single line in Magic's log; the cell is now saved from inside the build folder under its own name. The generator puts no first-metal contacts on a transistor's guard ring unless viagt and viagb are set, so every transistor now sets them, and the pfet wells are tied to VDD in metal.
+
+Offset difference between the mux pairs
+   In the image bench's 20 mismatch seeds at ss, -40 C the offset difference between the two mux pairs gives an fs/2 tone of up to -20.8 dBc, about 27 mV at the input. The tails run in weak inversion there, so a threshold mismatch of a few tenths of a mV changes each split tail's current by more than 1 %, and that current difference across the degeneration adds to the lvt pairs' own offset. No row judges it, and the offset trim that is to come with the path-gain trim must cover it.
