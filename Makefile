@@ -48,12 +48,7 @@ build/layout/core.gds: layout/core.tcl
 	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1
 	@cat build/layout/core.drc
 
-# the switch as drawn has no well diode and no VSS pin
-build/drawn/dbb_switch.spice: build/netlists/dbb_switch.spice
-	@mkdir -p $(@D)
-	sed -e '/^D1 /d' -e '/^\*\.iopin VSS/d' -e 's/^\(\*\*\.subckt dbb_switch .*\) VSS$$/\1/' $< > $@
-
-layout-check: layout build/drawn/dbb_switch.spice build/netlists/hold_caps.spice build/netlists/lift_driver.spice
+layout-check: layout netlists
 	signoff extract layout/draw.toml hold_caps dbb_switch lift_driver core_drawn
 
 layout-png: layout

@@ -6,12 +6,12 @@
 xdriver CLK DRIVE_EN PHA PHAB PHB PHBB SELA SELAB SELB SELBB BIAS_EN VDD VSS edge_driver
 
 * pair A tracks while CLK is high
-xswitch_ap INP HAP PHA PHAB VDD VSS dbb_switch
-xswitch_an INN HAN PHA PHAB VDD VSS dbb_switch
+xswitch_ap INP HAP PHA PHAB VDD dbb_switch
+xswitch_an INN HAN PHA PHAB VDD dbb_switch
 
 * pair B tracks while CLK is low
-xswitch_bp INP HBP PHB PHBB VDD VSS dbb_switch
-xswitch_bn INN HBN PHB PHBB VDD VSS dbb_switch
+xswitch_bp INP HBP PHB PHBB VDD dbb_switch
+xswitch_bn INN HBN PHB PHBB VDD dbb_switch
 
 xcaps HAP HAN HBP HBN LIFTA LIFTB hold_caps
 
