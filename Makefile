@@ -1,5 +1,6 @@
 CELLS := dbb_switch hold_caps lift_driver edge_driver mux bias out_clamp
-NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/wake_ctrl.spice
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/core.spice build/netlists/wake_ctrl.spice
+CORE_CELLS := edge_driver dbb_switch hold_caps lift_driver
 PYTHON ?= python3
 CROSSING_BENCHES ?= sfdr switch mux edge_driver
 
@@ -15,10 +16,16 @@ build/netlists/%.spice: cells/%.sch cells/xschemrc
 
 logic: build/netlists/wake_ctrl.spice
 
+# core with its leaf cells in one file, the schematic that its layout is matched against
+build/netlists/core.spice: spice/core.spice $(CORE_CELLS:%=build/netlists/%.spice)
+	@mkdir -p $(@D)
+	( cat spice/core.spice; for cell in $(CORE_CELLS); do echo; \
+	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlists/$$cell.spice; done ) > $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/trackhold.toml
 
 clean:
@@ -32,10 +39,10 @@ build/netlists/wake_ctrl.spice: build/logic/wake_ctrl.json rtl/netlist_spice.py
 	@mkdir -p $(@D)
 	$(PYTHON) rtl/netlist_spice.py $< $@
 
-sfdr: netlists
+sfdr: netlists layout
 	signoff sim signoff/trackhold.toml sfdr --corner tt
 
-crossings: netlists
+crossings: netlists layout
 	crossings/run $(CROSSING_BENCHES)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

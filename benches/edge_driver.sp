@@ -1,4 +1,4 @@
-edge driver bench
+edge driver bench, at the switch gates inside core
 
 .control
 set num_threads=1
@@ -13,64 +13,73 @@ VDRIVE drive_en 0 PWL(0 0 10n 0 10.2n {vdd})
 VCLK clk_src 0 PULSE(0 {vdd} 24.9n 200p 200p 24.8n 50n)
 RCLK clk_src clk 50
 
-XDUT clk drive_en pha phab phb phbb sela selab selb selbb bias_en vdd 0 edge_driver
-
-* switch gates with their wires, dummies with the lift driver, mux select lines
-CPHA pha 0 100f
-CPHB phb 0 100f
-CPHAB phab 0 70f
-CPHBB phbb 0 70f
+* core with its switches, held at mid input, and the mux's select and input loads
+VINP inp_src 0 0.4
+VINN inn_src 0 0.4
+RINP inp_src inp 200
+RINN inn_src inn 200
+VBENCH bench_supply 0 {vdd}
+IREF mirror_gate 0 10u
+XREF_IN mirror_gate mirror_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREF_OUT ibias mirror_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VBIASB bias_enb 0 PWL(0 {vdd} 1n {vdd} 1.2n 0)
+XBIAS ibias vbp vbpt bias_en bias_enb vdd 0 bias
+XDUT inp inn clk drive_en bias_en hap han hbp hbn sela selab selb selbb vbp vdd 0 core
+CHAP hap 0 100f
+CHAN han 0 100f
+CHBP hbp 0 100f
+CHBN hbn 0 100f
 CSELA sela 0 30f
 CSELAB selab 0 30f
 CSELB selb 0 30f
 CSELBB selbb 0 30f
 
-.save v(clk) v(pha) v(phb) v(phab) v(phbb) i(vvdd)
+.save v(clk) v(xdut.pha) v(xdut.phb) v(xdut.phab) v(xdut.phbb)
 .tran 1p 342n 0 10p
 
 * pair a samples at the falling edges at 200, 250 and 300 ns
-.meas tran da1 trig v(clk) val={vdd/2} fall=1 td=197n targ v(pha) val={vdd/2} fall=1 td=197n
-.meas tran da2 trig v(clk) val={vdd/2} fall=1 td=247n targ v(pha) val={vdd/2} fall=1 td=247n
-.meas tran da3 trig v(clk) val={vdd/2} fall=1 td=297n targ v(pha) val={vdd/2} fall=1 td=297n
+.meas tran da1 trig v(clk) val={vdd/2} fall=1 td=197n targ v(xdut.pha) val={vdd/2} fall=1 td=197n
+.meas tran da2 trig v(clk) val={vdd/2} fall=1 td=247n targ v(xdut.pha) val={vdd/2} fall=1 td=247n
+.meas tran da3 trig v(clk) val={vdd/2} fall=1 td=297n targ v(xdut.pha) val={vdd/2} fall=1 td=297n
 
 * pair b samples at the rising edges at 225, 275 and 325 ns
-.meas tran db1 trig v(clk) val={vdd/2} rise=1 td=222n targ v(phb) val={vdd/2} fall=1 td=222n
-.meas tran db2 trig v(clk) val={vdd/2} rise=1 td=272n targ v(phb) val={vdd/2} fall=1 td=272n
-.meas tran db3 trig v(clk) val={vdd/2} rise=1 td=322n targ v(phb) val={vdd/2} fall=1 td=322n
+.meas tran db1 trig v(clk) val={vdd/2} rise=1 td=222n targ v(xdut.phb) val={vdd/2} fall=1 td=222n
+.meas tran db2 trig v(clk) val={vdd/2} rise=1 td=272n targ v(xdut.phb) val={vdd/2} fall=1 td=272n
+.meas tran db3 trig v(clk) val={vdd/2} rise=1 td=322n targ v(xdut.phb) val={vdd/2} fall=1 td=322n
 
 * gate crossings after the falling edges
-.meas tran fa3_1 when v(pha)=0.3 fall=1 td=197n
-.meas tran fa6_1 when v(pha)=0.6 fall=1 td=197n
-.meas tran rb3_1 when v(phb)=0.3 rise=1 td=197n
-.meas tran rb6_1 when v(phb)=0.6 rise=1 td=197n
-.meas tran rab3_1 when v(phab)=0.3 rise=1 td=197n
-.meas tran fa3_2 when v(pha)=0.3 fall=1 td=247n
-.meas tran fa6_2 when v(pha)=0.6 fall=1 td=247n
-.meas tran rb3_2 when v(phb)=0.3 rise=1 td=247n
-.meas tran rb6_2 when v(phb)=0.6 rise=1 td=247n
-.meas tran rab3_2 when v(phab)=0.3 rise=1 td=247n
-.meas tran fa3_3 when v(pha)=0.3 fall=1 td=297n
-.meas tran fa6_3 when v(pha)=0.6 fall=1 td=297n
-.meas tran rb3_3 when v(phb)=0.3 rise=1 td=297n
-.meas tran rb6_3 when v(phb)=0.6 rise=1 td=297n
-.meas tran rab3_3 when v(phab)=0.3 rise=1 td=297n
+.meas tran fa3_1 when v(xdut.pha)=0.3 fall=1 td=197n
+.meas tran fa6_1 when v(xdut.pha)=0.6 fall=1 td=197n
+.meas tran rb3_1 when v(xdut.phb)=0.3 rise=1 td=197n
+.meas tran rb6_1 when v(xdut.phb)=0.6 rise=1 td=197n
+.meas tran rab3_1 when v(xdut.phab)=0.3 rise=1 td=197n
+.meas tran fa3_2 when v(xdut.pha)=0.3 fall=1 td=247n
+.meas tran fa6_2 when v(xdut.pha)=0.6 fall=1 td=247n
+.meas tran rb3_2 when v(xdut.phb)=0.3 rise=1 td=247n
+.meas tran rb6_2 when v(xdut.phb)=0.6 rise=1 td=247n
+.meas tran rab3_2 when v(xdut.phab)=0.3 rise=1 td=247n
+.meas tran fa3_3 when v(xdut.pha)=0.3 fall=1 td=297n
+.meas tran fa6_3 when v(xdut.pha)=0.6 fall=1 td=297n
+.meas tran rb3_3 when v(xdut.phb)=0.3 rise=1 td=297n
+.meas tran rb6_3 when v(xdut.phb)=0.6 rise=1 td=297n
+.meas tran rab3_3 when v(xdut.phab)=0.3 rise=1 td=297n
 
 * gate crossings after the rising edges
-.meas tran fb3_1 when v(phb)=0.3 fall=1 td=222n
-.meas tran fb6_1 when v(phb)=0.6 fall=1 td=222n
-.meas tran ra3_1 when v(pha)=0.3 rise=1 td=222n
-.meas tran ra6_1 when v(pha)=0.6 rise=1 td=222n
-.meas tran rbb3_1 when v(phbb)=0.3 rise=1 td=222n
-.meas tran fb3_2 when v(phb)=0.3 fall=1 td=272n
-.meas tran fb6_2 when v(phb)=0.6 fall=1 td=272n
-.meas tran ra3_2 when v(pha)=0.3 rise=1 td=272n
-.meas tran ra6_2 when v(pha)=0.6 rise=1 td=272n
-.meas tran rbb3_2 when v(phbb)=0.3 rise=1 td=272n
-.meas tran fb3_3 when v(phb)=0.3 fall=1 td=322n
-.meas tran fb6_3 when v(phb)=0.6 fall=1 td=322n
-.meas tran ra3_3 when v(pha)=0.3 rise=1 td=322n
-.meas tran ra6_3 when v(pha)=0.6 rise=1 td=322n
-.meas tran rbb3_3 when v(phbb)=0.3 rise=1 td=322n
+.meas tran fb3_1 when v(xdut.phb)=0.3 fall=1 td=222n
+.meas tran fb6_1 when v(xdut.phb)=0.6 fall=1 td=222n
+.meas tran ra3_1 when v(xdut.pha)=0.3 rise=1 td=222n
+.meas tran ra6_1 when v(xdut.pha)=0.6 rise=1 td=222n
+.meas tran rbb3_1 when v(xdut.phbb)=0.3 rise=1 td=222n
+.meas tran fb3_2 when v(xdut.phb)=0.3 fall=1 td=272n
+.meas tran fb6_2 when v(xdut.phb)=0.6 fall=1 td=272n
+.meas tran ra3_2 when v(xdut.pha)=0.3 rise=1 td=272n
+.meas tran ra6_2 when v(xdut.pha)=0.6 rise=1 td=272n
+.meas tran rbb3_2 when v(xdut.phbb)=0.3 rise=1 td=272n
+.meas tran fb3_3 when v(xdut.phb)=0.3 fall=1 td=322n
+.meas tran fb6_3 when v(xdut.phb)=0.6 fall=1 td=322n
+.meas tran ra3_3 when v(xdut.pha)=0.3 rise=1 td=322n
+.meas tran ra6_3 when v(xdut.pha)=0.6 rise=1 td=322n
+.meas tran rbb3_3 when v(xdut.phbb)=0.3 rise=1 td=322n
 
 * overlap: the closing gate still above one level while the opening gate has passed the other
 .meas tran ova_1 param='max(fa3_1-rb6_1, fa6_1-rb3_1)'
@@ -101,7 +110,5 @@ CSELBB selbb 0 30f
 .meas tran overlap_ps param='max(0, max(max(max(ova_1, ova_2), max(ova_3, ovb_1)), max(ovb_2, ovb_3)))*1e12'
 .meas tran gap_ns param='min(min(min(gpa_1, gpa_2), min(gpa_3, gpb_1)), min(gpb_2, gpb_3))*1e9'
 .meas tran gap_max_ns param='max(max(max(gxa_1, gxa_2), max(gxa_3, gxb_1)), max(gxb_2, gxb_3))*1e9'
-.meas tran iavg avg i(vvdd) from=190n to=340n
-.meas tran idd_ua param='-iavg*1e6'
 
 .end

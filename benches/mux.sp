@@ -15,12 +15,13 @@ xbias ibias vbp vbpt bias_en bias_enb vdd vss bias
 
 * held common mode: the input common mode plus the lift that the lift driver gives at this corner,
 * times 0.93, the share of the lift that reaches the held node in the whole circuit at tt (0.35 V of 0.37 V)
-vphab phab 0 {vdd}
-vphbb phbb 0 {vdd}
-xlift phab phbb lifta liftb vbp vdd vss lift_driver
-clift_a lifta 0 2.2p
-clift_b liftb 0 2.2p
-bheld_cm hcm 0 v = 0.4 + 0.93*v(lifta)
+* A core with its clock held low holds pair A, so its lift driver lifts LIFTA.
+vclock clock 0 0
+vlift_input lift_input 0 0.4
+xlift lift_input lift_input clock vdd vdd lift_ap lift_an lift_bp lift_bn lift_sela lift_selab lift_selb lift_selbb vbp vdd vss core
+rlift_ap lift_ap 0 1g
+rlift_an lift_an 0 1g
+bheld_cm hcm 0 v = 0.4 + 0.93*v(xlift.lifta)
 
 * held inputs
 * A carries a 1 MHz full-scale sine from 300 ns to 1300 ns, B from 1400 ns to 2400 ns.

@@ -1,8 +1,6 @@
 * trackhold noise estimate: .noise of the tracking path and of the mux, with the poly resistors added by hand
 * ngspice has no periodic noise analysis, so every figure is an estimate from the tracking and the holding state
 
-.include ../spice/core.spice
-
 * every source scales with on, so that on=0 leaves the circuit dead for the resistance check
 * held_cm is the input common mode, without the lift and the kick that the headroom bench shows
 .param on=1 held_cm=0.4

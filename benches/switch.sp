@@ -1,7 +1,5 @@
 clocked switch pairs with lift and mux, held nodes read at the end of each hold
 
-.include ../spice/core.spice
-
 vsupply vdd 0 {vdd}
 
 * 10 uA into the bias cell from a pfet_01v8 mirror on a supply of its own
@@ -36,13 +34,15 @@ cwire_selbb selbb 0 20f
 cload_p outp 0 0.525p
 cload_n outn 0 0.525p
 
-* on-resistance of one switch as it tracks: gate at VDD, body tied to the input, 1 mV across it
-xron_low low_in low_out vdd 0 vdd 0 dbb_switch
-vlow_in low_in 0 0.2505
-vlow_out low_out 0 0.2495
-xron_high high_in high_out vdd 0 vdd 0 dbb_switch
-vhigh_in high_in 0 0.5505
-vhigh_out high_out 0 0.5495
+* on-resistance of pair A's switches in a second core, its clock held high so that they track,
+* with 1 mV across each at 0.25 V and at 0.55 V
+xron ron_inp ron_inn vdd vdd vdd ron_hap ron_han ron_hbp ron_hbn ron_sela ron_selab ron_selb ron_selbb vbp vdd 0 core
+vlow_in ron_inp 0 0.2505
+vlow_out ron_hap 0 0.2495
+vhigh_in ron_inn 0 0.5505
+vhigh_out ron_han 0 0.5495
+rron_hbp ron_hbp 0 1g
+rron_hbn ron_hbn 0 1g
 
 .control
 set num_threads=1

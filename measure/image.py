@@ -10,7 +10,6 @@ import numpy as np
 from measure.waveform import (MeasureError, crossings, decibels, fit_tone, fit_waveform, read_record, run,
                               supply_voltage, value_at)
 
-ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["v(outp)", "v(outn)", "v(srcp)", "v(srcn)", "v(clk)"]
 FIN = 19.0625e6
 # each pair samples at 20 MS/s, so 17.5 MHz aliases to exactly one cycle in its eight samples,
@@ -24,7 +23,6 @@ DECK = """\
 * trackhold image: gain, offset and sampling instant of each pair at 17.5 MHz, one mismatch sample
 .include {header}
 .include {netlist}
-.include {root}/spice/core.spice
 
 vsupply vdd 0 {{vdd}}
 vbench_supply bench_supply 0 {{vdd}}
@@ -81,7 +79,7 @@ def simulate(folder, header, netlist):
 
     # two clock periods to settle, then eight samples of each pair and one edge more
     stop = SETTLE + (2 * SAMPLES + 2) * 25e-9
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT, tone=TONE, stop=f"{stop * 1e9:.1f}n",
+    deck = DECK.format(header=header, netlist=netlist, tone=TONE, stop=f"{stop * 1e9:.1f}n",
                        record=record.name)
     (folder / "image.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "image.sp"], cwd=folder, capture_output=True, text=True)
@@ -96,11 +94,16 @@ def simulate(folder, header, netlist):
 
 def fit_paths(path, vdd, tone=TONE, samples=SAMPLES, settle=SETTLE, read=READ):
     record = read_record(path, COLUMNS)
-    time = record.time
-    clock = record["v(clk)"]
-    level = vdd / 2
     output = record["v(outp)"] - record["v(outn)"]
     source = record["v(srcp)"] - record["v(srcn)"]
+    return fit_pairs(record.time, record["v(clk)"], source, {"a": output, "b": output}, vdd, tone, samples, settle,
+                     read)
+
+
+def fit_pairs(time, clock, source, outputs, vdd, tone=TONE, samples=SAMPLES, settle=SETTLE, read=READ):
+    """Gain, sampling instant, offset and carrier of each pair, from the value that it holds before its
+    closing edge; outputs gives the waveform on which each pair is read."""
+    level = vdd / 2
 
     # pair A samples at a falling edge and is read before the next rising one, pair B the other way
     rises = crossings(time, clock, level, "rise")
@@ -116,7 +119,7 @@ def fit_paths(path, vdd, tone=TONE, samples=SAMPLES, settle=SETTLE, read=READ):
         if len(instants) < samples:
             raise MeasureError(f"{len(instants)} samples of pair {name.upper()} after "
                                f"{settle * 1e9:.0f} ns, {samples} needed")
-        paths[name] = (np.array(instants), value_at(time, output, reads))
+        paths[name] = (np.array(instants), value_at(time, outputs[name], reads))
 
     first = min(instants[0] for instants, _ in paths.values())
     last = max(instants[-1] for instants, _ in paths.values())

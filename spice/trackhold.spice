@@ -1,7 +1,5 @@
 * trackhold top level
 
-.include core.spice
-
 .subckt trackhold VDD VSS INP INN OUTP OUTN CLK EN READY IBIAS
 
 xwake CLK EN BIAS_EN DRIVE_EN CLAMP READY VDD VSS wake_ctrl

@@ -302,3 +302,22 @@ def switch_record(path, gain=1.04, amplitude=0.3, hd3=1e-6, lift_a=0.09, lift_b=
         "v(hbp)": columns["v(hbp)"], "v(hbn)": columns["v(hbn)"],
         "v(srcp)": srcp, "v(srcn)": srcn, "v(clk)": np.interp(time, *clock),
     })
+
+
+def core_record(path, gains=(0.996, 0.996), delays=(0.45e-9, 0.45e-9), tone=17.5e6, amplitude=0.3, phase=0.4,
+                edge_count=24, vdd=VDD):
+    # each pair's held nodes step to a new sample 1 ns after its own edge and keep it to the next
+    omega = 2 * np.pi * tone
+    edges = clock_edges(edge_count)
+    clock = clock_points(edges, vdd)
+    stop = edges[-1] + 10e-9
+    time = grid(stop, np.concatenate((clock[0], edges + 1e-9)))
+    columns = {}
+    for pair, first, gain, delay in (("a", 1, gains[0], delays[0]), ("b", 0, gains[1], delays[1])):
+        instants = edges[first::2]
+        samples = gain * amplitude * np.sin(omega * (instants + delay) + phase)
+        columns[f"v(h{pair}p)"], columns[f"v(h{pair}n)"] = differential(
+            np.interp(time, *held_points(instants + 1e-9, samples)))
+    columns["v(srcp)"], columns["v(srcn)"] = differential(amplitude * np.sin(omega * time + phase))
+    columns["v(clk)"] = np.interp(time, *clock)
+    return write_record(path, time, columns)

@@ -1,0 +1,35 @@
+import argparse
+import sys
+
+from measure.image import fit_pairs
+from measure.waveform import read_record, run, supply_voltage
+
+COLUMNS = ["v(hap)", "v(han)", "v(hbp)", "v(hbn)", "v(srcp)", "v(srcn)", "v(clk)"]
+TONE = 17.5e6
+
+
+def measure(path, vdd):
+    record = read_record(path, COLUMNS)
+    held = {"a": record["v(hap)"] - record["v(han)"], "b": record["v(hbp)"] - record["v(hbn)"]}
+    source = record["v(srcp)"] - record["v(srcn)"]
+    fits = fit_pairs(record.time, record["v(clk)"], source, held, vdd, tone=TONE)
+    return {
+        "skew_ps": (fits["b"]["delay"] - fits["a"]["delay"]) * 1e12,
+        "delay_a_ps": fits["a"]["delay"] * 1e12,
+        "delay_b_ps": fits["b"]["delay"] * 1e12,
+        "gain_a": fits["a"]["gain"],
+        "gain_b": fits["b"]["gain"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.core",
+                                     description="sampling skew between the pairs, read on the held nodes")
+    parser.add_argument("record")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+    return run(parser.prog, lambda: measure(args.record, supply_voltage(args.vdd)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
