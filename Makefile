@@ -49,7 +49,7 @@ build/layout/core.gds: layout/core.tcl
 	@cat build/layout/core.drc
 
 layout-check: layout netlists
-	signoff extract layout/draw.toml hold_caps dbb_switch lift_driver core_drawn
+	signoff extract layout/draw.toml hold_caps dbb_switch lift_driver edge_driver core_drawn
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp

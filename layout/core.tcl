@@ -352,6 +352,12 @@ proc transistor {device x row nets gate} {
     set outside [expr {[llength $columns] == 2 || $diff_high - $diff_low < 1.9}]
     set offset [expr {$diff_high - $diff_low < 1.9 ? 0.27 : 0.45}]
     set height [expr {$diff_high - $diff_low < 1.9 ? 0.4 : 0.5}]
+    set pad 0.16
+    set reach 0.2
+    # a device under 0.8 um keeps both straps level and short, clear of its gate rows
+    if {$diff_high - $diff_low < 0.8} {
+        lassign {0.0 0.32 0.13 0.13} offset height pad reach
+    }
     set order [lsort -unique $nets]
     if {[lindex $order 0] ne [lindex $nets 0]} { set order [lreverse $order] }
     foreach net $order side {-1 1} {
@@ -361,7 +367,7 @@ proc transistor {device x row nets gate} {
             if {$name ne $net} continue
             set column_x [expr {$x + $column}]
             lappend xs $column_x
-            rect metal1 [expr {$column_x - 0.16}] [expr {$strap_y - 0.18}] [expr {$column_x + 0.16}] [expr {$strap_y + 0.18}]
+            rect metal1 [expr {$column_x - $pad}] [expr {$strap_y - 0.18}] [expr {$column_x + $pad}] [expr {$strap_y + 0.18}]
             square via1 $column_x $strap_y 0.26
         }
         if {$outside} {
@@ -370,7 +376,7 @@ proc transistor {device x row nets gate} {
             set riser_x [expr {$side < 0 ? [lindex $xs 0] : [lindex $xs end]}]
         }
         lappend xs $riser_x
-        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$strap_y - $height / 2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$strap_y + $height / 2}]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$strap_y - $height / 2}] [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$strap_y + $height / 2}]
         riser $net $riser_x $strap_y
     }
 
@@ -494,6 +500,220 @@ pin VDD metal4 -45.9 -0.6 -45.3 0
 pin VSS metal1 -43.6 -0.6 -42.8 0
 pin VBP metal3 -0.2 -0.6 0.2 0
 
+# edge driver devices
+set invert_p [kit sky130_fd_pr__pfet_01v8 w 0.84 l 0.2 nf 1]
+set invert_n [kit sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1]
+set receive_p [kit sky130_fd_pr__pfet_01v8_lvt w 3.6 l 0.35 nf 1]
+set receive_n [kit sky130_fd_pr__nfet_01v8 w 3 l 0.35 nf 1]
+# the 12 um receiver head is folded into two fingers to fit the row height
+set head_p [kit sky130_fd_pr__pfet_01v8 w 6 l 0.2 nf 2]
+set split_p [kit sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1]
+set split_n [kit sky130_fd_pr__nfet_01v8 w 1.1 l 0.15 nf 1]
+set pass_p [kit sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1]
+set keep_p [kit sky130_fd_pr__pfet_01v8 w 0.84 l 0.35 nf 1]
+set keep_n [kit sky130_fd_pr__nfet_01v8 w 0.42 l 0.35 nf 1]
+set delay_p [kit sky130_fd_pr__pfet_01v8 w 1.68 l 0.2 nf 1]
+set delay_n [kit sky130_fd_pr__nfet_01v8 w 0.84 l 0.15 nf 1]
+set gate_p [kit sky130_fd_pr__pfet_01v8 w 1.5 l 0.2 nf 1]
+set gate_n [kit sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1]
+# two-finger output stages put the drain riser on the centre line, under the drop to the phase lines
+set phase_p [kit sky130_fd_pr__pfet_01v8 w 4 l 0.2 nf 2]
+set phase_n [kit sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 2]
+set dummy_p [kit sky130_fd_pr__pfet_01v8 w 2.4 l 0.2 nf 2]
+set dummy_n [kit sky130_fd_pr__nfet_01v8 w 1.2 l 0.15 nf 2]
+set sense_n [kit sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1]
+set hold_p [kit sky130_fd_pr__pfet_01v8 w 1 l 0.2 nf 1]
+set select_p [kit sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1]
+set select_n [kit sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1]
+load edge_driver -silent
+
+proc height {device} {
+    lassign [span [dict get [lindex $device 1] locali] 1] low
+    lassign [span [dict get [lindex $device 1] locali] 3] - high
+    expr {$high - $low}
+}
+
+# rails, rows and tracks of one band below its top edge, tracks from the p row down
+proc band {top p_devices n_devices groups} {
+    set ::rail_vdd [expr {$top - 0.5}]
+    set ::top_p [expr {$top - 1.5}]
+    set p_height [tcl::mathfunc::max {*}[lmap device $p_devices {height $device}]]
+    set n_height [tcl::mathfunc::max {*}[lmap device $n_devices {height $device}]]
+    set ::tracks {}
+    set y [expr {$::top_p - $p_height - 1.1}]
+    foreach group $groups {
+        foreach net $group { dict set ::tracks $net $y }
+        set last $y
+        set y [expr {$y - 0.9}]
+    }
+    set ::top_n [expr {$last - 1.1}]
+    set ::rail_vss [expr {$::top_n - $n_height - 1.0}]
+    set vdd $::driver_trunk_vdd
+    set vss $::driver_trunk_vss
+    rect metal1 [expr {-$vdd - 0.3}] [expr {$::rail_vdd - 0.5}] [expr {$vdd + 0.3}] [expr {$::rail_vdd + 0.5}]
+    rect metal1 [expr {-$vss - 0.3}] [expr {$::rail_vss - 0.5}] [expr {$vss + 0.3}] [expr {$::rail_vss + 0.5}]
+    foreach x [list -$vdd $vdd] { via12 $x $::rail_vdd }
+    foreach x [list -$vss $vss] { via12 $x $::rail_vss }
+    return [expr {$::rail_vss - 0.5}]
+}
+
+# p and n device of one column, either may be left out
+proc column {x p n} {
+    if {[llength $p]} { transistor {*}[linsert $p 1 $x p] }
+    if {[llength $n]} { transistor {*}[linsert $n 1 $x n] }
+}
+
+# metal4 from a track to a given height
+proc drop {net x end} {
+    set y [dict get $::tracks $net]
+    via23 $x $y
+    via34 $x $y
+    rect metal4 [expr {$x - 0.25}] [expr {min($y, $end)}] [expr {$x + 0.25}] [expr {max($y, $end)}]
+    dict lappend ::taps $net [expr {$::mirror * $x}]
+}
+
+proc draw_tracks {} {
+    set mirror_now $::mirror
+    set ::mirror 1
+    dict for {net y} $::tracks {
+        if {![dict exists $::taps $net]} { error "track $net has no tap" }
+        set xs [dict get $::taps $net]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
+    }
+    set ::mirror $mirror_now
+    set ::taps {}
+}
+
+# pair B names from pair A names
+set pair_b {
+    clk_hi clk_lo hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 hi5 lo5 hi6 lo6
+    pha_n phb_n nga1 ngb1 nga2 ngb2 PHA PHB PHBB PHAB low_a low_b low_b low_a
+    hold_a hold_b nha nhb SELAB SELBB nsa nsb SELA SELB
+}
+proc name {net} {
+    if {$::mirror < 0 && [dict exists $::pair_b $net]} { return [dict get $::pair_b $net] }
+    return $net
+}
+proc names {list} { lmap net $list {name $net} }
+proc half {x p n} {
+    if {[llength $p]} { lassign $p device nets gate; set p [list $device [names $nets] [name $gate]] }
+    if {[llength $n]} { lassign $n device nets gate; set n [list $device [names $nets] [name $gate]] }
+    column $x $p $n
+}
+
+set taps {}
+set driver_trunk_vdd 58.1
+set driver_trunk_vss 56.7
+
+# column slots of pair A, wider round the two-finger output stages in slots 2 and 3
+set slot {}
+set slot_x -3.2
+foreach k {1 2 3 4 5 6 7 8 9 10 11} gap {0 5.1 5.3 5.1 5.0 5.0 5.0 5.0 5.0 5.0 5.0} {
+    set slot_x [expr {$slot_x - $gap}]
+    dict set slot $k $slot_x
+}
+
+# receiver and delay chains
+set band_low [band 0 [list $head_p $receive_p] [list $receive_n $split_n] {
+    {rcv_top hi1 hi4 lo1 lo4} {bias_enb hi2 hi5 lo2 lo5} {CLK BIAS_EN hi3 hi6 lo3 lo6}
+    clk_hi clk_lo clk_n
+}]
+column -3.2 [list $receive_p {rcv_top clk_n} CLK] [list $receive_n {VSS clk_n} CLK]
+column -9.0 [list $head_p {VDD rcv_top VDD} bias_enb] [list $invert_n {VSS clk_n} bias_enb]
+column -14.5 [list $split_p {VDD clk_hi} clk_n] [list $split_n {VSS clk_hi} clk_n]
+column -20.5 [list $keep_p {VDD clk_hi} clk_lo] [list $keep_n {VSS clk_hi} clk_lo]
+set mirror -1
+column -3.2 [list $invert_p {VDD bias_enb} BIAS_EN] [list $invert_n {VSS bias_enb} BIAS_EN]
+column -9.0 [list $pass_p {clk_n clk_lo} VSS] {}
+column -14.5 {} [list $invert_n {clk_n clk_lo} VDD]
+column -20.5 [list $keep_p {VDD clk_lo} clk_hi] [list $keep_n {VSS clk_lo} clk_hi]
+foreach sign {1 -1} {
+    set mirror $sign
+    set input clk_hi
+    for {set k 1} {$k <= 6} {incr k} {
+        half [dict get $slot [expr {$k + 5}]] [list $delay_p [list VDD hi$k] $input] [list $delay_n [list VSS hi$k] $input]
+        set input hi$k
+    }
+    drop [name hi6] [dict get $slot 9] [dict get $tracks hi6]
+}
+set mirror 1
+drop CLK -3.2 0
+set mirror -1
+drop BIAS_EN -3.2 0
+set mirror 1
+set chain_end [dict get $tracks hi6]
+set chain_vss $rail_vss
+draw_tracks
+
+# phase gates, output stages and select gates, pair A on the left and pair B its mirror image
+set band_low [band [expr {$band_low - 1.0}] [list $phase_p $select_p] [list $phase_n $select_n] {
+    {hi6 lo6} {pha_n hold_a phb_n hold_b} {PHA SELAB PHB SELBB} {PHBB SELA PHAB SELB}
+    DRIVE_EN low_a low_b {nga1 nga2 nha nsa ngb1 ngb2 nhb nsb}
+}]
+set phase_y [expr {$band_low - 1.0}]
+set cross_y [list 1 [expr {$phase_y - 0.9}] -1 [expr {$phase_y - 1.8}]]
+set riser_x {PHA -19.5 PHBB 15.5}
+set wire_length {}
+set bottom [expr {$phase_y - 2.8}]
+foreach sign {1 -1} {
+    set mirror $sign
+    half [dict get $slot 1] [list $invert_p {VDD low_a} PHA] [list $sense_n {VSS low_a} PHA]
+    half [dict get $slot 2] [list $dummy_p {VDD PHBB VDD} pha_n] [list $dummy_n {VSS PHBB VSS} pha_n]
+    half [dict get $slot 3] [list $phase_p {VDD PHA VDD} pha_n] [list $phase_n {VSS PHA VSS} pha_n]
+    half [dict get $slot 4] [list $gate_p {VDD pha_n} hi6] [list $gate_n {nga1 pha_n} hi6]
+    half [dict get $slot 5] [list $gate_p {VDD pha_n} low_b] [list $gate_n {nga2 nga1} low_b]
+    half [dict get $slot 6] [list $gate_p {VDD pha_n} DRIVE_EN] [list $gate_n {VSS nga2} DRIVE_EN]
+    half [dict get $slot 7] [list $hold_p {VDD hold_a} low_b] [list $sense_n {nha hold_a} low_b]
+    half [dict get $slot 8] [list $hold_p {VDD hold_a} hi6] [list $sense_n {VSS nha} hi6]
+    half [dict get $slot 9] [list $select_p {VDD SELAB} low_a] [list $select_n {nsa SELAB} low_a]
+    half [dict get $slot 10] [list $select_p {VDD SELAB} hold_a] [list $select_n {VSS nsa} hold_a]
+    half [dict get $slot 11] [list $select_p {VDD SELA} SELAB] [list $sense_n {VSS SELA} SELAB]
+
+    # chain in from above, selects out through the top edge
+    drop [name hi6] [dict get $slot 9] $chain_end
+    drop [name SELAB] [dict get $slot 10] 0
+    drop [name SELA] [dict get $slot 11] 0
+
+    # phase outputs down to the phase line risers, the inverted phase crossing to the other pair
+    set line_y [dict get $cross_y $sign]
+    foreach {net x end_y end_x} [list PHA [dict get $slot 3] $phase_y [dict get $riser_x PHA] \
+        PHBB [dict get $slot 2] $line_y [dict get $riser_x PHBB]] {
+        drop [name $net] $x $end_y
+        via34 $x $end_y
+        via23 $x $end_y
+        rect metal2 [expr {min($x, $end_x) - 0.25}] [expr {$end_y - 0.25}] [expr {max($x, $end_x) + 0.25}] [expr {$end_y + 0.25}]
+        via23 $end_x $end_y
+        rect metal3 [expr {$end_x - 0.25}] $bottom [expr {$end_x + 0.25}] $end_y
+        dict set wire_length [name $net] [expr {[dict get $tracks [name $net]] - $bottom + abs($end_x - $x)}]
+    }
+}
+set mirror 1
+drop DRIVE_EN 0 0
+set driver_vss $rail_vss
+draw_tracks
+
+# supply trunks joining the bands
+foreach x [list -$driver_trunk_vdd $driver_trunk_vdd] {
+    rect metal2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] -0.5
+}
+foreach x [list -$driver_trunk_vss $driver_trunk_vss] {
+    rect metal2 [expr {$x - 0.3}] [expr {$driver_vss - 0.5}] [expr {$x + 0.3}] $chain_vss
+}
+
+set driver_pins [list CLK -3.2 BIAS_EN 3.2 DRIVE_EN 0 SELA [dict get $slot 11] SELAB [dict get $slot 10] \
+    SELBB [expr {-[dict get $slot 10]}] SELB [expr {-[dict get $slot 11]}]]
+foreach {net x} $driver_pins {
+    pin $net metal4 [expr {$x - 0.25}] -0.6 [expr {$x + 0.25}] 0
+}
+foreach {net x} [list PHA [dict get $riser_x PHA] PHB [expr {-[dict get $riser_x PHA]}] \
+    PHBB [dict get $riser_x PHBB] PHAB [expr {-[dict get $riser_x PHBB]}]] {
+    pin $net metal3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$bottom + 0.6}]
+}
+set x [expr {-$driver_trunk_vdd}]
+pin VDD metal2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$bottom + 0.6}]
+set x [expr {-$driver_trunk_vss}]
+pin VSS metal1 [expr {$x - 0.3}] [expr {$driver_vss - 0.5}] [expr {$x + 0.3}] [expr {$driver_vss + 0.5}]
+
 # core
 load core -silent
 
@@ -535,6 +755,7 @@ foreach {pair first second} {A AP AN B BP BN} {
         set x2 [expr {max([lindex $lines 0], [lindex $lines 1])}]
         rect metal4 [expr {$x1 - 0.3}] [expr {$bus_y - 0.3}] [expr {$x2 + 0.3}] [expr {$bus_y + 0.3}]
         set mid [expr {($x1 + $x2) / 2.0}]
+        dict set phase_mid $name $mid
         via34 $mid $bus_y
         rect metal3 [expr {$mid - 0.25}] [expr {$bus_y - 0.3}] [expr {$mid + 0.25}] $phase_top
         box [um [expr {$mid - 0.25}]] [um [expr {$phase_top - 0.5}]] [um [expr {$mid + 0.25}]] [um $phase_top]
@@ -606,14 +827,34 @@ foreach sign {1 -1} {
 }
 set mirror 1
 
-# edge driver region above the phase lines: its own ports end at its top edge
-set driver_top 116.0
-set x -27.0
-foreach net {CLK DRIVE_EN BIAS_EN SELA SELAB SELB SELBB} {
-    rect metal3 [expr {$x - 0.25}] $driver_top [expr {$x + 0.25}] [expr {$driver_top + 1.0}]
-    pin $net metal3 [expr {$x - 0.25}] $driver_top [expr {$x + 0.25}] [expr {$driver_top + 1.0}]
-    set x [expr {$x + 9.0}]
+# edge driver above the phase lines, its phase outputs on the phase line risers
+foreach {net x} [list PHA [dict get $riser_x PHA] PHBB [dict get $riser_x PHBB]] {
+    if {abs([dict get $phase_mid $net] - $x) > 0.001} { error "$net riser at [dict get $phase_mid $net], driver output at $x" }
 }
+set driver_top [expr {$phase_top - $bottom}]
+place edge_driver 0 $driver_top
+dict for {net length} $wire_length {
+    set bus_y [expr {$net in {PHA PHB} ? 77.8 : 79.8}]
+    puts [format "phase wire %s %.2f um" $net [expr {$length + $phase_top - $bus_y}]]
+}
+foreach {net x} $driver_pins {
+    rect metal4 [expr {$x - 0.25}] [expr {$driver_top - 0.6}] [expr {$x + 0.25}] $driver_top
+    pin $net metal4 [expr {$x - 0.25}] [expr {$driver_top - 0.6}] [expr {$x + 0.25}] $driver_top
+}
+
+# driver supplies: VSS up from the top dummy line, VDD round the phase lines
+set vss_top [expr {$driver_top + $driver_vss}]
+set vdd_turn 75.0
+foreach sign {1 -1} {
+    set mirror $sign
+    rect metal2 [expr {-$trunk_x_vss - 0.25}] [expr {[row_y 0] - 2.0}] [expr {-$trunk_x_vss + 0.25}] $vss_top
+    via12 -$trunk_x_vss $vss_top
+    rect metal2 -45.85 $switch_y -45.35 $vdd_turn
+    set x [expr {-$driver_trunk_vdd}]
+    rect metal2 [expr {$x - 0.3}] [expr {$vdd_turn - 0.3}] -45.35 [expr {$vdd_turn + 0.3}]
+    rect metal2 [expr {$x - 0.3}] $vdd_turn [expr {$x + 0.3}] $phase_top
+}
+set mirror 1
 
 # outputs
 select top cell
@@ -623,7 +864,7 @@ drc catchup
 set errors [drc list count total]
 puts "drc errors: $errors"
 set report [open $build/core.drc w]
-foreach cell {hold_caps dbb_switch lift_driver core} {
+foreach cell {hold_caps dbb_switch lift_driver edge_driver core} {
     load $cell
     select top cell
     drc check
