@@ -70,20 +70,23 @@ C {lab_pin.sym} 1080 -250 0 0 {name=lMNHI_g lab=clk_n}
 C {lab_pin.sym} 1120 -280 0 1 {name=lMNHI_d lab=clk_hi}
 C {lab_pin.sym} 1120 -220 0 1 {name=lMNHI_s lab=VSS}
 C {lab_pin.sym} 1120 -250 0 1 {name=lMNHI_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MNTG W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MNTG W=0.57 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 100 0 0 {name=lMNTG_g lab=VDD}
 C {lab_pin.sym} 1120 70 0 1 {name=lMNTG_d lab=clk_lo}
 C {lab_pin.sym} 1120 130 0 1 {name=lMNTG_s lab=clk_n}
 C {lab_pin.sym} 1120 100 0 1 {name=lMNTG_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 250 0 0 {name=MPTG W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 250 0 0 {name=MPTG W=0.9 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 0 {name=lMPTG_g lab=VSS}
 C {lab_pin.sym} 1120 280 0 1 {name=lMPTG_d lab=clk_lo}
 C {lab_pin.sym} 1120 220 0 1 {name=lMPTG_s lab=clk_n}
 C {lab_pin.sym} 1120 250 0 1 {name=lMPTG_b lab=VDD}
 T {MPHI, MNHI: sized against the pass gate,
 set the mean skew
-MNTG, MPTG: minimum pass gate, the
-non-inverting branch} 1060 340 0 0 0.2 0.2 {}
+MNTG, MPTG: pass gate of the
+non-inverting branch, sized on the
+drawn driver so that its wires and
+the inverter's give the same skew
+at every corner} 1060 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 -400 0 0 {name=MPXH W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1330 -400 0 0 {name=lMPXH_g lab=clk_lo}
 C {lab_pin.sym} 1370 -370 0 1 {name=lMPXH_d lab=clk_hi}

@@ -509,7 +509,8 @@ set receive_n [kit sky130_fd_pr__nfet_01v8 w 3 l 0.35 nf 1]
 set head_p [kit sky130_fd_pr__pfet_01v8 w 6 l 0.2 nf 2]
 set split_p [kit sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1]
 set split_n [kit sky130_fd_pr__nfet_01v8 w 1.1 l 0.15 nf 1]
-set pass_p [kit sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1]
+set pass_p [kit sky130_fd_pr__pfet_01v8 w 0.9 l 0.15 nf 1]
+set pass_n [kit sky130_fd_pr__nfet_01v8 w 0.57 l 0.15 nf 1]
 set keep_p [kit sky130_fd_pr__pfet_01v8 w 0.84 l 0.35 nf 1]
 set keep_n [kit sky130_fd_pr__nfet_01v8 w 0.42 l 0.35 nf 1]
 set delay_p [kit sky130_fd_pr__pfet_01v8 w 1.68 l 0.2 nf 1]
@@ -625,7 +626,7 @@ column -20.5 [list $keep_p {VDD clk_hi} clk_lo] [list $keep_n {VSS clk_hi} clk_l
 set mirror -1
 column -3.2 [list $invert_p {VDD bias_enb} BIAS_EN] [list $invert_n {VSS bias_enb} BIAS_EN]
 column -9.0 [list $pass_p {clk_n clk_lo} VSS] {}
-column -14.5 {} [list $invert_n {clk_n clk_lo} VDD]
+column -14.5 {} [list $pass_n {clk_n clk_lo} VDD]
 column -20.5 [list $keep_p {VDD clk_lo} clk_hi] [list $keep_n {VSS clk_lo} clk_hi]
 foreach sign {1 -1} {
     set mirror $sign
