@@ -60,182 +60,182 @@ near mid-supply at every corner
 MNRO: minimum, holds clk_n low in sleep} 560 -170 0 0 0.2 0.2 {}
 
 T {split} 1060 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MPHI W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MPHI W=4.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -400 0 0 {name=lMPHI_g lab=clk_n}
 C {lab_pin.sym} 1120 -370 0 1 {name=lMPHI_d lab=clk_hi}
 C {lab_pin.sym} 1120 -430 0 1 {name=lMPHI_s lab=VDD}
 C {lab_pin.sym} 1120 -400 0 1 {name=lMPHI_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MNHI W=1.1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MNHI W=2.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -250 0 0 {name=lMNHI_g lab=clk_n}
 C {lab_pin.sym} 1120 -280 0 1 {name=lMNHI_d lab=clk_hi}
 C {lab_pin.sym} 1120 -220 0 1 {name=lMNHI_s lab=VSS}
 C {lab_pin.sym} 1120 -250 0 1 {name=lMNHI_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MNTG W=0.57 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MNTG W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 100 0 0 {name=lMNTG_g lab=VDD}
 C {lab_pin.sym} 1120 70 0 1 {name=lMNTG_d lab=clk_lo}
 C {lab_pin.sym} 1120 130 0 1 {name=lMNTG_s lab=clk_n}
 C {lab_pin.sym} 1120 100 0 1 {name=lMNTG_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 250 0 0 {name=MPTG W=0.9 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 250 0 0 {name=MPTG W=0.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 0 {name=lMPTG_g lab=VSS}
 C {lab_pin.sym} 1120 280 0 1 {name=lMPTG_d lab=clk_lo}
 C {lab_pin.sym} 1120 220 0 1 {name=lMPTG_s lab=clk_n}
 C {lab_pin.sym} 1120 250 0 1 {name=lMPTG_b lab=VDD}
-T {MPHI, MNHI: sized against the pass gate,
-set the mean skew
+T {MPHI, MNHI: twice the first cut, against
+the mismatch of the sampling skew
 MNTG, MPTG: pass gate of the
 non-inverting branch, sized on the
-drawn driver so that its wires and
-the inverter's give the same skew
-at every corner} 1060 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -400 0 0 {name=MPXH W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+drawn driver for the same skew in
+both paths over the corners} 1060 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -400 0 0 {name=MPXH W=3.36 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1330 -400 0 0 {name=lMPXH_g lab=clk_lo}
 C {lab_pin.sym} 1370 -370 0 1 {name=lMPXH_d lab=clk_hi}
 C {lab_pin.sym} 1370 -430 0 1 {name=lMPXH_s lab=VDD}
 C {lab_pin.sym} 1370 -400 0 1 {name=lMPXH_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 -250 0 0 {name=MNXH W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -250 0 0 {name=MNXH W=1.68 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1330 -250 0 0 {name=lMNXH_g lab=clk_lo}
 C {lab_pin.sym} 1370 -280 0 1 {name=lMNXH_d lab=clk_hi}
 C {lab_pin.sym} 1370 -220 0 1 {name=lMNXH_s lab=VSS}
 C {lab_pin.sym} 1370 -250 0 1 {name=lMNXH_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 100 0 0 {name=MPXL W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 100 0 0 {name=MPXL W=3.36 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1330 100 0 0 {name=lMPXL_g lab=clk_hi}
 C {lab_pin.sym} 1370 130 0 1 {name=lMPXL_d lab=clk_lo}
 C {lab_pin.sym} 1370 70 0 1 {name=lMPXL_s lab=VDD}
 C {lab_pin.sym} 1370 100 0 1 {name=lMPXL_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 250 0 0 {name=MNXL W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 250 0 0 {name=MNXL W=1.68 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1330 250 0 0 {name=lMNXL_g lab=clk_hi}
 C {lab_pin.sym} 1370 220 0 1 {name=lMNXL_d lab=clk_lo}
 C {lab_pin.sym} 1370 280 0 1 {name=lMNXL_s lab=VSS}
 C {lab_pin.sym} 1370 250 0 1 {name=lMNXL_b lab=VSS}
-T {MPXH, MNXH, MPXL, MNXL: weak, lines up
-the crossings of clk_hi and clk_lo} 1310 -170 0 0 0.2 0.2 {}
+T {MPXH, MNXH, MPXL, MNXL: long, line up the crossings
+of clk_hi and clk_lo, strong enough that the skew
+stays within 8 ps from cold to hot} 1310 -170 0 0 0.2 0.2 {}
 
 T {equal delay in both paths} 1760 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MPDH1 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MPDH1 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -400 0 0 {name=lMPDH1_g lab=clk_hi}
 C {lab_pin.sym} 1820 -370 0 1 {name=lMPDH1_d lab=hi1}
 C {lab_pin.sym} 1820 -430 0 1 {name=lMPDH1_s lab=VDD}
 C {lab_pin.sym} 1820 -400 0 1 {name=lMPDH1_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -250 0 0 {name=MNDH1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -250 0 0 {name=MNDH1 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -250 0 0 {name=lMNDH1_g lab=clk_hi}
 C {lab_pin.sym} 1820 -280 0 1 {name=lMNDH1_d lab=hi1}
 C {lab_pin.sym} 1820 -220 0 1 {name=lMNDH1_s lab=VSS}
 C {lab_pin.sym} 1820 -250 0 1 {name=lMNDH1_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPDH2 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPDH2 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -400 0 0 {name=lMPDH2_g lab=hi1}
 C {lab_pin.sym} 2020 -370 0 1 {name=lMPDH2_d lab=hi2}
 C {lab_pin.sym} 2020 -430 0 1 {name=lMPDH2_s lab=VDD}
 C {lab_pin.sym} 2020 -400 0 1 {name=lMPDH2_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MNDH2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MNDH2 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -250 0 0 {name=lMNDH2_g lab=hi1}
 C {lab_pin.sym} 2020 -280 0 1 {name=lMNDH2_d lab=hi2}
 C {lab_pin.sym} 2020 -220 0 1 {name=lMNDH2_s lab=VSS}
 C {lab_pin.sym} 2020 -250 0 1 {name=lMNDH2_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MPDH3 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MPDH3 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -400 0 0 {name=lMPDH3_g lab=hi2}
 C {lab_pin.sym} 2220 -370 0 1 {name=lMPDH3_d lab=hi3}
 C {lab_pin.sym} 2220 -430 0 1 {name=lMPDH3_s lab=VDD}
 C {lab_pin.sym} 2220 -400 0 1 {name=lMPDH3_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -250 0 0 {name=MNDH3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -250 0 0 {name=MNDH3 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -250 0 0 {name=lMNDH3_g lab=hi2}
 C {lab_pin.sym} 2220 -280 0 1 {name=lMNDH3_d lab=hi3}
 C {lab_pin.sym} 2220 -220 0 1 {name=lMNDH3_s lab=VSS}
 C {lab_pin.sym} 2220 -250 0 1 {name=lMNDH3_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPDH4 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPDH4 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -400 0 0 {name=lMPDH4_g lab=hi3}
 C {lab_pin.sym} 2420 -370 0 1 {name=lMPDH4_d lab=hi4}
 C {lab_pin.sym} 2420 -430 0 1 {name=lMPDH4_s lab=VDD}
 C {lab_pin.sym} 2420 -400 0 1 {name=lMPDH4_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MNDH4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MNDH4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -250 0 0 {name=lMNDH4_g lab=hi3}
 C {lab_pin.sym} 2420 -280 0 1 {name=lMNDH4_d lab=hi4}
 C {lab_pin.sym} 2420 -220 0 1 {name=lMNDH4_s lab=VSS}
 C {lab_pin.sym} 2420 -250 0 1 {name=lMNDH4_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MPDH5 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MPDH5 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 -400 0 0 {name=lMPDH5_g lab=hi4}
 C {lab_pin.sym} 2620 -370 0 1 {name=lMPDH5_d lab=hi5}
 C {lab_pin.sym} 2620 -430 0 1 {name=lMPDH5_s lab=VDD}
 C {lab_pin.sym} 2620 -400 0 1 {name=lMPDH5_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -250 0 0 {name=MNDH5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -250 0 0 {name=MNDH5 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 -250 0 0 {name=lMNDH5_g lab=hi4}
 C {lab_pin.sym} 2620 -280 0 1 {name=lMNDH5_d lab=hi5}
 C {lab_pin.sym} 2620 -220 0 1 {name=lMNDH5_s lab=VSS}
 C {lab_pin.sym} 2620 -250 0 1 {name=lMNDH5_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPDH6 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPDH6 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 -400 0 0 {name=lMPDH6_g lab=hi5}
 C {lab_pin.sym} 2820 -370 0 1 {name=lMPDH6_d lab=hi6}
 C {lab_pin.sym} 2820 -430 0 1 {name=lMPDH6_s lab=VDD}
 C {lab_pin.sym} 2820 -400 0 1 {name=lMPDH6_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MNDH6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MNDH6 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 -250 0 0 {name=lMNDH6_g lab=hi5}
 C {lab_pin.sym} 2820 -280 0 1 {name=lMNDH6_d lab=hi6}
 C {lab_pin.sym} 2820 -220 0 1 {name=lMNDH6_s lab=VSS}
 C {lab_pin.sym} 2820 -250 0 1 {name=lMNDH6_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=MPDL1 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=MPDL1 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 100 0 0 {name=lMPDL1_g lab=clk_lo}
 C {lab_pin.sym} 1820 130 0 1 {name=lMPDL1_d lab=lo1}
 C {lab_pin.sym} 1820 70 0 1 {name=lMPDL1_s lab=VDD}
 C {lab_pin.sym} 1820 100 0 1 {name=lMPDL1_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=MNDL1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=MNDL1 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 250 0 0 {name=lMNDL1_g lab=clk_lo}
 C {lab_pin.sym} 1820 220 0 1 {name=lMNDL1_d lab=lo1}
 C {lab_pin.sym} 1820 280 0 1 {name=lMNDL1_s lab=VSS}
 C {lab_pin.sym} 1820 250 0 1 {name=lMNDL1_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=MPDL2 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=MPDL2 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 100 0 0 {name=lMPDL2_g lab=lo1}
 C {lab_pin.sym} 2020 130 0 1 {name=lMPDL2_d lab=lo2}
 C {lab_pin.sym} 2020 70 0 1 {name=lMPDL2_s lab=VDD}
 C {lab_pin.sym} 2020 100 0 1 {name=lMPDL2_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MNDL2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MNDL2 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 250 0 0 {name=lMNDL2_g lab=lo1}
 C {lab_pin.sym} 2020 220 0 1 {name=lMNDL2_d lab=lo2}
 C {lab_pin.sym} 2020 280 0 1 {name=lMNDL2_s lab=VSS}
 C {lab_pin.sym} 2020 250 0 1 {name=lMNDL2_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPDL3 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPDL3 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 100 0 0 {name=lMPDL3_g lab=lo2}
 C {lab_pin.sym} 2220 130 0 1 {name=lMPDL3_d lab=lo3}
 C {lab_pin.sym} 2220 70 0 1 {name=lMPDL3_s lab=VDD}
 C {lab_pin.sym} 2220 100 0 1 {name=lMPDL3_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=MNDL3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=MNDL3 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 250 0 0 {name=lMNDL3_g lab=lo2}
 C {lab_pin.sym} 2220 220 0 1 {name=lMNDL3_d lab=lo3}
 C {lab_pin.sym} 2220 280 0 1 {name=lMNDL3_s lab=VSS}
 C {lab_pin.sym} 2220 250 0 1 {name=lMNDL3_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=MPDL4 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=MPDL4 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 100 0 0 {name=lMPDL4_g lab=lo3}
 C {lab_pin.sym} 2420 130 0 1 {name=lMPDL4_d lab=lo4}
 C {lab_pin.sym} 2420 70 0 1 {name=lMPDL4_s lab=VDD}
 C {lab_pin.sym} 2420 100 0 1 {name=lMPDL4_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=MNDL4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=MNDL4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 250 0 0 {name=lMNDL4_g lab=lo3}
 C {lab_pin.sym} 2420 220 0 1 {name=lMNDL4_d lab=lo4}
 C {lab_pin.sym} 2420 280 0 1 {name=lMNDL4_s lab=VSS}
 C {lab_pin.sym} 2420 250 0 1 {name=lMNDL4_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MPDL5 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MPDL5 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 100 0 0 {name=lMPDL5_g lab=lo4}
 C {lab_pin.sym} 2620 130 0 1 {name=lMPDL5_d lab=lo5}
 C {lab_pin.sym} 2620 70 0 1 {name=lMPDL5_s lab=VDD}
 C {lab_pin.sym} 2620 100 0 1 {name=lMPDL5_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MNDL5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MNDL5 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 250 0 0 {name=lMNDL5_g lab=lo4}
 C {lab_pin.sym} 2620 220 0 1 {name=lMNDL5_d lab=lo5}
 C {lab_pin.sym} 2620 280 0 1 {name=lMNDL5_s lab=VSS}
 C {lab_pin.sym} 2620 250 0 1 {name=lMNDL5_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=MPDL6 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=MPDL6 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 100 0 0 {name=lMPDL6_g lab=lo5}
 C {lab_pin.sym} 2820 130 0 1 {name=lMPDL6_d lab=lo6}
 C {lab_pin.sym} 2820 70 0 1 {name=lMPDL6_s lab=VDD}
 C {lab_pin.sym} 2820 100 0 1 {name=lMPDL6_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MNDL6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MNDL6 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 250 0 0 {name=lMNDL6_g lab=lo5}
 C {lab_pin.sym} 2820 220 0 1 {name=lMNDL6_d lab=lo6}
 C {lab_pin.sym} 2820 280 0 1 {name=lMNDL6_s lab=VSS}
 C {lab_pin.sym} 2820 250 0 1 {name=lMNDL6_b lab=VSS}
 T {clk_hi row for pair A, clk_lo row for pair B, alike stage by stage
-0.84/1.68 um: the chain sets the delay at ff_hot} 1760 -170 0 0 0.2 0.2 {}
+1.68/3.36 um, wide against mismatch; the chain sets the delay at ff_hot} 1760 -170 0 0 0.2 0.2 {}
 
 T {phase gates} 3060 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -550 0 0 {name=MPGAA W=1.5 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -550 0 0 {name=MPGAA W=6 L=0.2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3080 -550 0 0 {name=lMPGAA_g lab=hi6}
 C {lab_pin.sym} 3120 -520 0 1 {name=lMPGAA_d lab=pha_n}
 C {lab_pin.sym} 3120 -580 0 1 {name=lMPGAA_s lab=VDD}
@@ -265,7 +265,7 @@ C {lab_pin.sym} 3080 -200 0 0 {name=lMNGAC_g lab=DRIVE_EN}
 C {lab_pin.sym} 3120 -230 0 1 {name=lMNGAC_d lab=nga2}
 C {lab_pin.sym} 3120 -170 0 1 {name=lMNGAC_s lab=VSS}
 C {lab_pin.sym} 3120 -200 0 1 {name=lMNGAC_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 100 0 0 {name=MPGBA W=1.5 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 100 0 0 {name=MPGBA W=6 L=0.2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3080 100 0 0 {name=lMPGBA_g lab=lo6}
 C {lab_pin.sym} 3120 130 0 1 {name=lMPGBA_d lab=phb_n}
 C {lab_pin.sym} 3120 70 0 1 {name=lMPGBA_s lab=VDD}
@@ -295,8 +295,8 @@ C {lab_pin.sym} 3080 450 0 0 {name=lMNGBC_g lab=DRIVE_EN}
 C {lab_pin.sym} 3120 420 0 1 {name=lMNGBC_d lab=ngb2}
 C {lab_pin.sym} 3120 480 0 1 {name=lMNGBC_s lab=VSS}
 C {lab_pin.sym} 3120 450 0 1 {name=lMNGBC_b lab=VSS}
-T {three-high nmos stack, wider than the pmos
-pmos drive both phase inverters} 3060 540 0 0 0.2 0.2 {}
+T {three-high nmos stack; MPGAA and MPGBA, 6 um, make the
+sampling edge, fast so that their mismatch adds little skew} 3060 540 0 0 0.2 0.2 {}
 
 T {switch gate drivers} 3760 -720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -550 0 0 {name=MPPHA W=8 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -507,16 +507,18 @@ set receive_p [kit sky130_fd_pr__pfet_01v8_lvt w 3.6 l 0.35 nf 1]
 set receive_n [kit sky130_fd_pr__nfet_01v8 w 3 l 0.35 nf 1]
 # the 12 um receiver head is folded into two fingers to fit the row height
 set head_p [kit sky130_fd_pr__pfet_01v8 w 6 l 0.2 nf 2]
-set split_p [kit sky130_fd_pr__pfet_01v8 w 2.2 l 0.15 nf 1]
-set split_n [kit sky130_fd_pr__nfet_01v8 w 1.1 l 0.15 nf 1]
-set pass_p [kit sky130_fd_pr__pfet_01v8 w 0.9 l 0.15 nf 1]
-set pass_n [kit sky130_fd_pr__nfet_01v8 w 0.57 l 0.15 nf 1]
-set keep_p [kit sky130_fd_pr__pfet_01v8 w 0.84 l 0.35 nf 1]
-set keep_n [kit sky130_fd_pr__nfet_01v8 w 0.42 l 0.35 nf 1]
-set delay_p [kit sky130_fd_pr__pfet_01v8 w 1.68 l 0.2 nf 1]
-set delay_n [kit sky130_fd_pr__nfet_01v8 w 0.84 l 0.15 nf 1]
+set split_p [kit sky130_fd_pr__pfet_01v8 w 4.4 l 0.15 nf 1]
+set split_n [kit sky130_fd_pr__nfet_01v8 w 2.2 l 0.15 nf 1]
+set pass_p [kit sky130_fd_pr__pfet_01v8 w 0.8 l 0.15 nf 1]
+set pass_n [kit sky130_fd_pr__nfet_01v8 w 0.55 l 0.15 nf 1]
+set keep_p [kit sky130_fd_pr__pfet_01v8 w 3.36 l 0.35 nf 1]
+set keep_n [kit sky130_fd_pr__nfet_01v8 w 1.68 l 0.35 nf 1]
+set delay_p [kit sky130_fd_pr__pfet_01v8 w 3.36 l 0.2 nf 1]
+set delay_n [kit sky130_fd_pr__nfet_01v8 w 1.68 l 0.15 nf 1]
 set gate_p [kit sky130_fd_pr__pfet_01v8 w 1.5 l 0.2 nf 1]
 set gate_n [kit sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1]
+# the sampling edge's pull-up, two fingers of 3 um
+set edge_p [kit sky130_fd_pr__pfet_01v8 w 3 l 0.2 nf 2]
 # two-finger output stages put the drain riser on the centre line, under the drop to the phase lines
 set phase_p [kit sky130_fd_pr__pfet_01v8 w 4 l 0.2 nf 2]
 set phase_n [kit sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 2]
@@ -606,16 +608,16 @@ set taps {}
 set driver_trunk_vdd 58.1
 set driver_trunk_vss 56.7
 
-# column slots of pair A, wider round the two-finger output stages in slots 2 and 3
+# column slots of pair A, wider round the two-finger devices in slots 2 to 4
 set slot {}
 set slot_x -3.2
-foreach k {1 2 3 4 5 6 7 8 9 10 11} gap {0 5.1 5.3 5.1 5.0 5.0 5.0 5.0 5.0 5.0 5.0} {
+foreach k {1 2 3 4 5 6 7 8 9 10 11} gap {0 5.1 5.3 5.3 5.1 5.0 5.0 5.0 5.0 5.0 5.0} {
     set slot_x [expr {$slot_x - $gap}]
     dict set slot $k $slot_x
 }
 
 # receiver and delay chains
-set band_low [band 0 [list $head_p $receive_p] [list $receive_n $split_n] {
+set band_low [band 0 [list $head_p $receive_p $split_p $delay_p] [list $receive_n $split_n $delay_n] {
     {rcv_top hi1 hi4 lo1 lo4} {bias_enb hi2 hi5 lo2 lo5} {CLK BIAS_EN hi3 hi6 lo3 lo6}
     clk_hi clk_lo clk_n
 }]
@@ -661,7 +663,7 @@ foreach sign {1 -1} {
     half [dict get $slot 1] [list $invert_p {VDD low_a} PHA] [list $sense_n {VSS low_a} PHA]
     half [dict get $slot 2] [list $dummy_p {VDD PHBB VDD} pha_n] [list $dummy_n {VSS PHBB VSS} pha_n]
     half [dict get $slot 3] [list $phase_p {VDD PHA VDD} pha_n] [list $phase_n {VSS PHA VSS} pha_n]
-    half [dict get $slot 4] [list $gate_p {VDD pha_n} hi6] [list $gate_n {nga1 pha_n} hi6]
+    half [dict get $slot 4] [list $edge_p {VDD pha_n VDD} hi6] [list $gate_n {nga1 pha_n} hi6]
     half [dict get $slot 5] [list $gate_p {VDD pha_n} low_b] [list $gate_n {nga2 nga1} low_b]
     half [dict get $slot 6] [list $gate_p {VDD pha_n} DRIVE_EN] [list $gate_n {VSS nga2} DRIVE_EN]
     half [dict get $slot 7] [list $hold_p {VDD hold_a} low_b] [list $sense_n {nha hold_a} low_b]
