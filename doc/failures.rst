@@ -75,3 +75,12 @@ First cut of the drawn core
 
 Offset difference between the mux pairs
    In the image bench's 20 mismatch seeds at ss, -40 C the offset difference between the two mux pairs gives an fs/2 tone of up to -20.8 dBc, about 27 mV at the input. The tails run in weak inversion there, so a threshold mismatch of a few tenths of a mV changes each split tail's current by more than 1 %, and that current difference across the degeneration adds to the lvt pairs' own offset. No row judges it, and the offset trim that is to come with the path-gain trim must cover it.
+
+Edge driver on its drawn wires
+   Extracted, the edge driver's gates carry 9 fF to 23 fF of wire each, two to three times their gate load, and its delay grew from 0.69 ns to 1.5 ns at tt. The pass gate of the non-inverting branch is weaker than the inverter beside it, so the extra load slowed clk_lo more than clk_hi, and the sampling skew became +44 ps at tt and +100 ps at ss, -40 C. The pass gate was resized on the extracted netlist, where its width moves the skew by about -250 ps/um at tt and -600 ps/um at ss, -40 C, so the same sizing sets both the mean skew over the corners and, through the threshold mismatch of a 0.15 um device near mid-rail, much of the random skew.
+
+Random skew on the drawn driver
+   On the drawn driver the image bench's 20 seeds at ss, -40 C gave a skew sigma of 42 ps and a worst image of -47.0 dBc. Timing each stage over the seeds showed the largest share in the phase gate, whose 1.5 um pull-up took 590 ps to lift pha_n into the two output stages, and the rest in the splitter and the delay chain. A 6 um pull-up on the sampling edge, twice the width in the splitter inverter and in the chain, and keepers four times as wide (which also took the cold-to-hot spread of the mean skew back inside 8 ps with a retrimmed pass gate) brought the driver bench's sigma to 28 ps and the image bench's to 26 ps, with a worst seed of -48.1 dBc. The row is still missed.
+
+Lift removal at the other pair's sampling instant
+   With the faster phase gate the other pair's dummy gate and lift pull-down fell with the sampling switch, and the held common mode of the closing pair dipped by 36 mV while it closed, so the held third harmonic at tt rose to -64.9 dBc. The dummy drivers are now fed from the sense of the opposite switch, so that a pair's dummy and lift fall only once the other pair's switch is off.

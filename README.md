@@ -66,13 +66,14 @@ Each bench is a plain ngspice deck in benches/ run by `signoff`, with a post scr
 | feedthrough | whole circuit, CLK stopped low after READY so that pair A holds | feedthrough_db (the worse of held_db and out_db), held_db, out_db, path_gain |
 | power, sleep, wake | whole circuit | power_mw, idd_ua, settle_ns and ready_margin_ns (EN early and late in the clock period) |
 | headroom | whole circuit, 0.3 V differential DC of each polarity | tail_vsd_v, held_cm_min_v, held_cm_max_v, margin_v |
-| switch | core with the real mux and bias, both pairs, so that its record is the same 40 MS/s record as the sfdr bench | held_hd3_dbc, held_gain, lift_mv, ron_ohm_025, ron_ohm_055, ron_ratio |
-| mux | mux, bias and lift driver, held inputs at the lifted common mode, full scale and 1.1 times full scale | gain_a, gain_b, hd3_dbc, hd3_over_dbc, vbp_error_mv, off_na |
-| edge_driver | edge driver with estimated loads | skew_ps, overlap_ps, gap_ns, gap_max_ns, delay_a_ns, delay_b_ns |
+| switch | core with the real mux and bias, both pairs, so that its record is the same 40 MS/s record as the sfdr bench, and a second core with its clock held high for the on-resistance | held_hd3_dbc, held_gain, lift_mv, ron_ohm_025, ron_ohm_055, ron_ratio |
+| mux | mux and bias, held inputs at the lifted common mode that a core with its clock held low gives, full scale and 1.1 times full scale | gain_a, gain_b, hd3_dbc, hd3_over_dbc, vbp_error_mv, off_na |
+| edge_driver | core with the bias cell, inputs at mid-scale, the mux's select and input loads; read at the switch gates | skew_ps, overlap_ps, gap_ns, gap_max_ns, delay_a_ns, delay_b_ns |
 | noise | .noise of the tracking path and of the mux | output_uv, input_uv and each contribution, as an estimate |
 | image (command) | core, mux and bias per mismatch seed at ss_cold | image_dbc, fs2_dbc, gain_mismatch_pct, skew_ps |
+| core (signoff/core.toml) | core alone, VBP from a diode at the bias cell's current density, 17.5 MHz read on the held nodes | skew_ps, delay_a_ps, delay_b_ps, gain_a, gain_b |
 
-The planted fault tests/faults/switch_body_to_vss.patch ties the body transistor of the switch to VSS, the plain switch that this design replaces, and must fail the switch bench's on-resistance ratio.
+Two planted faults are patches that signoff applies to a copy of the project. tests/faults/switch_body_to_vss.patch draws the switches without their deep n-well and netlists every body on VSS, the plain switch that this design replaces, and must fail the switch bench's on-resistance ratio. tests/faults/phase_wire_detour.patch draws pair A's PHA line with a 260 um detour on metal5, and must fail core_skew.
 
 ## Use
 
@@ -87,9 +88,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Layout
 
-The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout, `make layout-check` runs the match of the drawn part through `signoff extract` with the scratch configuration layout/draw.toml, and `make layout-png` draws the picture below. So far it holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A and the phase wires to both pairs are drawn alike, the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units, and the lift driver below the array with its pair B half the mirror image of its pair A half, in 96 um by 213 um. Magic finds no DRC error in it, and the drawn part matches its netlist. KLayout's DRC has not been run on it. The edge driver is not drawn yet, core is not yet the drawn block of the sign-off configuration, and every figure above is from the schematic. Once it is, sfdr, feedthrough, switch and image take its extracted netlist and fail without it.
+The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout and `make layout-png` draws the picture below; `make layout-check` matches each drawn cell on its own through `signoff extract` with the scratch configuration layout/draw.toml. Core holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A, the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units, the lift driver below the array and the edge driver above the phase lines, each with its pair B half the mirror image of its pair A half. The phase wires to both pairs are drawn alike, on the same layers and with the same lengths (28.7 um from each switch driver to its phase bus). It is 116.8 um by 230.0 um.
 
-![core as drawn so far](doc/core_layout.png)
+Core is listed with its layout in signoff/trackhold.toml, so every bench that uses it simulates its netlist as Magic extracts it, with wire capacitance, and fails without it. signoff/core.toml judges it alone: Magic's and KLayout's DRC, LVS against build/netlists/core.spice (spice/core.spice with its leaf cells), and the row core_skew from the short core bench at tt, ss_cold and ff_hot_1v62. The switch's p-well to deep n-well junction is not typed into the schematic. Magic extracts it as about 13 fF of capacitance from each well to its deep n-well, and the simulations take it from there.
+
+![core as drawn](doc/core_layout.png)
 
 ## Repository
 
