@@ -310,12 +310,12 @@ C {lab_pin.sym} 3820 -430 0 1 {name=lMNPHA_d lab=PHA}
 C {lab_pin.sym} 3820 -370 0 1 {name=lMNPHA_s lab=VSS}
 C {lab_pin.sym} 3820 -400 0 1 {name=lMNPHA_b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -550 0 0 {name=MPPHBB W=4.8 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3980 -550 0 0 {name=lMPPHBB_g lab=low_a}
+C {lab_pin.sym} 3980 -550 0 0 {name=lMPPHBB_g lab=pha_n}
 C {lab_pin.sym} 4020 -520 0 1 {name=lMPPHBB_d lab=PHBB}
 C {lab_pin.sym} 4020 -580 0 1 {name=lMPPHBB_s lab=VDD}
 C {lab_pin.sym} 4020 -550 0 1 {name=lMPPHBB_b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -400 0 0 {name=MNPHBB W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3980 -400 0 0 {name=lMNPHBB_g lab=low_a}
+C {lab_pin.sym} 3980 -400 0 0 {name=lMNPHBB_g lab=pha_n}
 C {lab_pin.sym} 4020 -430 0 1 {name=lMNPHBB_d lab=PHBB}
 C {lab_pin.sym} 4020 -370 0 1 {name=lMNPHBB_s lab=VSS}
 C {lab_pin.sym} 4020 -400 0 1 {name=lMNPHBB_b lab=VSS}
@@ -330,21 +330,18 @@ C {lab_pin.sym} 3820 220 0 1 {name=lMNPHB_d lab=PHB}
 C {lab_pin.sym} 3820 280 0 1 {name=lMNPHB_s lab=VSS}
 C {lab_pin.sym} 3820 250 0 1 {name=lMNPHB_b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 100 0 0 {name=MPPHAB W=4.8 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3980 100 0 0 {name=lMPPHAB_g lab=low_b}
+C {lab_pin.sym} 3980 100 0 0 {name=lMPPHAB_g lab=phb_n}
 C {lab_pin.sym} 4020 130 0 1 {name=lMPPHAB_d lab=PHAB}
 C {lab_pin.sym} 4020 70 0 1 {name=lMPPHAB_s lab=VDD}
 C {lab_pin.sym} 4020 100 0 1 {name=lMPPHAB_b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 250 0 0 {name=MNPHAB W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3980 250 0 0 {name=lMNPHAB_g lab=low_b}
+C {lab_pin.sym} 3980 250 0 0 {name=lMNPHAB_g lab=phb_n}
 C {lab_pin.sym} 4020 220 0 1 {name=lMNPHAB_d lab=PHAB}
 C {lab_pin.sym} 4020 280 0 1 {name=lMNPHAB_s lab=VSS}
 C {lab_pin.sym} 4020 250 0 1 {name=lMNPHAB_b lab=VSS}
 T {MPPHA, MNPHA, MPPHB, MNPHB: 100 fF of switch gate
 in about 100 ps
-dummy drivers: 0.6 of the switch driver for 60 fF,
-fed from the sense of the opposite switch, so that a
-pair's dummy and lift fall only once the other pair's
-switch is off} 3760 -170 0 0 0.2 0.2 {}
+dummy drivers: 0.6 of the switch driver for 60 fF} 3760 -170 0 0 0.2 0.2 {}
 
 T {non-overlap sense} 4360 -720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 -550 0 0 {name=MPSA W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -83,4 +83,13 @@ Random skew on the drawn driver
    On the drawn driver the image bench's 20 seeds at ss, -40 C gave a skew sigma of 42 ps and a worst image of -47.0 dBc. Timing each stage over the seeds showed the largest share in the phase gate, whose 1.5 um pull-up took 590 ps to lift pha_n into the two output stages, and the rest in the splitter and the delay chain. A 6 um pull-up on the sampling edge, twice the width in the splitter inverter and in the chain, and keepers four times as wide (which also took the cold-to-hot spread of the mean skew back inside 8 ps with a retrimmed pass gate) brought the driver bench's sigma to 28 ps and the image bench's to 26 ps, with a worst seed of -48.1 dBc. The row is still missed.
 
 Lift removal at the other pair's sampling instant
-   With the faster phase gate the other pair's dummy gate and lift pull-down fell with the sampling switch, and the held common mode of the closing pair dipped by 36 mV while it closed, so the held third harmonic at tt rose to -64.9 dBc. The dummy drivers are now fed from the sense of the opposite switch, so that a pair's dummy and lift fall only once the other pair's switch is off.
+   With the faster phase gate the other pair's dummy gate and lift pull-down fall with the sampling switch, and at tt the held common mode of the closing pair dips by 36 mV while it closes, so that the held third harmonic at tt is -64.9 dBc. Feeding the dummy drivers from the sense of the opposite switch, so that a pair's dummy and lift fall only once the other pair's switch is off, took the held third harmonic at tt to -68.8 dBc, but the path gain difference between the pairs moved with it and the SFDR became 62.5 dB at tt, 59.4 dB at ff, 85 C and 55.3 dB at ff, 85 C, 1.62 V, against 65.0, 53.2 and 60.3 dB before. That change was taken back.
+
+Path gain difference in the whole circuit
+   On the extracted core the image in the sfdr bench comes from a difference in path gain between the pairs, not from skew: at ff, 85 C, 1.62 V the held nodes give 0.34 % of gain difference and 3 ps of skew, an image of -55.3 dBc. The same core with the mux and bias alone (the image bench's deck, at 17.5 MHz and at 19.0625 MHz) gives 0.05 % and 0.3 ps, -72 dBc. Taking the wake-up controller out of the whole circuit, with ideal enables in its place, brings the sfdr bench to the same 0.05 %; feeding DRIVE_EN from an ideal source, removing the output clamp or buffering the core's BIAS_EN changed nothing, and clocking the controller from a separate ideal clock took it to 0.23 %. A kit buffer in the controller's clock line, tried with the dummy drivers above, took the SFDR at tt down to 54.9 dB and was taken back with them. What couples the controller into the held nodes is not found yet.
+
+SFDR on the extracted core
+   Three attempts are recorded above for the sfdr row on the extracted core: the pass gate trimmed on the drawn driver (58.2 dB at ff, 85 C), the driver widened against mismatch (53.2 dB at ff, 85 C and 60.3 dB to 67.3 dB elsewhere, kept), and the dummy drivers fed from the opposite sense (55.3 dB at ff, 85 C, 1.62 V, taken back). Each time the image at fs/2 - fin set the figure, from a path gain difference of 0.1 % to 0.4 % between the pairs that only the whole circuit shows.
+
+Feedthrough of the drawn switch
+   Extracted, the held node follows the input at -38.6 dB to -39.4 dB in hold, against -52.6 dB to -54.5 dB on the schematic. Magic finds 4.2 fF between the input and hold sides of each switch cell, where the six fingers' first-metal source and drain columns and the metal2 straps run side by side, and more where the core's wires pass, against 0.9 pF of hold capacitance. No fix has been tried yet. The usual one is a cross-coupled copy of the switch, held off, from each input to the opposite held node, so that the coupling cancels differentially.

@@ -661,7 +661,7 @@ set bottom [expr {$phase_y - 2.8}]
 foreach sign {1 -1} {
     set mirror $sign
     half [dict get $slot 1] [list $invert_p {VDD low_a} PHA] [list $sense_n {VSS low_a} PHA]
-    half [dict get $slot 2] [list $dummy_p {VDD PHBB VDD} low_a] [list $dummy_n {VSS PHBB VSS} low_a]
+    half [dict get $slot 2] [list $dummy_p {VDD PHBB VDD} pha_n] [list $dummy_n {VSS PHBB VSS} pha_n]
     half [dict get $slot 3] [list $phase_p {VDD PHA VDD} pha_n] [list $phase_n {VSS PHA VSS} pha_n]
     half [dict get $slot 4] [list $edge_p {VDD pha_n VDD} hi6] [list $gate_n {nga1 pha_n} hi6]
     half [dict get $slot 5] [list $gate_p {VDD pha_n} low_b] [list $gate_n {nga2 nga1} low_b]

@@ -2,10 +2,7 @@
 
 .subckt trackhold VDD VSS INP INN OUTP OUTN CLK EN READY IBIAS
 
-* the controller's flops take their clock through a buffer of their own, so that their kickback
-* does not reach the edge driver's receiver through the clock source resistance
-xclock_buffer CLK VSS VSS VDD VDD CLK_LOGIC sky130_fd_sc_hd__buf_2
-xwake CLK_LOGIC EN BIAS_EN DRIVE_EN CLAMP READY VDD VSS wake_ctrl
+xwake CLK EN BIAS_EN DRIVE_EN CLAMP READY VDD VSS wake_ctrl
 xbias_inverter BIAS_EN VSS VSS VDD VDD BIAS_ENB sky130_fd_sc_hd__inv_2
 xclamp_inverter CLAMP VSS VSS VDD VDD CLAMPB sky130_fd_sc_hd__inv_2
 

@@ -73,7 +73,7 @@ Each bench is a plain ngspice deck in benches/ run by `signoff`, with a post scr
 | image (command) | core, mux and bias per mismatch seed at ss_cold | image_dbc, fs2_dbc, gain_mismatch_pct, skew_ps |
 | core (signoff/core.toml) | core alone, VBP from a diode at the bias cell's current density, 17.5 MHz read on the held nodes | skew_ps, delay_a_ps, delay_b_ps, gain_a, gain_b |
 
-Two planted faults are patches that signoff applies to a copy of the project. tests/faults/switch_body_to_vss.patch draws the switches without their deep n-well and netlists every body on VSS, the plain switch that this design replaces, and must fail the switch bench's on-resistance ratio. tests/faults/phase_wire_detour.patch draws pair A's PHA line with a 260 um detour on metal5, and must fail core_skew.
+Two planted faults are patches that signoff applies to a copy of the project. tests/faults/switch_body_to_vss.patch draws the switches without their deep n-well and netlists every body on VSS, the plain switch that this design replaces, and must fail the switch bench's on-resistance ratio. tests/faults/phase_wire_detour.patch draws pair A's PHA line with a 720 um metal5 serpentine, and must fail core_skew.
 
 ## Use
 
