@@ -32,29 +32,27 @@ After each sampling instant a lift driver raises the bottom plates of the pair's
 
 ## Results
 
-The figures below come from the `signoff run signoff/trackhold.toml` that `.ci/run` made on a clean clone of main on 2026-12-24, read from its spec/values.csv and the benches' logs. Every figure is from the schematic: leaf cells as netlisted from xschem, with the kit's junction areas and the estimated wire loads of the upper levels, and the wake-up controller as the kit's standard-cell transistor netlists. Nothing is extracted yet, and there is no model yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C).
+The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. The sfdr and image figures come from `signoff sim` runs of commit 5255526 on 2026-12-24, the others from the `signoff run` of `.ci/run` on a clean clone of fbc4b7e on the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
 |---|---|---|---|---|---|---|---|
-| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.45 | 0.70 | 0.64 | 0.34 | 0.49 | met |
-| sfdr_typical (dB) | 64 min, tt | 77.0 | | | | | met |
-| sfdr (dB) | 60 min | 77.0 | 68.7 | 75.3 | 65.9 | 71.7 | met |
-| sfdr_stretch (dB) | 66 min, stretch | 77.0 | 68.7 | 75.3 | 65.9 | 71.7 | missed at ff_hot, gates nothing |
-| feedthrough (dB) | -45 max | -53.1 | -52.6 | -52.7 | -54.5 | -54.2 | met |
-| image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -50.89 | | | | met |
-| power (mW) | 1.8 max, tt | 1.675 | | | | | met |
-| sleep_current (uA) | 2 max, ff_hot | | | | 0.006 | | met |
-| wake_settle (ns) | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | 273.5 | met |
-| wake_ready (ns) | 0 min | 75.7 | 75.8 | 75.8 | 75.6 | 75.7 | met |
-| tail_headroom (V) | 0.2 min, ss_cold | | 0.310 | | | | met |
-| noise, output (uV), estimate | stretch | 159 | 149 | 168 | 166 | 161 | printed |
+| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.78 | 1.16 | 1.10 | 0.62 | 0.87 | met |
+| sfdr_typical (dB) | 64 min, tt | 65.0 | | | | | met |
+| sfdr (dB) | 60 min | 65.0 | 67.3 | 61.5 | 53.2 | 60.3 | missed at ff_hot |
+| feedthrough (dB) | -45 max | about -39 at every corner | | | | | missed |
+| image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -48.1 | | | | missed |
+| power (mW) | 1.8 max, tt | 1.73 | | | | | met |
+| sleep_current (uA) | 2 max, ff_hot | | | | 0.007 | | met |
+| wake_settle (ns) | 400 max | 273.5 at every corner | | | | | met |
+| wake_ready (ns) | 0 min | 75.7 to 76.0 | | | | | met |
+| tail_headroom (V) | 0.2 min, ss_cold | | 0.330 | | | | met |
+| core_skew (ps), signoff/core.toml | -8 to 8 | 3.1 | 5.4 | | | 1.6 | met |
+| noise, output (uV), estimate | stretch | 158 | 148 | 168 | 166 | 161 | printed |
 | model_sfdr, logic, flow | | | | | | | not built yet |
 
-In the sfdr runs the third harmonic is -77.1 dBc at tt, -76.5 at ss_cold, -75.3 at ss_hot, -77.6 at ff_hot and -71.7 at ff_hot_1v62, and the image at fs/2 - fin is -77.0, -68.7, -76.7, -65.9 and -72.9 dBc, which sets the SFDR at ss_cold and ff_hot. The held node of the pair being read carries -73.7 to -84.0 dBc of third harmonic. Of the project's own rows, the mux meets -72 dBc at every corner (-72.9 dBc at worst, at ss_hot, and -70.3 dBc or better at 1.1 times full scale), the switch bench's held node misses -74 dBc by 0.2 dB at ff_hot_1v62, and the edge driver's non-overlap gap spreads from 0.27 ns to 0.61 ns against a 0.2 ns to 0.3 ns window, with no overlap at any corner. The held common mode at ss_cold is 0.43 V, and the lift measured in the switch bench is 28 mV at ss_cold, 208 mV at ss_hot, 353 mV at tt, 437 mV at ff_hot_1v62 and 679 mV at ff_hot.
+The image at fs/2 - fin sets the SFDR at every corner, and in the whole circuit it comes mostly from a difference in path gain between the pairs (0.12 % at tt, 0.44 % at ff_hot) rather than from skew (within 8 ps). The core with the mux and bias alone shows a twentieth of that gain difference, and taking the wake-up controller out of the whole circuit removes it; the coupling is not found yet (doc/failures.rst). The feedthrough row fails because the drawn switch couples its input to its hold side through its finger metal. The image row's 20 seeds at ss_cold have a random skew sigma of 26 ps and a gain difference of up to 0.40 %. The edge driver meets the own skew row within 8 ps at every corner, and core_skew holds on the extracted core at tt, ss_cold and ff_hot_1v62. Every row that is missed is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts. `make crossings` (doc/crossings.rst) was last run on the schematic, before core was drawn.
 
-The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain they are 0.34 mV to 0.43 mV rms, over the plan's 0.3 mV, with the mux tails the largest part (doc/failures.rst, Output capacitors and the noise budget).
-
-The image row runs 20 fixed mismatch seeds at ss_cold through short decks of the whole sampled path. Their random sampling skew runs from -28 ps to +48 ps (a sigma of 21 ps) and their path gain difference reaches 0.31 %, so the worst seed sits 0.89 dB inside the row, and the offset difference between the pairs gives an fs/2 tone of -20.8 dBc at the worst seed, which no row judges and the planned trim must cover. Outside the locked corners, `make crossings` (doc/crossings.rst) finds the SFDR below 60 dB at nine of 18 crossings, 54.0 dB at worst at sf, 1.62 V, -40 C, each time set by the image of the edge driver's sampling skew, which reaches -30 ps at sf and +13 ps at fs. Every row that is missed, and these crossings, are in signoff/pending with their figures and reasons, and doc/failures.rst keeps the attempts.
+The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain they are 0.34 mV to 0.43 mV rms, over the plan's 0.3 mV, with the mux tails the largest part.
 
 ## Benches
 
@@ -84,7 +82,7 @@ make sfdr
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the whole of `.ci/run` took about 20 minutes on 2026-12-24, while other simulations shared the machine; the sfdr bench, the longest, takes about 5 minutes a corner.
+The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the whole of `.ci/run` took 27.5 minutes on 2026-12-24 with the extracted core; the sfdr bench, the longest, takes about 8 minutes a corner.
 
 ## Layout
 
