@@ -32,7 +32,7 @@ After each sampling instant a lift driver raises the bottom plates of the pair's
 
 ## Results
 
-The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. The sfdr and image figures come from `signoff sim` runs of commit 5255526 on 2026-12-24, the others from the `signoff run` of `.ci/run` on a clean clone of fbc4b7e on the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet.
+The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. The sfdr and image figures come from `signoff sim` runs of commit 5255526 on 2026-12-24, the others from the `signoff run` of `.ci/run` on a clean clone of fbc4b7e on the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet. The sign-off command labels the trackhold rows "schematic" in its values.csv because the mux, bias and controller have no layout; their core is the extracted one, as its delays show (0.78 ns at ff_hot against 0.45 ns on the schematic).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
 |---|---|---|---|---|---|---|---|
@@ -41,12 +41,12 @@ The figures below are from the drawn core: every bench that uses core simulates 
 | sfdr (dB) | 60 min | 65.0 | 67.3 | 61.5 | 53.2 | 60.3 | missed at ff_hot |
 | feedthrough (dB) | -45 max | about -39 at every corner | | | | | missed |
 | image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -48.1 | | | | missed |
-| power (mW) | 1.8 max, tt | 1.73 | | | | | met |
+| power (mW) | 1.8 max, tt | 1.72 | | | | | met |
 | sleep_current (uA) | 2 max, ff_hot | | | | 0.007 | | met |
 | wake_settle (ns) | 400 max | 273.5 at every corner | | | | | met |
-| wake_ready (ns) | 0 min | 75.7 to 76.0 | | | | | met |
+| wake_ready (ns) | 0 min | 75.6 to 75.8 | | | | | met |
 | tail_headroom (V) | 0.2 min, ss_cold | | 0.330 | | | | met |
-| core_skew (ps), signoff/core.toml | -8 to 8 | 3.1 | 5.4 | | | 1.6 | met |
+| core_skew (ps), signoff/core.toml | -8 to 8 | 3.0 | 5.1 | | | 1.7 | met |
 | noise, output (uV), estimate | stretch | 158 | 148 | 168 | 166 | 161 | printed |
 | model_sfdr, logic, flow | | | | | | | not built yet |
 
