@@ -32,7 +32,7 @@ After each sampling instant a lift driver raises the bottom plates of the pair's
 
 ## Results
 
-The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. The sfdr and image figures come from `signoff sim` runs of commit 5255526 on 2026-12-24, the others from the `signoff run` of `.ci/run` on a clean clone of fbc4b7e on the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet. The sign-off command labels the trackhold rows "schematic" in its values.csv because the mux, bias and controller have no layout; their core is the extracted one, as its delays show (0.78 ns at ff_hot against 0.45 ns on the schematic).
+The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. The sfdr and image figures come from `signoff sim` runs of commit 5255526 on 2026-12-24, the others from the `signoff run` of `.ci/run` on a clean clone of fbc4b7e on the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet. The sign-off command labels the trackhold rows "schematic" in its values.csv because the mux, bias and controller have no layout; their core is the extracted one, as the feedthrough shows (about -39 dB against -53 dB on the schematic).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
 |---|---|---|---|---|---|---|---|
