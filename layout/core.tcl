@@ -790,6 +790,33 @@ foreach {name route_y} {AP 52.0 AN 50.0 BP 52.0 BN 50.0} {
     pin H$name metal4 [expr {$trunk - 0.4}] [expr {$route_y - 0.3}] [expr {$trunk + 0.4}] [expr {$route_y + 0.3}]
 }
 
+# feedthrough cancellation: a MIM capacitor from each held node's riser to the opposite input,
+# beside the riser and below the input rails, pair B the mirror image of pair A
+set cancel_w 2.3
+set cancel_y 54.6
+set cancel_cell [device sky130_fd_pr__cap_mim_m3_1 w $cancel_w l $cancel_w]
+load core -silent
+foreach {sign positive negative} {1 AP AN -1 BP BN} {
+    set mirror $sign
+    foreach {name input} [list $positive INN $negative INP] {
+        set riser [expr {$sign * [switch_x $name 3.6]}]
+        set x [expr {$riser + 3.0}]
+        place $cancel_cell $x $cancel_y
+        # top plate to the riser on metal4
+        rect metal4 [expr {$riser - 0.3}] [expr {$cancel_y - 0.5}] [expr {$x - 1.0}] [expr {$cancel_y + 0.5}]
+        # bottom plate up to its input rail, under the INN rail on metal2 to reach INP
+        if {$input eq "INN"} {
+            rect metal3 [expr {$x - 0.5}] [expr {$cancel_y + 1.3}] [expr {$x + 0.5}] 57.6
+        } else {
+            rect metal3 [expr {$x - 0.5}] [expr {$cancel_y + 1.3}] [expr {$x + 0.5}] 56.85
+            via23 $x 56.6
+            rect metal2 [expr {$x - 0.25}] 56.6 [expr {$x + 0.25}] 59.8
+            via23 $x 59.8
+        }
+    }
+}
+set mirror 1
+
 # supplies
 set vdd_x [switch_x AP [expr {$ring_in}]]
 pin VDD metal1 [expr {$vdd_x - 0.25}] [expr {$switch_y - 0.5}] [expr {$vdd_x + 0.25}] [expr {$switch_y + 0.5}]
