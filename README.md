@@ -32,25 +32,25 @@ After each sampling instant a lift driver raises the bottom plates of the pair's
 
 ## Results
 
-The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. The sfdr and image figures come from `signoff sim` runs of commit 5255526 on 2026-12-24, the others from the `signoff run` of `.ci/run` on a clean clone of fbc4b7e on the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet. The sign-off command labels the trackhold rows "schematic" in its values.csv because the mux, bias and controller have no layout; their core is the extracted one, as the feedthrough shows (about -39 dB against -53 dB on the schematic).
+The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of 5df62fc on 2026-12-24. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet. The sign-off command labels the trackhold rows "schematic" in its values.csv because the mux, bias and controller have no layout; their core is the extracted one: `signoff sim` names wake_ctrl, the inverter, bias, mux and out_clamp as the schematic cells of each run, and not core.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
 |---|---|---|---|---|---|---|---|
-| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.78 | 1.16 | 1.10 | 0.62 | 0.87 | met |
-| sfdr_typical (dB) | 64 min, tt | 65.0 | | | | | met |
-| sfdr (dB) | 60 min | 65.0 | 67.3 | 61.5 | 53.2 | 60.3 | missed at ff_hot |
-| feedthrough (dB) | -45 max | about -39 at every corner | | | | | missed |
-| image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -48.1 | | | | missed |
+| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.71 | 1.08 | 1.02 | 0.56 | 0.81 | met |
+| sfdr_typical (dB) | 64 min, tt | 59.4 | | | | | missed |
+| sfdr (dB) | 60 min | 59.4 | 67.3 | 61.8 | 53.6 | 60.8 | missed at tt and ff_hot |
+| feedthrough (dB) | -45 max | -68.4 | -54.7 | -57.2 | -63.1 | -62.1 | met |
+| image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -50.05 | | | | met |
 | power (mW) | 1.8 max, tt | 1.72 | | | | | met |
 | sleep_current (uA) | 2 max, ff_hot | | | | 0.007 | | met |
 | wake_settle (ns) | 400 max | 273.5 at every corner | | | | | met |
 | wake_ready (ns) | 0 min | 75.6 to 75.8 | | | | | met |
 | tail_headroom (V) | 0.2 min, ss_cold | | 0.330 | | | | met |
-| core_skew (ps), signoff/core.toml | -8 to 8 | 3.0 | 5.1 | | | 1.7 | met |
+| core_skew (ps), signoff/core.toml | -8 to 8 | 3.0 | 5.0 | | | 1.6 | met |
 | noise, output (uV), estimate | stretch | 158 | 148 | 168 | 166 | 161 | printed |
 | model_sfdr, logic, flow | | | | | | | not built yet |
 
-The image at fs/2 - fin sets the SFDR at every corner, and in the whole circuit it comes mostly from a difference in path gain between the pairs (0.12 % at tt, 0.44 % at ff_hot) rather than from skew (within 8 ps). The core with the mux and bias alone shows a twentieth of that gain difference, and taking the wake-up controller out of the whole circuit removes it; the coupling is not found yet (doc/failures.rst). The feedthrough row fails because the drawn switch couples its input to its hold side through its finger metal. The image row's 20 seeds at ss_cold have a random skew sigma of 26 ps and a gain difference of up to 0.40 %. The edge driver meets the own skew row within 8 ps at every corner, and core_skew holds on the extracted core at tt, ss_cold and ff_hot_1v62. Every row that is missed is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts. `make crossings` (doc/crossings.rst) was last run on the schematic, before core was drawn.
+The image at fs/2 - fin sets the SFDR at every corner, and in the whole circuit it comes mostly from a difference in path gain between the pairs (0.22 % at tt, 0.41 % at ff_hot, fitted on the held nodes of the sfdr bench's records from `signoff sim` runs of the same circuit) rather than from skew (within 8 ps). The core with the mux and bias alone shows a twentieth of that gain difference, and taking the wake-up controller out of the whole circuit removes it; the coupling is not found yet (doc/failures.rst). Drawn, each switch couples its input to its hold side through its finger metal and its floating body; a MIM capacitor from each held node to the opposite input cancels that coupling differentially, and the feedthrough row is met, but the SFDR at tt fell with it (doc/failures.rst, Feedthrough of the drawn switch). In a `signoff sim` run of the image bench on the same circuit, the 20 seeds at ss_cold have a random skew sigma of 21 ps and a gain difference of up to 0.42 %; the worst seed meets the row by 0.05 dB. The edge driver meets the own skew row within 8 ps at every corner, and core_skew holds on the extracted core at tt, ss_cold and ff_hot_1v62. Every row that is missed is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts. `make crossings` (doc/crossings.rst) was last run on the schematic, before core was drawn, and has not been run on the extracted core.
 
 The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain they are 0.34 mV to 0.43 mV rms, over the plan's 0.3 mV, with the mux tails the largest part.
 
@@ -82,11 +82,11 @@ make sfdr
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the whole of `.ci/run` took 27.5 minutes on 2026-12-24 with the extracted core; the sfdr bench, the longest, takes about 8 minutes a corner.
+The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the whole of `.ci/run` took 23 minutes on 2026-12-24 with the extracted core; the sfdr bench, the longest, takes about 8 minutes a corner.
 
 ## Layout
 
-The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout and `make layout-png` draws the picture below; `make layout-check` matches each drawn cell on its own through `signoff extract` with the scratch configuration layout/draw.toml. Core holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A, the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units, the lift driver below the array and the edge driver above the phase lines, each with its pair B half the mirror image of its pair A half. The phase wires to both pairs are drawn alike, on the same layers and with the same lengths (28.7 um from each switch driver to its phase bus). It is 116.8 um by 230.0 um.
+The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout and `make layout-png` draws the picture below; `make layout-check` matches each drawn cell on its own through `signoff extract` with the scratch configuration layout/draw.toml. Core holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A, the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units, a feedthrough cancellation capacitor beside each held node's riser below the input rails, the lift driver below the array and the edge driver above the phase lines, each with its pair B half the mirror image of its pair A half. The phase wires to both pairs are drawn alike, on the same layers and with the same lengths (28.7 um from each switch driver to its phase bus). It is 116.8 um by 230.0 um.
 
 Core is listed with its layout in signoff/trackhold.toml, so every bench that uses it simulates its netlist as Magic extracts it, with wire capacitance, and fails without it. signoff/core.toml judges it alone: Magic's and KLayout's DRC, LVS against build/netlists/core.spice (spice/core.spice with its leaf cells), and the row core_skew from the short core bench at tt, ss_cold and ff_hot_1v62. The switch's p-well to deep n-well junction is not typed into the schematic. Magic extracts it as about 13 fF of capacitance from each well to its deep n-well, and the simulations take it from there.
 
