@@ -92,8 +92,8 @@ SFDR on the extracted core
    Three attempts are recorded above for the sfdr row on the extracted core: the pass gate trimmed on the drawn driver (58.2 dB at ff, 85 C), the driver widened against mismatch (53.2 dB at ff, 85 C and 60.3 dB to 67.3 dB elsewhere, kept), and the dummy drivers fed from the opposite sense (55.3 dB at ff, 85 C, 1.62 V, taken back). Each time the image at fs/2 - fin set the figure, from a path gain difference of 0.1 % to 0.4 % between the pairs that only the whole circuit shows.
 
 Feedthrough of the drawn switch
-   Extracted, the held node followed the input at -38.6 dB to -39.4 dB in hold, against -52.6 dB to -54.5 dB on the schematic. Magic finds 4.2 fF between the input and hold sides of each switch cell, where the six fingers' first-metal source and drain columns and the metal2 straps run side by side, against 0.9 pF of hold capacitance. A small-signal deck of the extracted core with pair A holding (clock low) gave -38.7 dB at tt; without those wire capacitances it gave -42.3 dB, and with each floating body held by 10 pF it gave -43.5 dB, so about half of the coupling runs through the floating body: its junctions to the input and to the held node in series, with only the p-well's 13 fF to the deep n-well to shunt it (the schematic's well diode had been larger). Both together left -50.7 dB.
+   Extracted, the held node followed the input at -38.6 dB to -39.4 dB in hold, against -52.6 dB to -54.5 dB on the schematic. Magic finds 4.2 fF between the input and hold sides of each switch cell, where the six fingers' first-metal source and drain columns and the metal2 straps run side by side, against 0.9 pF of hold capacitance. A scratch small-signal deck (not committed) of the extracted core with pair A holding (clock low) gave -38.7 dB at tt on 2026-12-24; without those wire capacitances it gave -42.3 dB, and with each floating body held by 10 pF it gave -43.5 dB, so about half of the coupling runs through the floating body: its junctions to the input and to the held node in series, with only the p-well's 13 fF to the deep n-well to shunt it (the schematic's well diode had been larger). Both together left -50.7 dB.
 
-   Fix: a MIM capacitor from each held node to the opposite input, as large as the off switch's whole input-to-hold coupling, so that it cancels differentially. It is drawn beside each held node's riser below the input rails, pair B the mirror image of pair A. In the small-signal deck 2.45 um square cancelled best before it was drawn, -52 dB or better at the five corners with held levels from 0.25 V to 0.55 V; drawn, its wires add their own coupling and 2.3 um square is best, -55.5 dB to -71 dB over the five corners at a held level of 0.4 V. The feedthrough bench on the extracted core now gives -54.7 dB (ss, -40 C) to -68.4 dB (tt). A cross-coupled copy of the switch, held off, would track the junction part over process better, but costs four more wells.
+   Fix: a MIM capacitor from each held node to the opposite input, as large as the off switch's whole input-to-hold coupling, so that it cancels differentially. It is drawn beside each held node's riser below the input rails, pair B the mirror image of pair A. In the small-signal deck 2.45 um square cancelled best before it was drawn, -52 dB or better at the five corners with held levels from 0.25 V to 0.55 V; drawn, its wires add their own coupling and 2.3 um square is best, -55.5 dB to -71 dB over the five corners at a held level of 0.4 V. The feedthrough bench on the extracted core now gives -54.7 dB (ss, -40 C) to -68.4 dB (tt) in the `.ci/run` of a clean clone of 5df62fc. A cross-coupled copy of the switch, held off, would track the junction part over process better, but costs four more wells.
 
-   The capacitors cost the SFDR at tt. In the sfdr bench at tt the image at fs/2 - fin was -64.9 dBc without them and -61.5, -64.3, -59.0, -59.1 and -59.0 dBc with squares of 1.9, 2.0, 2.15, 2.3 and 2.6 um, from a path gain difference between the pairs of 0.11 % to 0.22 %; the skew grew with the size from 0 to -5 ps but stays far too small to matter. At ff, 85 C the image was -54.3, -53.7 and -53.7 dBc without them and at 2.0 and 2.15 um. The gain difference does not follow the size smoothly, so the size stays at the one that cancels the feedthrough best, and sfdr_typical (59.4 dB at tt) joins sfdr on the pending list. In the image bench's 20 seeds at ss, -40 C the worst image is now -50.05 dBc with a skew sigma of 21 ps (26 ps before); the extracted netlist numbers its devices anew, so each seed draws other mismatch values, and part of that change may come from the draw alone.
+   The capacitors cost the SFDR at tt. In ngspice reruns of the sfdr bench's `signoff sim` deck of 5df62fc, with the capacitors' size edited in the extracted netlist, the image at tt at fs/2 - fin was -64.9 dBc without them and -61.5, -64.3, -59.0, -59.1 and -59.0 dBc with squares of 1.9, 2.0, 2.15, 2.3 and 2.6 um, from a path gain difference between the pairs of 0.11 % to 0.22 %; the skew grew with the size from 0 to -5 ps but stays far too small to matter. At ff, 85 C the image was -54.3, -53.7 and -53.7 dBc without them and at 2.0 and 2.15 um. The gain difference does not follow the size smoothly, so the size stays at the one that cancels the feedthrough best, and sfdr_typical (59.4 dB at tt) joins sfdr on the pending list. In the image bench's 20 seeds at ss, -40 C (`signoff sim` of the same circuit, and the `.ci/run` of 5df62fc) the worst image is now -50.05 dBc with a skew sigma of 21 ps (26 ps before); the extracted netlist numbers its devices anew, so each seed draws other mismatch values, and part of that change may come from the draw alone.

@@ -769,6 +769,7 @@ foreach {pair first second} {A AP AN B BP BN} {
 # input rails
 foreach {net bus_y first second} {INP 59.8 AP BP INN 57.8 AN BN} {
     rect metal3 -48.0 [expr {$bus_y - 0.3}] 48.0 [expr {$bus_y + 0.3}]
+    dict set rail_y $net $bus_y
     foreach name [list $first $second] {
         set x [switch_x $name 0]
         rect metal2 [expr {$x - 0.25}] [expr {$bus_y - 0.25}] [expr {$x + 0.25}] [expr {$switch_y - 1.6}]
@@ -805,13 +806,16 @@ foreach {sign positive negative} {1 AP AN -1 BP BN} {
         # top plate to the riser on metal4
         rect metal4 [expr {$riser - 0.3}] [expr {$cancel_y - 0.5}] [expr {$x - 1.0}] [expr {$cancel_y + 0.5}]
         # bottom plate up to its input rail, under the INN rail on metal2 to reach INP
+        set inn_y [dict get $rail_y INN]
         if {$input eq "INN"} {
-            rect metal3 [expr {$x - 0.5}] [expr {$cancel_y + 1.3}] [expr {$x + 0.5}] 57.6
+            rect metal3 [expr {$x - 0.5}] [expr {$cancel_y + 1.3}] [expr {$x + 0.5}] [expr {$inn_y - 0.2}]
         } else {
-            rect metal3 [expr {$x - 0.5}] [expr {$cancel_y + 1.3}] [expr {$x + 0.5}] 56.85
-            via23 $x 56.6
-            rect metal2 [expr {$x - 0.25}] 56.6 [expr {$x + 0.25}] 59.8
-            via23 $x 59.8
+            set jumper_y [expr {$inn_y - 1.2}]
+            rect metal3 [expr {$x - 0.5}] [expr {$cancel_y + 1.3}] [expr {$x + 0.5}] [expr {$jumper_y + 0.25}]
+            via23 $x $jumper_y
+            set inp_y [dict get $rail_y INP]
+            rect metal2 [expr {$x - 0.25}] $jumper_y [expr {$x + 0.25}] $inp_y
+            via23 $x $inp_y
         }
     }
 }
