@@ -1,12 +1,12 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from measure.spice import check_inputs, run_deck
 from measure.waveform import (MeasureError, crossings, decibels, fit_tone, fit_waveform, read_record, run,
                               supply_voltage, value_at)
 
@@ -69,27 +69,13 @@ wrdata {record} v(outp) v(outn) v(srcp) v(srcn) v(clk)
 
 
 def simulate(folder, header, netlist):
-    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if not path or not Path(path).is_file():
-            raise MeasureError(f"{name} does not name a file: {path!r}")
-    folder = Path(folder)
-    record = folder / "image.dat"
-    if record.exists():
-        record.unlink()
+    check_inputs(header, netlist)
 
     # two clock periods to settle, then eight samples of each pair and one edge more
     stop = SETTLE + (2 * SAMPLES + 2) * 25e-9
-    deck = DECK.format(header=header, netlist=netlist, tone=TONE, stop=f"{stop * 1e9:.1f}n",
-                       record=record.name)
-    (folder / "image.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "image.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "image.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed ({result.returncode}): {errors[0] if errors else 'see image.log'}")
-    if not record.is_file():
-        raise MeasureError("ngspice wrote no record, see image.log")
-    return str(record)
+    deck = DECK.format(header=header, netlist=netlist, tone=TONE, stop=f"{stop * 1e9:.1f}n", record="image.dat")
+    run_deck(folder, "image", deck, record="image.dat")
+    return str(Path(folder) / "image.dat")
 
 
 def fit_paths(path, vdd, tone=TONE, samples=SAMPLES, settle=SETTLE, read=READ):

@@ -28,7 +28,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     level = vdd / 2
 
     # samples and the edges that open them
-    _, _, reads, opens, mean_spacing = sample_reads(time, record["v(clk)"], level, discard, keep, read)
+    edges, chosen, reads, opens, mean_spacing = sample_reads(time, record["v(clk)"], level, discard, keep, read)
     check_ready(time, record["v(ready)"], level, reads[0], reads[-1], "the first kept sample")
 
     output = value_at(time, record["v(outp)"] - record["v(outn)"], reads)
@@ -58,6 +58,17 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     if held_spectrum[carrier] == 0:
         raise MeasureError("the held samples hold no carrier")
 
+    # memory: each pair's sample against its held value and the output sample before it
+    previous = value_at(time, record["v(outp)"] - record["v(outn)"], edges[chosen - 1] - read)
+    held = np.where(reading_b, held_b, held_a)
+    memory = {}
+    for name, selected in (("a", ~reading_b), ("b", reading_b)):
+        basis = np.column_stack([held[selected], previous[selected], np.ones(selected.sum())])
+        if selected.sum() < 8 or np.linalg.matrix_rank(basis) < 3:
+            raise MeasureError(f"too few independent samples of pair {name.upper()} for the memory fit")
+        memory[name] = np.linalg.lstsq(basis, output[selected], rcond=None)[0][1] * 100
+    worst = max(memory.values(), key=abs)
+
     # gain and sampling instant
     amplitude_in, phase_in, _ = fit_waveform(time, source, fin, opens[0], reads[-1])
     amplitude_out, phase_out, _ = fit_tone(opens, output, fin)
@@ -75,6 +86,9 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
         "hd3_dbc": relative(aliased_bin(3 * fin, rate, keep)),
         "image_dbc": relative(aliased_bin(rate / 2 - fin, rate, keep)),
         "held_hd3_dbc": decibels(held_spectrum[aliased_bin(3 * fin, rate, keep)] / held_spectrum[carrier]),
+        "memory_a_pct": memory["a"],
+        "memory_b_pct": memory["b"],
+        "memory_pct": worst,
     }
 
 

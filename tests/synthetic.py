@@ -13,7 +13,7 @@ COMMON = 0.4
 def write_record(path, time, columns):
     names = ["time", *columns]
     data = np.column_stack([time, *columns.values()])
-    header = " " + "".join(f"{name:<17}" for name in names)
+    header = " " + " ".join(f"{name:<16}" for name in names)
     np.savetxt(path, data, fmt="% .9e", delimiter="  ", header=header, comments="")
     return path
 
@@ -76,7 +76,7 @@ def held_nodes(time, edges, delay, amplitude, phase, held_hd3, track_hd3):
 
 def sfdr_record(path, delay=0.3e-9, gain=0.55, amplitude=0.3, hd2=1e-6, hd3=1e-6, image=1e-6, nyquist=0.0,
                 ready_at=330e-9, edge_count=150, tracking=False, inverted=False, phase=0.7, vdd=VDD,
-                held_hd3=(1e-6, 1e-6), track_hd3=0.0, swap_pairs=False):
+                held_hd3=(1e-6, 1e-6), track_hd3=0.0, swap_pairs=False, memory=(0.0, 0.0)):
     omega = 2 * np.pi * FIN
     edges = clock_edges(edge_count)
     stop = edges[-1] + 10e-9
@@ -89,6 +89,11 @@ def sfdr_record(path, delay=0.3e-9, gain=0.55, amplitude=0.3, hd2=1e-6, hd3=1e-6
                + nyquist * (-1.0) ** np.arange(edge_count))
     if inverted:
         samples = -samples
+
+    # each output sample keeps a share of the one before, pair A's share after a falling edge (odd index)
+    for index in range(1, edge_count):
+        share = memory[0] if index % 2 else memory[1]
+        samples[index] = (1 - share) * samples[index] + share * samples[index - 1]
     output_points = held_points(edges + 1e-9, samples)
     clock = clock_points(edges, vdd)
     ready = step_points(ready_at, high=vdd)

@@ -22,6 +22,7 @@ def command(*arguments, environment=None):
     ["measure.wake", "absent.txt", "absent.txt", "--vdd", "1.8"],
     ["measure.headroom", "absent.txt", "--vdd", "1.8"],
     ["measure.image", "--record", "absent.txt", "--vdd", "1.8"],
+    ["measure.body", "absent.txt", "--vdd", "1.8"],
 ])
 def test_missing_file_exits_non_zero(tmp_path, arguments):
     arguments = [str(tmp_path / argument) if argument.endswith(".txt") else argument for argument in arguments]

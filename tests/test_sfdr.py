@@ -50,7 +50,8 @@ def test_command_line(distorted, capsys):
     assert sfdr.main([distorted, "--vdd", "1.8"]) == 0
     figures = parse_figures(capsys.readouterr().out)
 
-    assert list(figures) == ["sfdr_db", "aperture_ns", "gain", "hd2_dbc", "hd3_dbc", "image_dbc", "held_hd3_dbc"]
+    assert list(figures) == ["sfdr_db", "aperture_ns", "gain", "hd2_dbc", "hd3_dbc", "image_dbc", "held_hd3_dbc",
+                             "memory_a_pct", "memory_b_pct", "memory_pct"]
     assert figures["sfdr_db"] == pytest.approx(62.5, abs=0.1)
 
 
@@ -148,3 +149,21 @@ def test_missing_column_fails(tmp_path, capsys):
     path.write_text(path.read_text().replace("v(srcp)", "v(src)", 1))
     assert sfdr.main([str(path), "--vdd", "1.8"]) == 1
     assert "v(srcp)" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("shares", [(0.002, 0.0066), (0.0066, 0.002)])
+def test_memory_of_each_pair(tmp_path, shares):
+    figures = sfdr.measure(str(sfdr_record(tmp_path / "memory.txt", memory=shares)), VDD)
+    assert figures["memory_a_pct"] == pytest.approx(shares[0] * 100, rel=0.05)
+    assert figures["memory_b_pct"] == pytest.approx(shares[1] * 100, rel=0.05)
+    assert figures["memory_pct"] == pytest.approx(0.66, rel=0.05)
+
+
+def test_memory_keeps_its_sign(tmp_path):
+    figures = sfdr.measure(str(sfdr_record(tmp_path / "memory.txt", memory=(-0.004, 0.001))), VDD)
+    assert figures["memory_pct"] == pytest.approx(-0.4, rel=0.05)
+
+
+def test_settled_output_has_no_memory(tmp_path):
+    figures = sfdr.measure(str(sfdr_record(tmp_path / "settled.txt")), VDD)
+    assert abs(figures["memory_pct"]) < 0.01
