@@ -19,12 +19,15 @@ def measure(path, vdd):
         "delay_b_ps": fits["b"]["delay"] * 1e12,
         "gain_a": fits["a"]["gain"],
         "gain_b": fits["b"]["gain"],
+        "offset_a_mv": fits["a"]["offset"] * 1e3,
+        "offset_b_mv": fits["b"]["offset"] * 1e3,
+        "offset_difference_mv": (fits["b"]["offset"] - fits["a"]["offset"]) * 1e3,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.core",
-                                     description="sampling skew between the pairs, read on the held nodes")
+                                     description="skew and offset difference of the pairs on the held nodes")
     parser.add_argument("record")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
