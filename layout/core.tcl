@@ -84,7 +84,7 @@ set unit [device sky130_fd_pr__cap_mim_m3_1 w 10.5 l 10.5]
 load hold_caps -silent
 
 set pitch_x 13.6
-set pitch_y 16.5
+set pitch_y 17.6
 set plan {
     {AP AN BN BP}
     {BP BN AN AP}
@@ -92,8 +92,10 @@ set plan {
     {AN AP BP BN}
 }
 set trunk_x_plate {AP -43.2 AN -41.6 BP 43.2 BN 41.6}
-set trunk_x_lift {A -41.6 B 41.6}
+# each lift trunk runs outside both of its pair's plate trunks, so that every lift line crosses the two alike
+set trunk_x_lift {A -46.4 B 46.4}
 set trunk_x_vss 43.2
+set shield_x 44.35
 
 proc column_x {column} { expr {($column - 2.5) * $::pitch_x} }
 proc row_y {row} { expr {(2.5 - $row) * $::pitch_y} }
@@ -133,7 +135,7 @@ for {set row 0} {$row < 6} {incr row} {
         # top plate stub down to its track in the gap below the row
         set order [expr {$row % 2 ? [list AP BP AN BN] : [list BP AP BN AN]}]
         set track [lsearch $order $net]
-        set track_top [expr {$y - 6.6 - $track * 0.9}]
+        set track_top [expr {$y - 7.2 - $track * 0.9}]
         set track_y [expr {$track_top - 0.25}]
         set stub_x [unit_x $column -0.73]
         rect metal4 [expr {$stub_x - 0.25}] [expr {$track_y - 0.25}] [expr {$stub_x + 0.25}] [expr {$y - 4.9}]
@@ -147,6 +149,25 @@ for {set row 0} {$row < 6} {incr row} {
         via34 $trunk $track_y
         set track_bottom [expr {min($track_bottom, $track_y - 0.25)}]
     }
+
+    # VSS shields between the plate tracks and the bottom plates of the rows above and below
+    if {$row >= 1 && $row <= 4} {
+        foreach shield_y [list [expr {$y - 6.75}] [expr {$y - 10.85}]] {
+            rect metal3 -$shield_x [expr {$shield_y - 0.15}] $shield_x [expr {$shield_y + 0.15}]
+            set shield_low $shield_y
+        }
+    }
+}
+
+# shields joined outside the plate trunks and tied to VSS in the gap above the first plate tracks
+set shield_top [expr {[row_y 1] + $pitch_y / 2.0}]
+foreach x [list -$shield_x $shield_x] {
+    set inner [expr {$x < 0 ? $x + 0.3 : $x - 0.3}]
+    rect metal3 [expr {min($x, $inner)}] [expr {$shield_low - 0.15}] [expr {max($x, $inner)}] [expr {$shield_top + 0.25}]
+}
+foreach {x end} [list -$trunk_x_vss -$shield_x $trunk_x_vss $shield_x] {
+    rect metal3 [expr {min($x, $end)}] [expr {$shield_top - 0.25}] [expr {max($x, $end)}] [expr {$shield_top + 0.25}]
+    via13 $x $shield_top
 }
 
 # lift lines out to the side trunks, A to the left and B to the right
@@ -199,8 +220,10 @@ dict for {net x} $trunk_x_plate {
 dict for {net x} $trunk_x_plate {
     pin H$net metal4 [expr {$x - 0.4}] [expr {$array_top - 1}] [expr {$x + 0.4}] $array_top
 }
-pin LIFTA metal1 -42.0 [expr {$lift_low - 0.3}] -41.2 [expr {$lift_low + 0.3}]
-pin LIFTB metal1 41.2 [expr {$lift_low - 0.3}] 42.0 [expr {$lift_low + 0.3}]
+foreach {net pair} {LIFTA A LIFTB B} {
+    set x [dict get $trunk_x_lift $pair]
+    pin $net metal1 [expr {$x - 0.4}] [expr {$lift_low - 0.3}] [expr {$x + 0.4}] [expr {$lift_low + 0.3}]
+}
 pin VSS metal1 -43.6 $vss_low -42.8 [expr {$vss_low + 1}]
 set caps_low [expr {min($track_bottom, $vss_low, $lift_low - 0.3)}]
 
@@ -836,8 +859,14 @@ foreach x [list -$trunk_x_vss $trunk_x_vss] {
 
 # lift driver region below the array: lift lines and the bias input end here
 set lift_top -55.0
-foreach {net x} {LIFTA -41.6 LIFTB 41.6} {
-    rect metal1 [expr {$x - 0.4}] $lift_top [expr {$x + 0.4}] $lift_low
+set lift_jog [expr {$lift_top + 3.0}]
+foreach {net x pair} {LIFTA -41.6 A LIFTB 41.6 B} {
+    set trunk [dict get $trunk_x_lift $pair]
+    rect metal1 [expr {$x - 0.4}] $lift_top [expr {$x + 0.4}] $lift_jog
+    via12 $x $lift_jog
+    rect metal2 [expr {min($x, $trunk) - 0.3}] [expr {$lift_jog - 0.3}] [expr {max($x, $trunk) + 0.3}] [expr {$lift_jog + 0.3}]
+    via12 $trunk $lift_jog
+    rect metal1 [expr {$trunk - 0.4}] $lift_jog [expr {$trunk + 0.4}] $lift_low
     pin $net metal1 [expr {$x - 0.4}] $lift_top [expr {$x + 0.4}] [expr {$lift_top + 0.6}]
 }
 rect metal3 -0.25 [expr {$lift_top - 0.5}] 0.25 $lift_top
