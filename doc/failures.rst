@@ -97,3 +97,20 @@ Feedthrough of the drawn switch
    Fix: a MIM capacitor from each held node to the opposite input, as large as the off switch's whole input-to-hold coupling, so that it cancels differentially. It is drawn beside each held node's riser below the input rails, pair B the mirror image of pair A. In the small-signal deck 2.45 um square cancelled best before it was drawn, -52 dB or better at the five corners with held levels from 0.25 V to 0.55 V; drawn, its wires add their own coupling and 2.3 um square is best, -55.5 dB to -71 dB over the five corners at a held level of 0.4 V. The feedthrough bench on the extracted core now gives -54.7 dB (ss, -40 C) to -68.4 dB (tt) in the `.ci/run` of a clean clone of 5df62fc. A cross-coupled copy of the switch, held off, would track the junction part over process better, but costs four more wells.
 
    The capacitors cost the SFDR at tt. In ngspice reruns of the sfdr bench's `signoff sim` deck of 5df62fc, with the capacitors' size edited in the extracted netlist, the image at tt at fs/2 - fin was -64.9 dBc without them and -61.5, -64.3, -59.0, -59.1 and -59.0 dBc with squares of 1.9, 2.0, 2.15, 2.3 and 2.6 um, from a path gain difference between the pairs of 0.11 % to 0.22 %; the skew grew with the size from 0 to -5 ps but stays far too small to matter. At ff, 85 C the image was -54.3, -53.7 and -53.7 dBc without them and at 2.0 and 2.15 um. The gain difference does not follow the size smoothly, so the size stays at the one that cancels the feedthrough best, and sfdr_typical (59.4 dB at tt) joins sfdr on the pending list. In the image bench's 20 seeds at ss, -40 C (`signoff sim` of the same circuit, and the `.ci/run` of 5df62fc) the worst image is now -50.05 dBc with a skew sigma of 21 ps (26 ps before); the extracted netlist numbers its devices anew, so each seed draws other mismatch values, and part of that change may come from the draw alone.
+
+Lift line beside the other pair's held nodes
+   Extracted, the plate tracks of the hold capacitor array ran in the gaps between rows beside the bottom plates of the rows above and below. In the two middle rows the left half belongs to pair B, so pair A's tracks passed pair B's plates on their way to the left trunks, and pair B's passed pair A's. Each held node coupled to the other pair's lift line (HAP 1.37 fF, HAN 1.68 fF, HBP 1.75 fF, HBN 2.25 fF), and the N plate trunk ran over its own lift trunk, so that the N node saw 0.41 fF (pair A) and 0.17 fF (pair B) more of its own lift line than the P node. A pair's lift falls at the other pair's sampling instant, so the holding pair's nodes stepped apart, and the two pairs by different amounts. The design review of the drawn core found the difference as an fs/2 tone of -60.3 dBc in the sfdr bench at ff, 85 C.
+
+   Fix: each gap holds a metal3 VSS shield line on either side of its four tracks, 1.35 um from the capacitor top plates as the MIM spacing rule asks, so the row pitch grew from 16.5 um to 17.6 um inside the same outline. The shields join outside the plate trunks and reach VSS in the gap above the first tracks. Each lift trunk moved from under the N plate trunk to 46.4 um from the centre line, outside both plate trunks of its pair, so that every lift line crosses the P and N trunks alike. Extracted, each held node now couples 29 aF to 41 aF to the other pair's lift line, and the P and N nodes of a pair see 43.0 fF of their own lift line within 5 aF. The common-centroid plan and the mirror image are unchanged.
+
+   The core bench (`signoff sim signoff/core.toml core --corner CORNER -j 2`, 2026-12-24) printed these held differential offsets, before on 639de7b and after on 1ecd030:
+
+   =============  ================  ================  ================  ================
+   corner         A, before (mV)    B, before (mV)    A, after (mV)     B, after (mV)
+   =============  ================  ================  ================  ================
+   tt             0.301             0.443             0.415             0.427
+   ss_cold        0.011             0.010             0.009             0.008
+   ff_hot_1v62    0.412             0.582             0.572             0.575
+   =============  ================  ================  ================  ================
+
+   The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The same deck run by ngspice at reltol=1e-5 gave 72.8 dB, set by the third harmonic, with the image at -79.3 dBc and the fs/2 bin at -94.4 dBc, so the SFDR figure at reltol=1e-4 is not yet trusted, while the fs/2 tone stays below -94 dBc at both. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C.

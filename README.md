@@ -86,9 +86,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Layout
 
-The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout and `make layout-png` draws the picture below; `make layout-check` matches each drawn cell on its own through `signoff extract` with the scratch configuration layout/draw.toml. Core holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A, the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units, a feedthrough cancellation capacitor beside each held node's riser below the input rails, the lift driver below the array and the edge driver above the phase lines, each with its pair B half the mirror image of its pair A half. The phase wires to both pairs are drawn alike, on the same layers and with the same lengths (28.7 um from each switch driver to its phase bus). It is 116.8 um by 230.0 um.
+The drawn block is core, in one Magic script, layout/core.tcl, which places the kit's devices through Magic's own sky130 generators and draws its wires. `make layout` builds it into build/layout and `make layout-png` draws the picture below; `make layout-check` matches each drawn cell on its own through `signoff extract` with the scratch configuration layout/draw.toml. Core holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A, the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units, a feedthrough cancellation capacitor beside each held node's riser below the input rails, the lift driver below the array and the edge driver above the phase lines, each with its pair B half the mirror image of its pair A half. In each gap between rows of the array the four plate tracks lie between two VSS shield lines, so that no held node runs beside a bottom plate, and each pair's lift trunk runs outside both of its plate trunks, so that every lift line crosses the two alike. Extracted, each held node couples less than 0.05 fF to the other pair's lift line, and the P and N nodes of a pair couple to their own lift line through 43.0 fF of wire within 0.01 fF of each other. The phase wires to both pairs are drawn alike, on the same layers and with the same lengths (28.7 um from each switch driver to its phase bus). It is 116.8 um by 230.0 um.
 
-Core is listed with its layout in signoff/trackhold.toml, so every bench that uses it simulates its netlist as Magic extracts it, with wire capacitance, and fails without it. signoff/core.toml judges it alone: Magic's and KLayout's DRC, LVS against build/netlists/core.spice (spice/core.spice with its leaf cells), and the row core_skew from the short core bench at tt, ss_cold and ff_hot_1v62. The switch's p-well to deep n-well junction is not typed into the schematic. Magic extracts it as about 13 fF of capacitance from each well to its deep n-well, and the simulations take it from there.
+Core is listed with its layout in signoff/trackhold.toml, so every bench that uses it simulates its netlist as Magic extracts it, with wire capacitance, and fails without it. signoff/core.toml judges it alone: Magic's and KLayout's DRC, LVS against build/netlists/core.spice (spice/core.spice with its leaf cells), and the rows core_skew and core_offset_difference (each pair's held differential offset with 0 V mean differential input, pair B less pair A, within 0.1 mV) from the short core bench at tt, ss_cold and ff_hot_1v62. The switch's p-well to deep n-well junction is not typed into the schematic. Magic extracts it as about 13 fF of capacitance from each well to its deep n-well, and the simulations take it from there.
 
 ![core as drawn](doc/core_layout.png)
 
