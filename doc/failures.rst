@@ -113,4 +113,4 @@ Lift line beside the other pair's held nodes
    ff_hot_1v62    0.412             0.582             0.572             0.575
    =============  ================  ================  ================  ================
 
-   The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The same deck run by ngspice at reltol=1e-5 gave 72.8 dB, set by the third harmonic, with the image at -79.3 dBc and the fs/2 bin at -94.4 dBc, so the SFDR figure at reltol=1e-4 is not yet trusted, while the fs/2 tone stays below -94 dBc at both. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C.
+   The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The same deck run by ngspice at reltol=1e-5 gave 72.8 dB, set by the third harmonic, with the image at -79.3 dBc and the fs/2 bin at -94.4 dBc, so the SFDR figure at reltol=1e-4 is not yet trusted, while the fs/2 tone stays below -94 dBc at both. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C. The core bench's decks of 1ecd030 rerun by ngspice at reltol=1e-5 gave offset differences of 0.002 mV at tt and 0.004 mV at ff, 85 C, 1.62 V. The same reruns gave a skew of 2.8 ps at tt but 8.0 ps at ff, 85 C, 1.62 V, against 1.6 ps at reltol=1e-4 (8.4 ps at reltol=1e-5 on 639de7b), so core_skew at that corner is not yet trusted at reltol=1e-4.
