@@ -55,7 +55,12 @@ build/layout/core.gds: layout/core.tcl
 	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1
 	@cat build/layout/core.drc
 
-layout-check: layout netlists
+# core under another name for the match of the drawn cells, which lists its leaf cells beside it
+build/netlists/core_drawn.spice: spice/core.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\.subckt core /.subckt core_drawn /' -e 's/^\.ends core$$/.ends core_drawn/' $< > $@
+
+layout-check: layout netlists build/netlists/core_drawn.spice
 	signoff extract layout/draw.toml hold_caps dbb_switch lift_driver edge_driver core_drawn
 
 layout-png: layout
