@@ -97,3 +97,8 @@ Feedthrough of the drawn switch
    Fix: a MIM capacitor from each held node to the opposite input, as large as the off switch's whole input-to-hold coupling, so that it cancels differentially. It is drawn beside each held node's riser below the input rails, pair B the mirror image of pair A. In the small-signal deck 2.45 um square cancelled best before it was drawn, -52 dB or better at the five corners with held levels from 0.25 V to 0.55 V; drawn, its wires add their own coupling and 2.3 um square is best, -55.5 dB to -71 dB over the five corners at a held level of 0.4 V. The feedthrough bench on the extracted core now gives -54.7 dB (ss, -40 C) to -68.4 dB (tt) in the `.ci/run` of a clean clone of 5df62fc. A cross-coupled copy of the switch, held off, would track the junction part over process better, but costs four more wells.
 
    The capacitors cost the SFDR at tt. In ngspice reruns of the sfdr bench's `signoff sim` deck of 5df62fc, with the capacitors' size edited in the extracted netlist, the image at tt at fs/2 - fin was -64.9 dBc without them and -61.5, -64.3, -59.0, -59.1 and -59.0 dBc with squares of 1.9, 2.0, 2.15, 2.3 and 2.6 um, from a path gain difference between the pairs of 0.11 % to 0.22 %; the skew grew with the size from 0 to -5 ps but stays far too small to matter. At ff, 85 C the image was -54.3, -53.7 and -53.7 dBc without them and at 2.0 and 2.15 um. The gain difference does not follow the size smoothly, so the size stays at the one that cancels the feedthrough best, and sfdr_typical (59.4 dB at tt) joins sfdr on the pending list. In the image bench's 20 seeds at ss, -40 C (`signoff sim` of the same circuit, and the `.ci/run` of 5df62fc) the worst image is now -50.05 dBc with a skew sigma of 21 ps (26 ps before); the extracted netlist numbers its devices anew, so each seed draws other mismatch values, and part of that change may come from the draw alone.
+
+Random skew by stage
+   The drawn driver's random skew was split stage by stage with a copy of the edge_driver deck that measures the mid-supply crossing of every node on both sampling paths (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24). The sampling skew had a sigma of 26.5 ps over those seeds. The split carried 20.7 ps of it (69 % of the variance), the receiver 5.5 ps (15 %), and each of the six chain stages, the phase gate and the output stage 2.3 ps to 4.6 ps, about 9 ps together. A 10 mV threshold shift of one device in the extracted netlist at the same corner moved the skew by -6.4 ps (MNHI), -5.3 ps (MPR), +4.9 ps (MNTG), -4.6 ps (the first chain pfet of pair A) and +4.5 ps (MPHI), and by 2.6 ps or less for each keeper and for MNR and MPTG. Weighted by the kit's threshold mismatch for each device's area, the 0.55/0.15 um pass gate nmos and the lvt receiver pfet carry the most, and then the split inverter and the first chain stage.
+
+   The split inverter and the pass gate at twice the length and the same strength, with a receiver twice as wide, brought the sigma in the same decks to 12.8 ps, with 6.8 ps left in the split. The long pass gate, though, loses strength at low supply and high temperature faster than the inverter beside it, and the mean skew became +18 ps to +55 ps over the five corners. Retrimming the pass gate nmos and the receiver nmos, and then widening the keepers, gave at best -10 ps to +21 ps (sigma 14.5 ps), with ff_hot and ff_hot_1v62 always about 30 ps apart, against the 8 ps of the driver_skew row. These three attempts were run on the extracted netlist with the sizes edited, and are recorded for the image row. None was drawn, and the driver is unchanged, so the image row stands at -51.4 dBc. A pass gate that keeps the split inverter's supply dependence at the longer length is still needed. With the split matched, the chain and the gates still leave about 9 ps.
