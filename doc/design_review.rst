@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, and the review of the held common-mode revision added C1 to C4 and H1 to H5.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, and the review of the drawn core added E1 to E11.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The plan keeps the drawn core out of the sign-off configuration, so a skew between the drawn phase wires to A and B (30 ps gives -55 dBc of image) would pass on schematic benches.
      - Breaks the extracted SFDR row once core is drawn
      - When core is drawn it is listed as the drawn block in place of its leaf cells, and sfdr, feedthrough and image take its extracted netlist and fail without it.
-     - Not built yet: layout/core.tcl draws the switches, the hold capacitor array and the lift driver, but core is not yet the drawn block of the sign-off; the pending row layout_core keeps this rule
+     - core is listed with its layout in signoff/trackhold.toml, so the sfdr, feedthrough, image and every other bench that uses it simulate its extracted netlist and fail without it; signoff/core.toml judges it alone (DRC, LVS, core_skew, core_offset_difference)
    * - D2
      - ready_margin_ns measured from the first sample after READY passes a READY that rises up to half a period before the output has settled.
      - wake_ready passes a broken circuit
@@ -132,3 +132,58 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The feedthrough row could pass on a changed definition
      - feedthrough_db is the worse of the held-node ratio and the output ratio, with the path gain from the same deck.
      - feedthrough bench (held_db, out_db, feedthrough_db); test_worse_of_held_node_and_output, test_output_is_referred_through_the_path_gain
+   * - E1
+     - At ngspice's default tolerance the held nodes of the sfdr bench carried 0.22 % less signal on pair B than on pair A at tt (image -59.4 dBc), an error of the simulator where the floating held nodes close.
+     - Every whole-circuit figure and every decision taken on one
+     - method=gear reltol=1e-4 in [spice] of every configuration, the crossings and the layout match included; the command benches take it from the header. The decisions taken on whole-circuit figures at the default were tried again (design failures, Transient tolerance).
+     - every bench; the convergence record in the design failures (Transient tolerance)
+   * - E2
+     - HAN and HBN coupled to the other pair's lift line (1.68 fF and 2.25 fF, and 1.37 fF and 1.75 fF from the P nodes), so the lift removal of one pair stepped the other pair's held differential and made an fs/2 tone of -60.3 dBc at ff_hot.
+     - Breaks sfdr at ff_hot
+     - Grounded metal3 shields on both sides of the plate tracks between the array rows, and the lift trunks outside both plate trunks; each held node now sees under 0.05 fF of the other pair's lift line.
+     - core bench (offset_a_mv, offset_b_mv, offset_difference_mv) with the row core_offset_difference at tt, ss_cold and ff_hot_1v62; test_offset_of_each_pair, test_no_offset_without_one; sfdr at ff_hot
+   * - E3
+     - The crossings record was made on the schematic at the default tolerance.
+     - The crossings are not closed
+     - make crossings again on the extracted core at reltol=1e-4.
+     - doc/crossings.rst, with the date and the commit of the run
+   * - E4
+     - While CLAMP is high the differential output carried 8.4 mV to 11.2 mV with 0.3 V at the input, because the mux ran before the clamp let go.
+     - Misses a function of the specification
+     - See the design failures (Output clamp during wake-up).
+     - wake bench (clamp_mv, clamp_cm_v) with the row wake_clamp at every corner; tests of the clamp window in test_wake.py
+   * - E5
+     - The mux bench set the held common mode from a core with its clock stopped, 16 mV to 32 mV above what the whole circuit holds at the read.
+     - A bench that measures the wrong operating point
+     - The mux bench is a command that first runs the clocked core with the bias and the mux at full scale near Nyquist, reads the held common mode of the pair being read 0.5 ns before each edge, and then drives the ideal held inputs there and 30 mV either side; hd3_dbc and hd3_over_dbc are the worst of the three.
+     - mux bench (mux_hd3 at every corner, held_cm_v, hd3_low_dbc, hd3_mid_dbc, hd3_high_dbc); test_held_common_mode_of_the_pair_being_read, test_worst_of_the_three_levels
+   * - E6
+     - Each output sample keeps part of the one before (0.18 % at tt, 0.66 % at ss_cold), the same for both pairs, which a scanning converter carries into its next channel.
+     - Risk to the user
+     - The sfdr bench prints it for each pair; the README states it.
+     - sfdr bench (memory_a_pct, memory_b_pct, memory_pct at every corner); test_memory_of_each_pair in both orders, test_memory_keeps_its_sign, test_settled_output_has_no_memory
+   * - E7
+     - The two pairs' output offsets differ by up to about 7 mV over the 20 seeds at ss_cold, an fs/2 tone up to -23.2 dBc that no row judges.
+     - Risk to the user until the trim exists
+     - The README states the range of the fs/2 tone and of the offsets that the trim must cover.
+     - image bench (fs2_dbc, offset_a_mv, offset_b_mv over the 20 seeds)
+   * - E8
+     - No deck saved the floating bodies, and an input that falls in hold with the lift pushing the body up could forward-bias the body's input-side junction.
+     - Risk of hold leakage and distortion at ff_hot
+     - A deck of its own saves the four bodies (under the grounded-body fault they are no nets, and the switch bench must still run). See the design failures (Floating body in hold).
+     - body bench (body_forward_v, body_input_v, body_held_v) with the row body_forward at every corner; test_known_bump, test_worst_of_the_switches in both orders, test_tracking_is_left_out
+   * - E9
+     - Dual-edge sampling turns the clock's duty-cycle error into sampling skew one for one, 500 ps for 1 % at 20 MHz.
+     - Risk to the user, outside the bench's ideal clock
+     - The README states the duty-cycle tolerance and that the clock must come from a divide-by-two or a duty-cycle corrector.
+     - README (Clock)
+   * - E10
+     - The out_of_reach entries of driver_gap_max were text, which signoff reads as file names, and described an earlier driver.
+     - A recorded miss that cannot stand at a release
+     - Each out_of_reach entry names a record file of one attempt on the present design, with its figures.
+     - signoff run shows the row as unmet and recorded; doc/attempts/
+   * - E11
+     - At reltol=1e-4 the image bench's 20 seeds at ss_cold gave a random sampling skew sigma of 24 ps and a worst image of -51.4 dBc.
+     - The image row holds with no margin
+     - The sampling edge was followed stage by stage over the 20 seeds: the split carries 69 % of the variance and the receiver 15 %. Three sizings of the split for matching (doc/attempts/image-skew-1.rst to -3.rst) halved the sigma to about 13 ps but none held the mean skew within 8 ps at the five corners, so the drawn driver is unchanged and the image row holds by 1.4 dB (design failures, Random skew by stage).
+     - image bench, 20 seeds at ss_cold; doc/attempts/image-skew-*.rst

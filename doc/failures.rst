@@ -89,7 +89,7 @@ Path gain difference in the whole circuit
    On the extracted core the sfdr bench at ngspice's default tolerance (reltol=1e-3) showed a difference in path gain between the pairs of 0.1 % to 0.4 % (0.34 % and an image of -55.3 dBc at ff, 85 C, 1.62 V), which the core with the mux and bias alone did not show (0.05 %). It followed the wake-up controller, a buffer in its clock line and the cancellation capacitors' size with no trend, and no coupling was found. The cause was the simulator: the error of the default tolerance lands where the floating held nodes close, and it moves with anything that changes the time points. The same extracted deck at tt gives 0.01 % and an image of -73.8 dBc at reltol=1e-4 and at reltol=1e-5 alike. Every transient now runs at method=gear reltol=1e-4 (see Transient tolerance).
 
 SFDR on the extracted core
-   Three attempts were recorded on the sfdr row at the default tolerance: the pass gate trimmed on the drawn driver (58.2 dB at ff, 85 C), the driver widened against mismatch (53.2 dB at ff, 85 C, kept) and the dummy drivers fed from the opposite sense (55.3 dB at ff, 85 C, 1.62 V, taken back). Each time the image from a gain difference between the pairs set the figure, and that gain difference was the tolerance's error (see Path gain difference in the whole circuit). These attempts do not count against the circuit. At reltol=1e-4 the same circuit gives 67.1 dB at tt (`signoff sim` of the sfdr bench, 2026-12-24), set by the fs/2 tone of the lift-line coupling (see Lift lines beside the other pair's held node), not by the image (-72.8 dBc).
+   Three attempts were recorded on the sfdr row at the default tolerance: the pass gate trimmed on the drawn driver (58.2 dB at ff, 85 C), the driver widened against mismatch (53.2 dB at ff, 85 C, kept) and the dummy drivers fed from the opposite sense (55.3 dB at ff, 85 C, 1.62 V, taken back). Each time the image from a gain difference between the pairs set the figure, and that gain difference was the tolerance's error (see Path gain difference in the whole circuit). These attempts do not count against the circuit. At reltol=1e-4 the same circuit gives 67.1 dB at tt (`signoff sim` of the sfdr bench, 2026-12-24), set by the fs/2 tone of the lift-line coupling (see Lift line beside the other pair's held nodes), not by the image (-72.8 dBc).
 
 Feedthrough of the drawn switch
    Extracted, the held node followed the input at -38.6 dB to -39.4 dB in hold, against -52.6 dB to -54.5 dB on the schematic. Magic finds 4.2 fF between the input and hold sides of each switch cell, where the six fingers' first-metal source and drain columns and the metal2 straps run side by side, against 0.9 pF of hold capacitance. A scratch small-signal deck (not committed) of the extracted core with pair A holding (clock low) gave -38.7 dB at tt on 2026-12-24; without those wire capacitances it gave -42.3 dB, and with each floating body held by 10 pF it gave -43.5 dB, so about half of the coupling runs through the floating body: its junctions to the input and to the held node in series, with only the p-well's 13 fF to the deep n-well to shunt it (the schematic's well diode had been larger). Both together left -50.7 dB.
