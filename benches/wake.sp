@@ -16,12 +16,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(outp) v(outn) v(clk) v(en) v(ready)
+save v(outp) v(outn) v(clk) v(en) v(ready) v(xdut.clamp)
 tran 50p 1.5u 0 50p
-wrdata wake_early.dat v(outp) v(outn) v(clk) v(en) v(ready)
+wrdata wake_early.dat v(outp) v(outn) v(clk) v(en) v(ready) v(xdut.clamp)
 alterparam enable_at=26n
 reset
 tran 50p 1.5u 0 50p
-wrdata wake_late.dat v(outp) v(outn) v(clk) v(en) v(ready)
+wrdata wake_late.dat v(outp) v(outn) v(clk) v(en) v(ready) v(xdut.clamp)
 .endc
 .end

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {4 um: about 300 ohm across the outputs while clamped, small load on them when open} 60 -70 0 0 0.2 0.2 {}
+T {400 um lvt, about 4 ohm: the mux keeps running while clamped, and each select edge sends a current pulse of up to about 150 uA across the outputs} 60 -70 0 0 0.2 0.2 {}
 T {p side of the gate: the outputs sit near 0.4 V, where the n side does most of the work} 360 -70 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=OUTN}
@@ -12,10 +12,10 @@ C {ipin.sym} -200 -140 0 0 {name=p3 lab=CLAMP}
 C {ipin.sym} -200 -110 0 0 {name=p4 lab=CLAMPB}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+W=400
 L=0.15
-nf=2
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -23,7 +23,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTP}
