@@ -97,3 +97,27 @@ Feedthrough of the drawn switch
    Fix: a MIM capacitor from each held node to the opposite input, as large as the off switch's whole input-to-hold coupling, so that it cancels differentially. It is drawn beside each held node's riser below the input rails, pair B the mirror image of pair A. In the small-signal deck 2.45 um square cancelled best before it was drawn, -52 dB or better at the five corners with held levels from 0.25 V to 0.55 V; drawn, its wires add their own coupling and 2.3 um square is best, -55.5 dB to -71 dB over the five corners at a held level of 0.4 V. The feedthrough bench on the extracted core now gives -54.7 dB (ss, -40 C) to -68.4 dB (tt) in the `.ci/run` of a clean clone of 5df62fc. A cross-coupled copy of the switch, held off, would track the junction part over process better, but costs four more wells.
 
    The capacitors cost the SFDR at tt. In ngspice reruns of the sfdr bench's `signoff sim` deck of 5df62fc, with the capacitors' size edited in the extracted netlist, the image at tt at fs/2 - fin was -64.9 dBc without them and -61.5, -64.3, -59.0, -59.1 and -59.0 dBc with squares of 1.9, 2.0, 2.15, 2.3 and 2.6 um, from a path gain difference between the pairs of 0.11 % to 0.22 %; the skew grew with the size from 0 to -5 ps but stays far too small to matter. At ff, 85 C the image was -54.3, -53.7 and -53.7 dBc without them and at 2.0 and 2.15 um. The gain difference does not follow the size smoothly, so the size stays at the one that cancels the feedthrough best, and sfdr_typical (59.4 dB at tt) joins sfdr on the pending list. In the image bench's 20 seeds at ss, -40 C (`signoff sim` of the same circuit, and the `.ci/run` of 5df62fc) the worst image is now -50.05 dBc with a skew sigma of 21 ps (26 ps before); the extracted netlist numbers its devices anew, so each seed draws other mismatch values, and part of that change may come from the draw alone.
+
+Output clamp against the running mux
+   While CLAMP was high the wake bench's differential output carried 9.8 mV to 11.2 mV at ss, -40 C and 8.4 mV to 8.6 mV at ff, 85 C with 0.3 V differential at the input, 7 % to 9 % of the settled output. The edge driver's select lines follow the clock as soon as EN powers the bias and the receiver, so the mux passes the held nodes to the loads for the whole wake-up, and the 4 um clamp of about 370 ohm sat across loads of about 1.9 kohm. Against the steady differential current of about 33 uA a clamp of 30 ohm would be enough, but each select edge drives a current pulse of up to about 150 uA across the outputs for a fraction of a nanosecond. In scratch reruns of the wake deck (first 500 ns, EN early) an nfet_01v8 clamp of 100 um, about 14 ohm, left 2.2 mV at ss, -40 C and ss, 85 C on those pulses, and one of 300 um left 0.73 mV and 0.87 mV.
+
+   Fix: the clamp switch is a 400 um nfet_01v8_lvt, about 4 ohm, and its gate has a kit inverter (inv_8) of its own behind the CLAMPB inverter, so that it opens only after CLAMP has fallen. The mux keeps running, so the outputs sit at the common mode that they keep in operation, and at release only the differential has to develop. Taking both mux pairs off the loads while clamped was not chosen: the loads would pull both outputs to VSS, and the converter would see a common-mode step of 0.4 V at release, while the select lines would need gates in their path that the sampling edges do not have now.
+
+   The wake bench now prints clamp_mv, the largest absolute differential output from 150 ns after EN until CLAMP falls through half the supply, and clamp_cm_v, the mean output common mode over the same window, each the worse of the two runs (for the common mode, the one farther from 0.4 V). The window opens at the VBP settling budget of 150 ns, and the scratch reruns showed VBP within 1 mV of its final level about 100 ns after EN at ss, -40 C and 125 ns after EN at ss, 85 C. Over that window the common mode follows the running mux, with its dip after each select edge, and it agrees with the mean of the running output after READY within 5 mV at ff, 85 C, ff, 85 C, 1.62 V and ss, -40 C. The row wake_clamp holds clamp_mv to 1 mV at every corner.
+
+   The figures below come from `signoff sim signoff/trackhold.toml BENCH --corner CORNER -j 1` on 2026-12-24.
+
+   ============  ============  ===========  ============  ===============
+   corner        clamp_mv      clamp_cm_v   settle_ns     ready_margin_ns
+   ============  ============  ===========  ============  ===============
+   tt            0.497         0.334        273.5         75.7
+   ss_cold       0.443         0.394        273.5         75.8
+   ss_hot        0.623         0.377        298.5         50.8
+   ff_hot        0.278         0.277        273.5         75.6
+   ff_hot_1v62   0.314         0.246        273.5         75.7
+   ============  ============  ===========  ============  ===============
+
+
+   At ss, 85 C the output now settles one sample later than in the `.ci/run` of 5df62fc (298.5 ns against 273.5 ns, READY still 50.8 ns after it): in the late run the first sample after release lies 1.07 mV from the final value. The cause was not isolated. The same ss, 85 C deck at reltol=1e-5 (first 500 ns, EN early) gave 0.603 mV against 0.622 mV, 0.3 dB apart.
+
+   The larger clamp loads each output with its drain junctions and gate overlap. The sfdr bench at tt gave 67.3 dB (image -73.6 dBc, HD3 -82.0 dBc, gain 0.412), and the same `signoff sim` deck with the 4 um clamp put back, run in ngspice, gave 67.7 dB (image -73.8 dBc, HD3 -84.1 dBc, gain 0.415), so the clamp costs 0.4 dB of SFDR and 0.8 % of gain at tt. The power bench at tt gave 1.718 mW and the sleep bench at ff, 85 C 0.0072 uA.
