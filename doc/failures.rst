@@ -120,4 +120,4 @@ Output clamp against the running mux
 
    At ss, 85 C the output now settles one sample later than in the `.ci/run` of 5df62fc (298.5 ns against 273.5 ns, READY still 50.8 ns after it): in the late run the first sample after release lies 1.07 mV from the final value. The cause was not isolated. The same ss, 85 C deck at reltol=1e-5 (first 500 ns, EN early) gave 0.603 mV against 0.622 mV, 0.3 dB apart.
 
-   The larger clamp loads each output with its drain junctions and gate overlap. The sfdr bench at tt gave 67.3 dB (image -73.6 dBc, HD3 -82.0 dBc, gain 0.412), and the same `signoff sim` deck with the 4 um clamp put back, run in ngspice, gave 67.7 dB (image -73.8 dBc, HD3 -84.1 dBc, gain 0.415), so the clamp costs 0.4 dB of SFDR and 0.8 % of gain at tt. The power bench at tt gave 1.718 mW and the sleep bench at ff, 85 C 0.0072 uA.
+   The larger clamp loads each output with its drain junctions and gate overlap. The sfdr bench at tt gave 67.3 dB (image -73.6 dBc, HD3 -82.0 dBc, gain 0.412), and the same `signoff sim` deck with the 4 um clamp put back, run in ngspice, gave 67.7 dB (image -73.8 dBc, HD3 -84.1 dBc, gain 0.415), so the clamp costs 0.4 dB of SFDR and 0.8 % of gain at tt. At ff, 85 C the same pair of decks, with the tt deck's corner lines changed to the ff models, low resistors and capacitors, 1.98 V and 85 C, gave 60.4 dB with the new clamp and 60.3 dB with the old one (gain 0.396 and 0.397), so the cost does not reach the corner where the sfdr row has the least margin. The power bench at tt gave 1.718 mW and the sleep bench at ff, 85 C 0.0072 uA.
