@@ -105,7 +105,8 @@ Lift line beside the other pair's held nodes
 
    The core bench (`signoff sim signoff/core.toml core --corner CORNER -j 2`, 2026-12-24) printed these held differential offsets, before on 639de7b and after on 1ecd030:
 
-   =============  ================  ================  ================  =========
+   =============  ================  ================  ================  ==
+
 
    corner         A, before (mV)    B, before (mV)    A, after (mV)     B, after (mV)
    =============  ================  ================  ================  ================
@@ -120,3 +121,27 @@ Random skew by stage
    The drawn driver's random skew was split stage by stage with a copy of the edge_driver deck that measures the mid-supply crossing of every node on both sampling paths (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24). The sampling skew had a sigma of 26.5 ps over those seeds. The split carried 20.7 ps of it (69 % of the variance), the receiver 5.5 ps (15 %), and each of the six chain stages, the phase gate and the output stage 2.3 ps to 4.6 ps, about 9 ps together. A 10 mV threshold shift of one device in the extracted netlist at the same corner moved the skew by -6.4 ps (MNHI), -5.3 ps (MPR), +4.9 ps (MNTG), -4.6 ps (the first chain pfet of pair A) and +4.5 ps (MPHI), and by 2.6 ps or less for each keeper and for MNR and MPTG. Weighted by the kit's threshold mismatch for each device's area, the 0.55/0.15 um pass gate nmos and the lvt receiver pfet carry the most, and then the split inverter and the first chain stage.
 
    The split inverter and the pass gate at twice the length and the same strength, with a receiver twice as wide, brought the sigma in the same decks to 12.8 ps, with 6.8 ps left in the split. The long pass gate, though, loses strength at low supply and high temperature faster than the inverter beside it, and the mean skew became +18 ps to +55 ps over the five corners. Retrimming the pass gate nmos and the receiver nmos, and then widening the keepers, gave at best -10 ps to +21 ps (sigma 14.5 ps), with ff_hot and ff_hot_1v62 always about 30 ps apart, against the 8 ps of the driver_skew row. These three attempts were run on the extracted netlist with the sizes edited, and are recorded for the image row. None was drawn, and the driver is unchanged. The image bench on the present core (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24) gives a skew sigma of 24.2 ps (-40.6 ps to +41.7 ps), a gain difference sigma of 0.13 % and a worst image of -51.4 dBc at seed 6, so the row is met by 1.4 dB. A pass gate that keeps the split inverter's supply dependence at the longer length is still needed. With the split matched, the chain and the gates still leave about 9 ps.
+=======
+Output clamp against the running mux
+   While CLAMP was high the wake bench's differential output carried 9.8 mV to 11.2 mV at ss, -40 C and 8.4 mV to 8.6 mV at ff, 85 C with 0.3 V differential at the input, 7 % to 9 % of the settled output. The edge driver's select lines follow the clock as soon as EN powers the bias and the receiver, so the mux passes the held nodes to the loads for the whole wake-up, and the 4 um clamp of about 370 ohm sat across loads of about 1.9 kohm. Against the steady differential current of about 33 uA a clamp of 30 ohm would be enough, but each select edge drives a current pulse of up to about 150 uA across the outputs for a fraction of a nanosecond. In scratch reruns of the wake deck (first 500 ns, EN early) an nfet_01v8 clamp of 100 um, about 14 ohm, left 2.2 mV at ss, -40 C and ss, 85 C on those pulses, and one of 300 um left 0.73 mV and 0.87 mV.
+
+   Fix: the clamp switch is a 400 um nfet_01v8_lvt, about 4 ohm, and its gate has a kit inverter (inv_8) of its own behind the CLAMPB inverter, so that it opens only after CLAMP has fallen. The mux keeps running, so the outputs sit at the common mode that they keep in operation, and at release only the differential has to develop. Taking both mux pairs off the loads while clamped was not chosen: the loads would pull both outputs to VSS, and the converter would see a common-mode step of 0.4 V at release, while the select lines would need gates in their path that the sampling edges do not have now.
+
+   The wake bench now prints clamp_mv, the largest absolute differential output from 150 ns after EN until CLAMP falls through half the supply, and clamp_cm_v, the mean output common mode over the same window, each the worse of the two runs (for the common mode, the one farther from 0.4 V). The window opens at the VBP settling budget of 150 ns, and the scratch reruns showed VBP within 1 mV of its final level about 100 ns after EN at ss, -40 C and 125 ns after EN at ss, 85 C. Over that window the common mode follows the running mux, with its dip after each select edge, and it agrees with the mean of the running output after READY within 5 mV at ff, 85 C, ff, 85 C, 1.62 V and ss, -40 C. The row wake_clamp holds clamp_mv to 1 mV at every corner.
+
+   The figures below come from `signoff sim signoff/trackhold.toml BENCH --corner CORNER -j 1` on 2026-12-24.
+
+   ============  ============  ===========  ============  ===============
+   corner        clamp_mv      clamp_cm_v   settle_ns     ready_margin_ns
+   ============  ============  ===========  ============  ===============
+   tt            0.497         0.334        273.5         75.7
+   ss_cold       0.443         0.394        273.5         75.8
+   ss_hot        0.623         0.377        298.5         50.8
+   ff_hot        0.278         0.277        273.5         75.6
+   ff_hot_1v62   0.314         0.246        273.5         75.7
+   ============  ============  ===========  ============  ===============
+
+
+   At ss, 85 C the output now settles one sample later than in the `.ci/run` of 5df62fc (298.5 ns against 273.5 ns, READY still 50.8 ns after it): in the late run the first sample after release lies 1.07 mV from the final value. The cause was not isolated. The same ss, 85 C deck at reltol=1e-5 (first 500 ns, EN early) gave 0.603 mV against 0.622 mV, 0.3 dB apart.
+
+   The larger clamp loads each output with its drain junctions and gate overlap. The sfdr bench at tt gave 67.3 dB (image -73.6 dBc, HD3 -82.0 dBc, gain 0.412), and the same `signoff sim` deck with the 4 um clamp put back, run in ngspice, gave 67.7 dB (image -73.8 dBc, HD3 -84.1 dBc, gain 0.415), so the clamp costs 0.4 dB of SFDR and 0.8 % of gain at tt. At ff, 85 C the same pair of decks, with the tt deck's corner lines changed to the ff models, low resistors and capacitors, 1.98 V and 85 C, gave 60.4 dB with the new clamp and 60.3 dB with the old one (gain 0.396 and 0.397), so the cost does not reach the corner where the sfdr row has the least margin. The power bench at tt gave 1.718 mW and the sleep bench at ff, 85 C 0.0072 uA.
