@@ -150,8 +150,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - E4
      - While CLAMP is high the differential output carried 8.4 mV to 11.2 mV with 0.3 V at the input, because the mux ran before the clamp let go.
      - Misses a function of the specification
-     - See the design failures (Output clamp during wake-up).
-     - wake bench (clamp_mv, clamp_cm_v) with the row wake_clamp at every corner; tests of the clamp window in test_wake.py
+     - The clamp is a 400 um nfet_01v8_lvt switch of about 4 ohm on a kit inverter of its own, which holds the outputs within 1 mV of each other against the running mux and its select-edge pulses, at the common mode that the mux gives in operation (design failures, Output clamp against the running mux).
+     - wake bench (clamp_mv, clamp_cm_v) with the row wake_clamp at every corner; test_wake.py (the clamp window, both orders of the two runs, CLAMP never high, a missing column)
    * - E5
      - The mux bench set the held common mode from a core with its clock stopped, 16 mV to 32 mV above what the whole circuit holds at the read.
      - A bench that measures the wrong operating point
