@@ -115,13 +115,13 @@ Lift line beside the other pair's held nodes
    ff_hot_1v62    0.412             0.582             0.572             0.575
    =============  ================  ================  ================  ================
 
-   The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The same deck run by ngspice at reltol=1e-5 gave 72.8 dB, set by the third harmonic, with the image at -79.3 dBc and the fs/2 bin at -94.4 dBc, so the SFDR figure at reltol=1e-4 is not yet trusted, while the fs/2 tone stays below -94 dBc at both. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C. The core bench's decks of 1ecd030 rerun by ngspice at reltol=1e-5 gave offset differences of 0.002 mV at tt and 0.004 mV at ff, 85 C, 1.62 V. The same reruns gave a skew of 2.8 ps at tt but 8.0 ps at ff, 85 C, 1.62 V, against 1.6 ps at reltol=1e-4 (8.4 ps at reltol=1e-5 on 639de7b), so core_skew at that corner is not yet trusted at reltol=1e-4.
-=======
+   The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C. Reruns of these decks by ngspice alone at reltol=1e-5 first gave 72.8 dB of SFDR at ff, 85 C and 8.0 ps of skew at ff, 85 C, 1.62 V, but they ran without the .spiceinit that signoff gives each run (ngbehavior=hsa among others), and the same core deck with that file gives 1.04 ps. Through `signoff sim` with scratch copies of the configurations the figures converge: SFDR 69.4 dB and 68.4 dB at reltol=1e-4 and 1e-5 at ff, 85 C, and a skew of 1.6, 1.0 and 0.6 ps at reltol=1e-4, 1e-5 and 1e-6 at ff, 85 C, 1.62 V (see Transient tolerance).
+
 Random skew by stage
    The drawn driver's random skew was split stage by stage with a copy of the edge_driver deck that measures the mid-supply crossing of every node on both sampling paths (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24). The sampling skew had a sigma of 26.5 ps over those seeds. The split carried 20.7 ps of it (69 % of the variance), the receiver 5.5 ps (15 %), and each of the six chain stages, the phase gate and the output stage 2.3 ps to 4.6 ps, about 9 ps together. A 10 mV threshold shift of one device in the extracted netlist at the same corner moved the skew by -6.4 ps (MNHI), -5.3 ps (MPR), +4.9 ps (MNTG), -4.6 ps (the first chain pfet of pair A) and +4.5 ps (MPHI), and by 2.6 ps or less for each keeper and for MNR and MPTG. Weighted by the kit's threshold mismatch for each device's area, the 0.55/0.15 um pass gate nmos and the lvt receiver pfet carry the most, and then the split inverter and the first chain stage.
 
    The split inverter and the pass gate at twice the length and the same strength, with a receiver twice as wide, brought the sigma in the same decks to 12.8 ps, with 6.8 ps left in the split. The long pass gate, though, loses strength at low supply and high temperature faster than the inverter beside it, and the mean skew became +18 ps to +55 ps over the five corners. Retrimming the pass gate nmos and the receiver nmos, and then widening the keepers, gave at best -10 ps to +21 ps (sigma 14.5 ps), with ff_hot and ff_hot_1v62 always about 30 ps apart, against the 8 ps of the driver_skew row. These three attempts were run on the extracted netlist with the sizes edited, and are recorded for the image row. None was drawn, and the driver is unchanged. The image bench on the present core (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24) gives a skew sigma of 24.2 ps (-40.6 ps to +41.7 ps), a gain difference sigma of 0.13 % and a worst image of -51.4 dBc at seed 6, so the row is met by 1.4 dB. A pass gate that keeps the split inverter's supply dependence at the longer length is still needed. With the split matched, the chain and the gates still leave about 9 ps.
-=======
+
 Output clamp against the running mux
    While CLAMP was high the wake bench's differential output carried 9.8 mV to 11.2 mV at ss, -40 C and 8.4 mV to 8.6 mV at ff, 85 C with 0.3 V differential at the input, 7 % to 9 % of the settled output. The edge driver's select lines follow the clock as soon as EN powers the bias and the receiver, so the mux passes the held nodes to the loads for the whole wake-up, and the 4 um clamp of about 370 ohm sat across loads of about 1.9 kohm. Against the steady differential current of about 33 uA a clamp of 30 ohm would be enough, but each select edge drives a current pulse of up to about 150 uA across the outputs for a fraction of a nanosecond. In scratch reruns of the wake deck (first 500 ns, EN early) an nfet_01v8 clamp of 100 um, about 14 ohm, left 2.2 mV at ss, -40 C and ss, 85 C on those pulses, and one of 300 um left 0.73 mV and 0.87 mV.
 
