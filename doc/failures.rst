@@ -145,3 +145,16 @@ Output clamp against the running mux
    At ss, 85 C the output now settles one sample later than in the `.ci/run` of 5df62fc (298.5 ns against 273.5 ns, READY still 50.8 ns after it): in the late run the first sample after release lies 1.07 mV from the final value. The cause was not isolated. The same ss, 85 C deck at reltol=1e-5 (first 500 ns, EN early) gave 0.603 mV against 0.622 mV, 0.3 dB apart.
 
    The larger clamp loads each output with its drain junctions and gate overlap. The sfdr bench at tt gave 67.3 dB (image -73.6 dBc, HD3 -82.0 dBc, gain 0.412), and the same `signoff sim` deck with the 4 um clamp put back, run in ngspice, gave 67.7 dB (image -73.8 dBc, HD3 -84.1 dBc, gain 0.415), so the clamp costs 0.4 dB of SFDR and 0.8 % of gain at tt. At ff, 85 C the same pair of decks, with the tt deck's corner lines changed to the ff models, low resistors and capacitors, 1.98 V and 85 C, gave 60.4 dB with the new clamp and 60.3 dB with the old one (gain 0.396 and 0.397), so the cost does not reach the corner where the sfdr row has the least margin. The power bench at tt gave 1.718 mW and the sleep bench at ff, 85 C 0.0072 uA.
+
+Transient tolerance
+   Every transient runs at method=gear reltol=1e-4, set once in [spice] of signoff/trackhold.toml, signoff/core.toml, crossings/crossings.toml and layout/draw.toml. The command benches (image, mux) take it from the header that signoff writes for them, which was read in the header.spice of an image run. At the default tolerance the error lands where the floating held nodes close (see Path gain difference in the whole circuit).
+
+   Convergence was checked through `signoff sim` with scratch copies of the configurations at the tighter tolerance, on the circuit of 4fc64c8 (2026-12-24). The sfdr bench gave 73.95 dB at tt at reltol=1e-4 and 74.23 dB at reltol=1e-5, and 69.39 dB and 68.40 dB at ff, 85 C, where the image sets it, so every bench stays at reltol=1e-4. The core bench at ff, 85 C, 1.62 V gave a skew of 1.6 ps, 1.0 ps and 0.6 ps at reltol=1e-4, 1e-5 and 1e-6. A run folder's deck rerun by ngspice alone must have the .spiceinit that signoff gives its runs (ngbehavior=hsa among others): without it the same core deck gives 8.0 ps in place of 1.04 ps.
+
+   The decisions taken on whole-circuit figures at the default tolerance were tried again at reltol=1e-4 on 2026-12-24. Each ran through `signoff sim` on a scratch clone of 639de7b with the one change, or as noted.
+
+   - The AC-coupled receiver (the edge driver of f1a6751, schematic only, since it was never drawn) against the inverter receiver, both with `--schematic`: 72.0 dB against 69.2 dB at tt and 69.5 dB against 73.3 dB at ss, 85 C, image-limited each time. The 62.4 dB and 62.7 dB that took it back were the tolerance's. It is no worse in the whole circuit now, but it stays out: the drawn driver meets driver_skew at the five corners, the random-skew work was done on the drawn driver, and drawing the receiver anew was not attempted. Its advantage, the skew at sf and fs, is weighed against the crossings record of the drawn core. The driver_gap_max attempts that came with it do not return.
+   - The dummy drivers fed from the opposite sense (the edge driver and layout change of c43f838 on the extracted core): SFDR 67.2 dB at tt (67.1 dB without) and 60.0 dB at ff, 85 C; switch bench held third harmonic -80.0 dBc at tt and -76.6 dBc at ss, -40 C, against -84.5 dBc and -75.2 dBc without. The row it was meant to mend, switch_held_hd3, is met without it at both corners, so it stays taken back.
+   - 2.6 pF output capacitors (35.7 um square MIM) with the extracted core: SFDR 66.7 dB at tt (image -72.1 dBc) and 67.5 dB at ss, -40 C, so the image no longer objects. The output, though, keeps 2.4 % of the previous sample at tt and 4.9 % at ss, -40 C (memory_pct, against 0.20 % at tt with 1.2 pF), and the gain falls from 0.413 to 0.392 at tt. The noise estimate at tt is 0.301 mV at the input against 0.391 mV with 1.2 pF. The outputs keep 1.2 pF, since a memory of several percent carries a scanning converter's last channel into the next sample, and the noise row is a stretch row.
+   - A 28 um switch against the 24 um one, switch bench with `--schematic` (the 28 um switch was never drawn): held third harmonic -78.3 dBc against -77.6 dBc at ss, -40 C, -82.0 dBc against -83.4 dBc at ff, 85 C, 1.62 V and -82.1 dBc against -82.9 dBc at tt. The -65.4 dBc at ss, -40 C that held it back was the tolerance's. Both meet the row, and the drawn 24 um switch stays.
+   - The cancellation capacitor's size: the sfdr deck of 639de7b at tt, rerun by ngspice with that run's .spiceinit and the four capacitors edited in the extracted netlist, gave 66.7 dB with none, 67.8 dB at 2.0 um, 67.1 dB at 2.3 um (the run itself) and CANCEL26 dB at 2.6 um, with the image between -72.8 dBc and -73.2 dBc each time. The image no longer depends on the size, and the size stays at 2.3 um, which cancels the feedthrough best. Without the capacitors the memory fit gives -1.7 % against 0.19 % with them: the held nodes then follow the live input more, which the fit cannot tell apart from a memory.
