@@ -114,3 +114,6 @@ Lift line beside the other pair's held nodes
    =============  ================  ================  ================  ================
 
    The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The same deck run by ngspice at reltol=1e-5 gave 72.8 dB, set by the third harmonic, with the image at -79.3 dBc and the fs/2 bin at -94.4 dBc, so the SFDR figure at reltol=1e-4 is not yet trusted, while the fs/2 tone stays below -94 dBc at both. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C. The core bench's decks of 1ecd030 rerun by ngspice at reltol=1e-5 gave offset differences of 0.002 mV at tt and 0.004 mV at ff, 85 C, 1.62 V. The same reruns gave a skew of 2.8 ps at tt but 8.0 ps at ff, 85 C, 1.62 V, against 1.6 ps at reltol=1e-4 (8.4 ps at reltol=1e-5 on 639de7b), so core_skew at that corner is not yet trusted at reltol=1e-4.
+
+Edge driver non-overlap gap on the drawn driver
+   Extracted, the gap from one switch gate falling below 0.3 V to the other rising above it is 0.571 ns (ff, 85 C) to 1.52 ns (ss, -40 C), and the largest gap 0.596 ns to 1.523 ns, against 0.2 ns to 0.3 ns (`signoff sim signoff/trackhold.toml edge_driver --corner CORNER -j 1` on d5d34fa, 2026-12-24). Most of it is the 0.84 um sense pmos lifting the sense node through the phase gate's stack, the hold and select gates and their wires. Three attempts were recorded for the driver_gap_max row, each run by ngspice on the bench's signoff decks with an edited copy of the extracted netlist, at the five corners on 2026-12-24, and none was drawn. A faster sense and stack (3 um and 4 um) gave 0.243 ns to 0.562 ns, and 6 um and 6 um gave 0.166 ns to 0.373 ns with a smallest gap of 0.156 ns at ff, 85 C. The same with a diode-connected nfet under each sense nmos gave 0.210 ns to 0.402 ns with a 3 um diode, while a 1 um diode made the phases overlap by 65.8 ps at ss, -40 C. The diode sense with a 6 um stack and output pull-ups half as wide again met the largest gap at every corner (0.161 ns to 0.2997 ns) but left the smallest at 0.150 ns at ff, 85 C, 0.191 ns at ss, -40 C and 0.197 ns at tt. The diode's threshold moves mostly with temperature, while the stack and output stage after the sense still take twice as long at ss, 85 C as at ff, 85 C, so every run spread the gap by 1.9 to 2.3 over the corners against the 1.5 the window allows. Skew, overlap (except the 1 um diode) and the delay at ff, 85 C met their rows in every run. The driver is unchanged and the row stays on the pending list.

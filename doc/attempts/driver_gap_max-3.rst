@@ -34,7 +34,7 @@ ff_hot         -6.2        0             0.150     0.161         0.837         0
 ff_hot_1v62    0.8         0             0.229     0.245         1.113         1.113
 =============  ==========  ============  ========  ============  ============  ============
 
-The decks at ss, 85 C and ff, 85 C were rerun at reltol=1e-5. The gap moved by less than 1 ps (gap_max 0.2999 ns and 0.161 ns, gap 0.280 ns and 0.151 ns), skew by 0.1 ps.
+The decks at ss, 85 C and ff, 85 C were rerun at reltol=1e-5. The gap moved by less than 1 ps (gap_max 0.29985 ns and 0.161 ns, gap 0.280 ns and 0.151 ns), skew by 0.1 ps.
 
 Result
 ------
