@@ -6,14 +6,14 @@ Change
 
 On top of run 1a of the first attempt (sense pmos 3 um, stack 4 um), the source of each sense nmos was moved from VSS to a new node held up by a diode-connected nfet_01v8 of L 0.15 um, so that the sense releases low_a or low_b while the opposite switch gate is still near two thresholds. The threshold is highest at the slow corners, so the sense starts earlier there, and the gap should spread less between them and ff, 85 C. It ran on an edited copy of the extracted core netlist of d5d34fa and was not drawn.
 
-=========================  ===============================  ==============  ==============
-device                     extracted, edited                run 2a          run 2b
-=========================  ===============================  ==============  ==============
-sense nmos MNSA, MNSB      X121, X198, source to the diode  1 / 0.15 um     1 / 0.15 um
-diode of pair A, pair B    added, gate and drain together   1 / 0.15 um     3 / 0.15 um
-sense pmos MPSA, MPSB      X122, X196                       3 / 0.2 um      3 / 0.2 um
-stack of both phase gates  X22, X193, X188, X95, X181, X172 4 / 0.15 um     4 / 0.15 um
-=========================  ===============================  ==============  ==============
+===========================  ==================================  =============  =============
+device                       extracted, edited                   run 2a         run 2b
+===========================  ==================================  =============  =============
+sense nmos MNSA, MNSB        X121, X198, source to the diode     1 / 0.15 um    1 / 0.15 um
+diode of pair A, pair B      added, gate and drain together      1 / 0.15 um    3 / 0.15 um
+sense pmos MPSA, MPSB        X122, X196                          3 / 0.2 um     3 / 0.2 um
+stack of both phase gates    X22, X193, X188, X95, X181, X172    4 / 0.15 um    4 / 0.15 um
+===========================  ==================================  =============  =============
 
 Runs
 ----
