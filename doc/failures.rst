@@ -107,7 +107,6 @@ Lift line beside the other pair's held nodes
 
    =============  ================  ================  ================  ==
 
-
    corner         A, before (mV)    B, before (mV)    A, after (mV)     B, after (mV)
    =============  ================  ================  ================  ================
    tt             0.301             0.443             0.415             0.427
@@ -141,7 +140,6 @@ Output clamp against the running mux
    ff_hot_1v62   0.314         0.246        273.5         75.7
    ============  ============  ===========  ============  ===============
 
-
    At ss, 85 C the output now settles one sample later than in the `.ci/run` of 5df62fc (298.5 ns against 273.5 ns, READY still 50.8 ns after it): in the late run the first sample after release lies 1.07 mV from the final value. The cause was not isolated. The same ss, 85 C deck at reltol=1e-5 (first 500 ns, EN early) gave 0.603 mV against 0.622 mV, 0.3 dB apart.
 
    The larger clamp loads each output with its drain junctions and gate overlap. The sfdr bench at tt gave 67.3 dB (image -73.6 dBc, HD3 -82.0 dBc, gain 0.412), and the same `signoff sim` deck with the 4 um clamp put back, run in ngspice, gave 67.7 dB (image -73.8 dBc, HD3 -84.1 dBc, gain 0.415), so the clamp costs 0.4 dB of SFDR and 0.8 % of gain at tt. At ff, 85 C the same pair of decks, with the tt deck's corner lines changed to the ff models, low resistors and capacitors, 1.98 V and 85 C, gave 60.4 dB with the new clamp and 60.3 dB with the old one (gain 0.396 and 0.397), so the cost does not reach the corner where the sfdr row has the least margin. The power bench at tt gave 1.718 mW and the sleep bench at ff, 85 C 0.0072 uA.
@@ -158,3 +156,8 @@ Transient tolerance
    - 2.6 pF output capacitors (35.7 um square MIM) with the extracted core: SFDR 66.7 dB at tt (image -72.1 dBc) and 67.5 dB at ss, -40 C, so the image no longer objects. The output, though, keeps 2.4 % of the previous sample at tt and 4.9 % at ss, -40 C (memory_pct, against 0.20 % at tt with 1.2 pF), and the gain falls from 0.413 to 0.392 at tt. The noise estimate at tt is 0.301 mV at the input against 0.391 mV with 1.2 pF. The outputs keep 1.2 pF, since a memory of several percent carries a scanning converter's last channel into the next sample, and the noise row is a stretch row.
    - A 28 um switch against the 24 um one, switch bench with `--schematic` (the 28 um switch was never drawn): held third harmonic -78.3 dBc against -77.6 dBc at ss, -40 C, -82.0 dBc against -83.4 dBc at ff, 85 C, 1.62 V and -82.1 dBc against -82.9 dBc at tt. The -65.4 dBc at ss, -40 C that held it back was the tolerance's. Both meet the row, and the drawn 24 um switch stays.
    - The cancellation capacitor's size: the sfdr deck of 639de7b at tt, rerun by ngspice with that run's .spiceinit and the four capacitors edited in the extracted netlist, gave 66.7 dB with none, 67.8 dB at 2.0 um, 67.1 dB at 2.3 um (the run itself) and CANCEL26 dB at 2.6 um, with the image between -72.8 dBc and -73.2 dBc each time. The image no longer depends on the size, and the size stays at 2.3 um, which cancels the feedthrough best. Without the capacitors the memory fit gives -1.7 % against 0.19 % with them: the held nodes then follow the live input more, which the fit cannot tell apart from a memory.
+
+   The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The same deck run by ngspice at reltol=1e-5 gave 72.8 dB, set by the third harmonic, with the image at -79.3 dBc and the fs/2 bin at -94.4 dBc, so the SFDR figure at reltol=1e-4 is not yet trusted, while the fs/2 tone stays below -94 dBc at both. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C. The core bench's decks of 1ecd030 rerun by ngspice at reltol=1e-5 gave offset differences of 0.002 mV at tt and 0.004 mV at ff, 85 C, 1.62 V. The same reruns gave a skew of 2.8 ps at tt but 8.0 ps at ff, 85 C, 1.62 V, against 1.6 ps at reltol=1e-4 (8.4 ps at reltol=1e-5 on 639de7b), so core_skew at that corner is not yet trusted at reltol=1e-4.
+
+Edge driver non-overlap gap on the drawn driver
+   Extracted, the gap from one switch gate falling below 0.3 V to the other rising above it is 0.571 ns (ff, 85 C) to 1.52 ns (ss, -40 C), and the largest gap 0.596 ns to 1.523 ns, against 0.2 ns to 0.3 ns (`signoff sim signoff/trackhold.toml edge_driver --corner CORNER -j 1` on d5d34fa, 2026-12-24). Most of it is the 0.84 um sense pmos lifting the sense node through the phase gate's stack, the hold and select gates and their wires. Three attempts were recorded for the driver_gap_max row, each run by ngspice on the bench's signoff decks with an edited copy of the extracted netlist, at the five corners on 2026-12-24, and none was drawn. A faster sense and stack (3 um and 4 um) gave 0.243 ns to 0.562 ns, and 6 um and 6 um gave 0.166 ns to 0.373 ns with a smallest gap of 0.156 ns at ff, 85 C. The same with a diode-connected nfet under each sense nmos gave 0.210 ns to 0.402 ns with a 3 um diode, while a 1 um diode made the phases overlap by 65.8 ps at ss, -40 C. The diode sense with a 6 um stack and output pull-ups half as wide again met the largest gap at every corner (0.161 ns to 0.2997 ns) but left the smallest at 0.150 ns at ff, 85 C, 0.191 ns at ss, -40 C and 0.197 ns at tt. The diode's threshold moves mostly with temperature, while the stack and output stage after the sense still take twice as long at ss, 85 C as at ff, 85 C, so every run spread the gap by 1.9 to 2.3 over the corners against the 1.5 the window allows. Skew, overlap (except the 1 um diode) and the delay at ff, 85 C met their rows in every run. The driver is unchanged and the row stays on the pending list.
