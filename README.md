@@ -60,16 +60,17 @@ Each bench is a plain ngspice deck in benches/ run by `signoff`, with a post scr
 
 | bench | circuit | figures |
 |---|---|---|
-| sfdr | whole circuit, 0.6 Vpp at 19.0625 MHz, 128 samples | sfdr_db, aperture_ns, gain, hd2_dbc, hd3_dbc, image_dbc, held_hd3_dbc |
+| sfdr | whole circuit, 0.6 Vpp at 19.0625 MHz, 128 samples | sfdr_db, aperture_ns, gain, hd2_dbc, hd3_dbc, image_dbc, held_hd3_dbc, memory_pct (each pair's output sample regressed on its held value and the previous output sample) |
 | feedthrough | whole circuit, CLK stopped low after READY so that pair A holds | feedthrough_db (the worse of held_db and out_db), held_db, out_db, path_gain |
-| power, sleep, wake | whole circuit | power_mw, idd_ua, settle_ns and ready_margin_ns (EN early and late in the clock period) |
+| power, sleep, wake | whole circuit | power_mw, idd_ua, settle_ns and ready_margin_ns (EN early and late in the clock period), clamp_mv and clamp_cm_v (largest differential output and mean common mode while CLAMP is high, from 150 ns after EN) |
 | headroom | whole circuit, 0.3 V differential DC of each polarity | tail_vsd_v, held_cm_min_v, held_cm_max_v, margin_v |
 | switch | core with the real mux and bias, both pairs, so that its record is the same 40 MS/s record as the sfdr bench, and a second core with its clock held high for the on-resistance | held_hd3_dbc, held_gain, lift_mv, ron_ohm_025, ron_ohm_055, ron_ratio |
-| mux | mux and bias, held inputs at the lifted common mode that a core with its clock held low gives, full scale and 1.1 times full scale | gain_a, gain_b, hd3_dbc, hd3_over_dbc, vbp_error_mv, off_na |
+| mux (command) | first a clocked core with the bias and mux at full scale near Nyquist, which gives the held common mode of the pair being read 0.5 ns before each edge; then the mux and bias with ideal held inputs at that level and 30 mV either side, full scale and 1.1 times full scale | gain_a, gain_b, hd3_dbc and hd3_over_dbc (worst of the three levels), held_cm_v, vbp_error_mv, off_na |
 | edge_driver | core with the bias cell, inputs at mid-scale, the mux's select and input loads; read at the switch gates | skew_ps, overlap_ps, gap_ns, gap_max_ns, delay_a_ns, delay_b_ns |
 | noise | .noise of the tracking path and of the mux | output_uv, input_uv and each contribution, as an estimate |
 | image (command) | core, mux and bias per mismatch seed at ss_cold | image_dbc, fs2_dbc, gain_mismatch_pct, skew_ps |
-| core (signoff/core.toml) | core alone, VBP from a diode at the bias cell's current density, 17.5 MHz read on the held nodes | skew_ps, delay_a_ps, delay_b_ps, gain_a, gain_b |
+| body | core with the real mux and bias, clocked, full scale at 19.0625 MHz, the four floating bodies saved (a deck of its own, since the grounded-body fault leaves no body nets) | body_forward_v (largest forward bias of a body junction in hold), body_input_v, body_held_v |
+| core (signoff/core.toml) | core alone, VBP from a diode at the bias cell's current density, 17.5 MHz read on the held nodes | skew_ps, delay_a_ps, delay_b_ps, gain_a, gain_b, offset_a_mv, offset_b_mv, offset_difference_mv |
 
 Two planted faults are patches that signoff applies to a copy of the project. tests/faults/switch_body_to_vss.patch draws the switches without their deep n-well and netlists every body on VSS, the plain switch that this design replaces, and must fail the switch bench's on-resistance ratio. tests/faults/phase_wire_detour.patch draws pair A's PHA line with a 720 um metal5 serpentine, and must fail core_skew.
 
