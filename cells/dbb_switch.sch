@@ -7,6 +7,7 @@ E {}
 T {switch: 24 um keeps Ron under 100 ohm at 0.55 V input, ss, 85 C, 1.62 V} 60 -70 0 0 0.2 0.2 {}
 T {dummy: half the switch, on the hold side, takes back its half of the channel charge} 360 -70 0 0 0.2 0.2 {}
 T {body transistor: 1 um is enough to follow the input through the well capacitance} 660 -70 0 0 0.2 0.2 {}
+T {body capacitor: 4.4 um square (about 39 fF) holds the floating body to its input, so that the lift no longer pushes it forward of a falling input in hold} 60 -110 0 0 0.2 0.2 {}
 T {the p-well to deep n-well junction is left to extraction, which gives it as the well's capacitance to DNW (about 13 fF for the drawn well of 89 um^2)} 960 -70 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=IN}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=OUT}
@@ -67,3 +68,6 @@ C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=IN}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=PHI}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=BODY}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=BODY}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 1 {name=l13 lab=IN}
+C {lab_pin.sym} 900 30 0 1 {name=l14 lab=BODY}

@@ -161,3 +161,8 @@ Transient tolerance
 
 Edge driver non-overlap gap on the drawn driver
    Extracted, the gap from one switch gate falling below 0.3 V to the other rising above it is 0.571 ns (ff, 85 C) to 1.52 ns (ss, -40 C), and the largest gap 0.596 ns to 1.523 ns, against 0.2 ns to 0.3 ns (`signoff sim signoff/trackhold.toml edge_driver --corner CORNER -j 1` on d5d34fa, 2026-12-24). Most of it is the 0.84 um sense pmos lifting the sense node through the phase gate's stack, the hold and select gates and their wires. Three attempts were recorded for the driver_gap_max row, each run by ngspice on the bench's signoff decks with an edited copy of the extracted netlist, at the five corners on 2026-12-24, and none was drawn. A faster sense and stack (3 um and 4 um) gave 0.243 ns to 0.562 ns, and 6 um and 6 um gave 0.166 ns to 0.373 ns with a smallest gap of 0.156 ns at ff, 85 C. The same with a diode-connected nfet under each sense nmos gave 0.210 ns to 0.402 ns with a 3 um diode, while a 1 um diode made the phases overlap by 65.8 ps at ss, -40 C. The diode sense with a 6 um stack and output pull-ups half as wide again met the largest gap at every corner (0.161 ns to 0.2997 ns) but left the smallest at 0.150 ns at ff, 85 C, 0.191 ns at ss, -40 C and 0.197 ns at tt. The diode's threshold moves mostly with temperature, while the stack and output stage after the sense still take twice as long at ss, 85 C as at ff, 85 C, so every run spread the gap by 1.9 to 2.3 over the corners against the 1.5 the window allows. Skew, overlap (except the 1 um diode) and the delay at ff, 85 C met their rows in every run. The driver is unchanged and the row stays on the pending list.
+
+Floating body in hold
+   The body bench printed a forward bias of 0.409 V at ff, 85 C (`signoff sim signoff/trackhold.toml body --corner ff_hot`, 2026-12-24, on 565aac0) between a floating switch body and its input in hold, against 0.3 V. The input falls by up to about 0.3 V within a hold at full scale near Nyquist, while the body, floating, sits near the sampled value and is pushed up by the lift through the hold-side junctions of the switch and its dummy, so the body ends up above a falling input.
+
+   Fix: a 4.4 um square MIM capacitor from each body to its own input, drawn in the switch cell, so that the body follows the input in hold while it still floats. The body carries more of the input to the held side then, and the cancellation capacitors grew from 2.3 um to 3.1 um square to match. Both sizes were chosen in edited extracted netlists (attempts 1 and 2). On the extracted core of 0afb52d (2026-12-24, `signoff sim` of each bench) the body bench gives 0.098 V (ss, -40 C) to 0.259 V (ff, 85 C), the feedthrough bench -63.2 dB (ff, 85 C, 1.62 V) to -85.4 dB (ff, 85 C), the on-resistance ratio at ss, 85 C is 1.541, and the core bench at tt a skew of 2.8 ps and an offset difference of -0.009 mV. The held third harmonic at ss, -40 C, already on the pending list, moved from -72.4 dBc to -70.8 dBc in the switch bench; it is -75.9 dBc at ss, 85 C and -79.4 dBc at ff, 85 C, 1.62 V. The same ss, -40 C deck rerun by ngspice by hand gave -74.0 dBc, and with the body capacitors removed -75.0 dBc (attempt 4), so that figure is not yet trusted to within a few dB and the body capacitor's share in it is open.

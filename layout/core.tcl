@@ -232,6 +232,8 @@ load dbb_switch -silent
 set switch_cell [device sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 6 guard 1 full_metal 0]
 set dummy_cell [device sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 3 guard 1 full_metal 0]
 set body_cell [device sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 nf 1 guard 1 full_metal 0 botc 0]
+set body_cap_w 4.4
+set body_cap_cell [device sky130_fd_pr__cap_mim_m3_1 w $body_cap_w l $body_cap_w]
 load dbb_switch -silent
 
 place $switch_cell 0 0
@@ -285,6 +287,20 @@ rect metal1 3.55 -2.39 6.35 -2.16
 via13 6.1 2.275
 via13 6.1 -2.275
 rect metal3 5.9 -2.6 6.3 2.6
+
+# body capacitor left of the switch, clear of the hold strap: bottom plate on the body, top plate on the input
+set body_cap_x [expr {-2.83 - $body_cap_w / 2.0}]
+set body_cap_y [expr {0.2 + $body_cap_w / 2.0}]
+place $body_cap_cell $body_cap_x $body_cap_y
+square viali -4.52 -1.2 0.17
+rect metal1 -4.67 -1.35 -4.37 -0.1
+via13 -4.52 -0.3
+rect metal3 -4.77 -0.55 -4.27 0.05
+set top_x [expr {$body_cap_x - 1.2}]
+rect metal4 [expr {$top_x - 0.3}] -1.9 [expr {$top_x + 0.3}] $body_cap_y
+rect metal4 [expr {$top_x - 0.3}] -1.9 -0.23 -1.3
+via23 -0.48 -1.6
+via34 -0.48 -1.6
 
 pin IN metal2 -4.2 -1.85 -3.7 -1.35
 pin OUT metal2 4.6 0.9 5.1 1.4
@@ -816,7 +832,7 @@ foreach {name route_y} {AP 52.0 AN 50.0 BP 52.0 BN 50.0} {
 
 # feedthrough cancellation: a MIM capacitor from each held node's riser to the opposite input,
 # beside the riser and below the input rails, pair B the mirror image of pair A
-set cancel_w 2.3
+set cancel_w 3.1
 set cancel_y 54.6
 set cancel_cell [device sky130_fd_pr__cap_mim_m3_1 w $cancel_w l $cancel_w]
 load core -silent

@@ -17,12 +17,12 @@ xcaps HAP HAN HBP HBN LIFTA LIFTB hold_caps
 
 * hold feedthrough cancellation: each held node also sees the opposite input through a MIM
 * capacitor as large as the off switch's own input-to-hold coupling (its fingers, wires and
-* floating body, about 10 fF extracted), so that the coupling cancels differentially; 2.3 um
-* square cancels it best over the five corners on the extracted core
-xcancel_ap HAP INN sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 m=1
-xcancel_an HAN INP sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 m=1
-xcancel_bp HBP INN sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 m=1
-xcancel_bn HBN INP sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 m=1
+* floating body, which the body capacitor ties more closely to the input), so that the coupling
+* cancels differentially
+xcancel_ap HAP INN sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1 m=1
+xcancel_an HAN INP sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1 m=1
+xcancel_bp HBP INN sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1 m=1
+xcancel_bn HBN INP sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1 m=1
 
 * common-mode lift of each pair's held nodes after its sampling instant
 xlift PHAB PHBB LIFTA LIFTB VBP VDD VSS lift_driver
