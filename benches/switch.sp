@@ -49,6 +49,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* reltol=1e-5 here alone: at reltol=1e-4 the held third harmonic at ss_cold wanders between
+* -70.8 dBc and -74.5 dBc with sizes that do not move it at reltol=1e-5 (-76.4 dBc each time),
+* and the second harmonic sits at -88 dBc against -122 dBc (design failures, Transient tolerance)
+option reltol=1e-5
 save v(hap) v(han) v(hbp) v(hbn) v(srcp) v(srcn) v(clk) i(vlow_out) i(vhigh_out)
 tran 50p 3.602u 0 50p
 

@@ -152,12 +152,12 @@ C {lab_pin.sym} 2080 -400 0 0 {name=l88 lab=SELB}
 C {lab_pin.sym} 2120 -430 0 1 {name=l89 lab=VBPT}
 C {lab_pin.sym} 2120 -400 0 1 {name=l90 lab=VDD}
 T {tail gate to VBPT, where the idle tail keeps a trickle of about 12 uA and its gate swings only about 0.25 V} 2160 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=R1 W=5.73 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=R1 W=5.73 L=32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 -30 0 1 {name=l91 lab=OUTP}
 C {lab_pin.sym} 3000 30 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 2980 0 0 0 {name=l93 lab=VSS}
-T {2 kohm: 0.4 V common mode at 200 uA} 3040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=R2 W=5.73 L=35 model=res_high_po spiceprefix=X mult=1}
+T {1.83 kohm: 0.42 V common mode at ss_hot and a path gain of 0.36 or more at every corner; a 2 kohm load held the output common mode and gain so high that the input pair left saturation 30 mV under the held common mode at ss_hot} 3040 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=R2 W=5.73 L=32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 270 0 1 {name=l94 lab=OUTN}
 C {lab_pin.sym} 3000 330 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 2980 300 0 0 {name=l96 lab=VSS}

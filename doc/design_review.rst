@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - E1
      - At ngspice's default tolerance the held nodes of the sfdr bench carried 0.22 % less signal on pair B than on pair A at tt (image -59.4 dBc), an error of the simulator where the floating held nodes close.
      - Every whole-circuit figure and every decision taken on one
-     - method=gear reltol=1e-4 in [spice] of every configuration, the crossings and the layout match included; the command benches take it from the header. The decisions taken on whole-circuit figures at the default were tried again (design failures, Transient tolerance).
+     - method=gear reltol=1e-4 in [spice] of every configuration, the crossings and the layout match included; the command benches take it from the header. The decisions taken on whole-circuit figures at the default were tried again (design failures, Transient tolerance). The switch bench runs at reltol=1e-5 in its own control block, since at 1e-4 its held third harmonic at ss_cold wandered by 4 dB.
      - every bench; the convergence record in the design failures (Transient tolerance)
    * - E2
      - HAN and HBN coupled to the other pair's lift line (1.68 fF and 2.25 fF, and 1.37 fF and 1.75 fF from the P nodes), so the lift removal of one pair stepped the other pair's held differential and made an fs/2 tone of -60.3 dBc at ff_hot.

@@ -149,13 +149,15 @@ Transient tolerance
 
    Convergence was checked through `signoff sim` with scratch copies of the configurations at the tighter tolerance, on the circuit of 4fc64c8 (2026-12-24). The sfdr bench gave 73.95 dB at tt at reltol=1e-4 and 74.23 dB at reltol=1e-5, and 69.39 dB and 68.40 dB at ff, 85 C, where the image sets it, so every bench stays at reltol=1e-4. The core bench at ff, 85 C, 1.62 V gave a skew of 1.6 ps, 1.0 ps and 0.6 ps at reltol=1e-4, 1e-5 and 1e-6. A run folder's deck rerun by ngspice alone must have the .spiceinit that signoff gives its runs (ngbehavior=hsa among others): without it the same core deck gives 8.0 ps in place of 1.04 ps.
 
+   The switch bench is the exception. On the extracted core of 3c9ab5a at ss, -40 C its held third harmonic at reltol=1e-4 moved between -70.8 dBc and -74.5 dBc as the body capacitors (none, 3.0 um, 3.6 um, 3.8 um, 4.4 um square), the cancellation capacitors (2.7 um to 3.5 um) and the mux loads were changed in edited copies of the run's netlist, with no trend, and its second harmonic lay between -86 dBc and -105 dBc. The same deck at reltol=1e-5 gave -76.39 dBc as drawn, -76.46 dBc with the mux of the next entry and -76.40 dBc with 3.6 um body capacitors, and a second harmonic of -117 dBc to -125 dBc (each rerun by ngspice in a copy of the `signoff sim` run folder with its .spiceinit, 2026-12-24). The switch bench therefore sets reltol=1e-5 in its own control block; it runs in about twice the time. With it, `signoff sim signoff/trackhold.toml switch --corner CORNER -j 1` on 3c9ab5a with the mux of the next entry gave a held third harmonic of -85.8 dBc (tt), -76.5 dBc (ss, -40 C), -75.9 dBc (ss, 85 C), -88.0 dBc (ff, 85 C) and -80.7 dBc (ff, 85 C, 1.62 V), 2026-12-24.
+
    The decisions taken on whole-circuit figures at the default tolerance were tried again at reltol=1e-4 on 2026-12-24. Each ran through `signoff sim` on a scratch clone of 639de7b with the one change, or as noted.
 
    - The AC-coupled receiver (the edge driver of f1a6751, schematic only, since it was never drawn) against the inverter receiver, both with `--schematic`: 72.0 dB against 69.2 dB at tt and 69.5 dB against 73.3 dB at ss, 85 C, image-limited each time. The 62.4 dB and 62.7 dB that took it back were the tolerance's. It is no worse in the whole circuit now, but it stays out: the drawn driver meets driver_skew at the five corners, the random-skew work was done on the drawn driver, and drawing the receiver anew was not attempted. Its advantage, the skew at sf and fs, is weighed against the crossings record of the drawn core. The driver_gap_max attempts that came with it do not return.
    - The dummy drivers fed from the opposite sense (the edge driver and layout change of c43f838 on the extracted core): SFDR 67.2 dB at tt (67.1 dB without) and 60.0 dB at ff, 85 C; switch bench held third harmonic -80.0 dBc at tt and -76.6 dBc at ss, -40 C, against -84.5 dBc and -75.2 dBc without. The row it was meant to mend, switch_held_hd3, is met without it at both corners, so it stays taken back.
    - 2.6 pF output capacitors (35.7 um square MIM) with the extracted core: SFDR 66.7 dB at tt (image -72.1 dBc) and 67.5 dB at ss, -40 C, so the image no longer objects. The output, though, keeps 2.4 % of the previous sample at tt and 4.9 % at ss, -40 C (memory_pct, against 0.20 % at tt with 1.2 pF), and the gain falls from 0.413 to 0.392 at tt. The noise estimate at tt is 0.301 mV at the input against 0.391 mV with 1.2 pF. The outputs keep 1.2 pF, since a memory of several percent carries a scanning converter's last channel into the next sample, and the noise row is a stretch row.
    - A 28 um switch against the 24 um one, switch bench with `--schematic` (the 28 um switch was never drawn): held third harmonic -78.3 dBc against -77.6 dBc at ss, -40 C, -82.0 dBc against -83.4 dBc at ff, 85 C, 1.62 V and -82.1 dBc against -82.9 dBc at tt. The -65.4 dBc at ss, -40 C that held it back was the tolerance's. Both meet the row, and the drawn 24 um switch stays.
-   - The cancellation capacitor's size: the sfdr deck of 639de7b at tt, rerun by ngspice with that run's .spiceinit and the four capacitors edited in the extracted netlist, gave 66.7 dB with none, 67.8 dB at 2.0 um, 67.1 dB at 2.3 um (the run itself) and CANCEL26 dB at 2.6 um, with the image between -72.8 dBc and -73.2 dBc each time. The image no longer depends on the size, and the size stays at 2.3 um, which cancels the feedthrough best. Without the capacitors the memory fit gives -1.7 % against 0.19 % with them: the held nodes then follow the live input more, which the fit cannot tell apart from a memory.
+   - The cancellation capacitor's size: the sfdr deck of 639de7b at tt, rerun by ngspice with that run's .spiceinit and the four capacitors edited in the extracted netlist, gave 66.7 dB with none, 67.8 dB at 2.0 um and 67.1 dB at 2.3 um (the run itself), with the image between -72.8 dBc and -73.2 dBc each time; a run at 2.6 um was started but its figure was lost with the machine and it was not run again. The image no longer depends on the size, and the size stayed at 2.3 um, which cancelled the feedthrough best, until the floating body's capacitors took it to 3.1 um (see Floating body in hold). Without the capacitors the memory fit gives -1.7 % against 0.19 % with them: the held nodes then follow the live input more, which the fit cannot tell apart from a memory.
 
    The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The same deck run by ngspice at reltol=1e-5 gave 72.8 dB, set by the third harmonic, with the image at -79.3 dBc and the fs/2 bin at -94.4 dBc, so the SFDR figure at reltol=1e-4 is not yet trusted, while the fs/2 tone stays below -94 dBc at both. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C. The core bench's decks of 1ecd030 rerun by ngspice at reltol=1e-5 gave offset differences of 0.002 mV at tt and 0.004 mV at ff, 85 C, 1.62 V. The same reruns gave a skew of 2.8 ps at tt but 8.0 ps at ff, 85 C, 1.62 V, against 1.6 ps at reltol=1e-4 (8.4 ps at reltol=1e-5 on 639de7b), so core_skew at that corner is not yet trusted at reltol=1e-4.
 
@@ -165,4 +167,9 @@ Edge driver non-overlap gap on the drawn driver
 Floating body in hold
    The body bench printed a forward bias of 0.409 V at ff, 85 C (`signoff sim signoff/trackhold.toml body --corner ff_hot`, 2026-12-24, on 565aac0) between a floating switch body and its input in hold, against 0.3 V. The input falls by up to about 0.3 V within a hold at full scale near Nyquist, while the body, floating, sits near the sampled value and is pushed up by the lift through the hold-side junctions of the switch and its dummy, so the body ends up above a falling input.
 
-   Fix: a 4.4 um square MIM capacitor from each body to its own input, drawn in the switch cell, so that the body follows the input in hold while it still floats. The body carries more of the input to the held side then, and the cancellation capacitors grew from 2.3 um to 3.1 um square to match. Both sizes were chosen in edited extracted netlists (attempts 1 and 2). On the extracted core of 0afb52d (2026-12-24, `signoff sim` of each bench) the body bench gives 0.098 V (ss, -40 C) to 0.259 V (ff, 85 C), the feedthrough bench -63.2 dB (ff, 85 C, 1.62 V) to -85.4 dB (ff, 85 C), the on-resistance ratio at ss, 85 C is 1.541, and the core bench at tt a skew of 2.8 ps and an offset difference of -0.009 mV. The held third harmonic at ss, -40 C, already on the pending list, moved from -72.4 dBc to -70.8 dBc in the switch bench; it is -75.9 dBc at ss, 85 C and -79.4 dBc at ff, 85 C, 1.62 V. The same ss, -40 C deck rerun by ngspice by hand gave -74.0 dBc, and with the body capacitors removed -75.0 dBc (attempt 4), so that figure is not yet trusted to within a few dB and the body capacitor's share in it is open.
+   Fix: a 4.4 um square MIM capacitor from each body to its own input, drawn in the switch cell, so that the body follows the input in hold while it still floats. The body carries more of the input to the held side then, and the cancellation capacitors grew from 2.3 um to 3.1 um square to match. Both sizes were chosen in edited extracted netlists (attempts 1 and 2). On the extracted core of 0afb52d (2026-12-24, `signoff sim` of each bench) the body bench gives 0.098 V (ss, -40 C) to 0.259 V (ff, 85 C), the feedthrough bench -63.2 dB (ff, 85 C, 1.62 V) to -85.4 dB (ff, 85 C), the on-resistance ratio at ss, 85 C is 1.541, and the core bench at tt a skew of 2.8 ps and an offset difference of -0.009 mV. The held third harmonic at ss, -40 C, already on the pending list, moved from -72.4 dBc to -70.8 dBc in the switch bench; it is -75.9 dBc at ss, 85 C and -79.4 dBc at ff, 85 C, 1.62 V. The same ss, -40 C deck rerun by ngspice by hand gave -74.0 dBc, and with the body capacitors removed -75.0 dBc (attempt 4), so that figure is not yet trusted to within a few dB and the body capacitor's share in it is open. It was the tolerance: at reltol=1e-5 the drawn 4.4 um body capacitors give -76.4 dBc at ss, -40 C, the same as 3.6 um ones, and the switch bench now runs at that tolerance (see Transient tolerance).
+
+Mux third harmonic under the held common mode at ss, 85 C
+   With the held inputs 30 mV below the held common mode that the clocked core gives at ss, 85 C (0.559 V), the mux bench gave -70.1 dBc against the -72 dBc row (`signoff sim signoff/trackhold.toml mux --corner ss_hot -j 1` on 3c9ab5a, 2026-12-24). The device whose gate is lowest drives the higher output and runs near triode: its margin is about its threshold less the output common mode (0.458 V) over the held common mode, less (1 + gain) times 0.15 V. Edited copies of that run's netlist, rerun by ngspice in the run folder with its .spiceinit, gave -70.1 dBc with twice as wide drain switches, -69.0 dBc with input devices twice as wide, -72.4 dBc with degeneration 15 % longer (gain 0.369, output common mode unchanged), -71.9 dBc with 5 % shorter loads and -73.6 dBc with 10 % shorter loads (gain 0.373, output common mode 0.414 V). The 10 % shorter loads left a gain of 0.351 at ff, 85 C, 1.62 V, 0.3 % inside mux_gain_a, and shortening the degeneration with them to lift the gain cost 0.9 dB to 1.5 dB per 5 %.
+
+   Fix: loads of L 32 um in place of 35 um (1.83 kohm at the typical corner). `signoff sim signoff/trackhold.toml mux --corner CORNER -j 1` on 3c9ab5a with that change gave a worst third harmonic of -74.8 dBc (tt), -74.7 dBc (ss, -40 C), -73.1 dBc (ss, 85 C), -74.4 dBc (ff, 85 C) and -74.0 dBc (ff, 85 C, 1.62 V), path gains of 0.356 (ff, 85 C, 1.62 V) to 0.397 (ss, -40 C), and an output common mode of 0.310 V (ff, 85 C, 1.62 V) to 0.419 V (ss, 85 C), 2026-12-24. The output common mode now lies 0.31 V to 0.42 V over the corners, around the 0.4 V of the specification's description at the slow corners and below it at the fast ones, and the noise referred to the input rises with 1/gain.

@@ -22,3 +22,7 @@ The body bench's deck at ff, 85 C on the same core with the body capacitors at 3
 Result
 ------
 The same deck gives -74.0 dBc by hand and -70.8 dBc through ``signoff sim``, and its lift_mv differs as well (-8.0 mV against 1.5 mV), so the two ways of running it differ in something not yet found, and a difference of a few dB between these netlists is not a finding. The held third harmonic at ss, -40 C is not a trusted figure until that is understood and a reltol=1e-5 run agrees. The drawn 4.4 um body capacitor is kept.
+
+Since
+-----
+The switch bench's deck at ss, -40 C was later rerun by ngspice at reltol=1e-5 in a copy of a ``signoff sim`` run folder with its .spiceinit: -76.39 dBc as drawn and -76.40 dBc with 3.6 um body capacitors, so the spread above was the tolerance's (design failures, Transient tolerance).
