@@ -30,6 +30,10 @@ After each sampling instant a lift driver raises the bottom plates of the pair's
 | READY | output | high from the seventh rising CLK edge after EN |
 | IBIAS | input | 10 uA sourced into the pin |
 
+## Clock
+
+Both clock edges sample, so any departure of CLK from 50 % duty moves pair B's sampling instant against pair A's one for one: 1 % of duty at 20 MHz is 500 ps of skew. A skew dt between the pairs puts an image at fs/2 - fin of about pi x fin x dt relative to the signal. For an image under -60 dBc at 19.0625 MHz with everything else ideal, dt must stay within 16.7 ps, a duty cycle of 50 % +/- 0.033 %; the core's own skew (core_skew, within 8 ps) and the pairs' gain difference use part of that, so the clock's share is smaller still. No pin or pad clock holds that: CLK must come from a divide-by-two of a 40 MHz clock or through a duty-cycle corrector, and a clock whose duty cycle drifts shows up as the image, which the path-gain trim that follows does not remove. The benches use an ideal 50 % clock with 200 ps edges.
+
 ## Results
 
 The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of 5df62fc on 2026-12-24. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet. The sign-off command labels the trackhold rows "schematic" in its values.csv because the mux, bias and controller have no layout; their core is the extracted one: `signoff sim` names wake_ctrl, the inverter, bias, mux and out_clamp as the schematic cells of each run, and not core.
