@@ -2,7 +2,7 @@ CELLS := dbb_switch hold_caps lift_driver edge_driver mux bias out_clamp
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/core.spice build/netlists/wake_ctrl.spice
 CORE_CELLS := edge_driver dbb_switch hold_caps lift_driver
 PYTHON ?= python3
-CROSSING_BENCHES ?= sfdr switch mux edge_driver
+CROSSING_BENCHES ?= sfdr switch ron mux edge_driver
 
 .PHONY: all netlists logic test signoff sfdr crossings clean layout layout-png layout-check
 all: netlists

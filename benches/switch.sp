@@ -34,16 +34,6 @@ cwire_selbb selbb 0 20f
 cload_p outp 0 0.525p
 cload_n outn 0 0.525p
 
-* on-resistance of pair A's switches in a second core, its clock held high so that they track,
-* with 1 mV across each at 0.25 V and at 0.55 V
-xron ron_inp ron_inn vdd vdd vdd ron_hap ron_han ron_hbp ron_hbn ron_sela ron_selab ron_selb ron_selbb vbp vdd 0 core
-vlow_in ron_inp 0 0.2505
-vlow_out ron_hap 0 0.2495
-vhigh_in ron_inn 0 0.5505
-vhigh_out ron_han 0 0.5495
-rron_hbp ron_hbp 0 1g
-rron_hbn ron_hbn 0 1g
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -53,15 +43,9 @@ option numdgt=9
 * -70.8 dBc and -74.5 dBc with sizes that do not move it at reltol=1e-5 (-76.4 dBc each time),
 * and the second harmonic sits at -88 dBc against -122 dBc (design failures, Transient tolerance)
 option reltol=1e-5
-save v(hap) v(han) v(hbp) v(hbn) v(srcp) v(srcn) v(clk) i(vlow_out) i(vhigh_out)
+save v(hap) v(han) v(hbp) v(hbn) v(srcp) v(srcn) v(clk)
 tran 50p 3.602u 0 50p
 
-meas tran low_current find i(vlow_out) at=100n
-meas tran high_current find i(vhigh_out) at=100n
-let ron_ohm_025 = 1e-3/low_current
-let ron_ohm_055 = 1e-3/high_current
-let ron_ratio = ron_ohm_055/ron_ohm_025
-print ron_ohm_025 ron_ohm_055 ron_ratio
 wrdata switch.dat v(hap) v(han) v(hbp) v(hbn) v(srcp) v(srcn) v(clk)
 .endc
 .end

@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A track time-constant budget of 0.4 ns capped the hold capacitor near 1 pF, although the product of on-resistance and capacitance sets the switch distortion.
      - A budget that blocks the fix
      - The budget is gone. The hold capacitor stays at 1.1 pF with the 24 um switch, because 28 um and 32 um switches lost more at ss, -40 C than they gained at ff, 85 C, 1.62 V, where the held node misses its row by 0.2 dB.
-     - switch bench (switch_held_hd3 at every corner, ron_ohm_025, ron_ohm_055, switch_ron_ratio)
+     - switch bench (switch_held_hd3 at every corner); ron bench (ron_ohm_025, ron_ohm_055, switch_ron_ratio)
    * - C4
      - The first circuit's sfdr bench gave 44.3 dB at ff, 85 C, 1.62 V, outside the four locked corners, and the image rose to -57 dBc at sf and at ss, 1.98 V, -40 C.
      - Breaks sfdr at a corner that was not run
@@ -185,5 +185,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - E11
      - At reltol=1e-4 the image bench's 20 seeds at ss_cold gave a random sampling skew sigma of 24 ps and a worst image of -51.4 dBc.
      - The image row holds with no margin
-     - The sampling edge was followed stage by stage over the 20 seeds: the split carries 69 % of the variance and the receiver 15 %. Three sizings of the split for matching (doc/attempts/image-skew-1.rst to -3.rst) halved the sigma to about 13 ps but none held the mean skew within 8 ps at the five corners, so the drawn driver is unchanged and the image row holds by 1.4 dB (design failures, Random skew by stage).
+     - The sampling edge was followed stage by stage over the 20 seeds: the split carries 69 % of the variance and the receiver 15 %. Three sizings of the split for matching (doc/attempts/image-skew-1.rst to -3.rst) halved the sigma to about 13 ps but none held the mean skew within 8 ps at the five corners, so the drawn driver is unchanged. The image row held by 1.4 dB on the core of that search, and by 0.1 dB (-50.11 dBc at seed 19, 50.5 ps of skew) in the `.ci/run` of cde03c4, whose body capacitors and mux loads draw the seeds' mismatch anew (design failures, Random skew by stage).
      - image bench, 20 seeds at ss_cold; doc/attempts/image-skew-*.rst

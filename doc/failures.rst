@@ -119,7 +119,7 @@ Lift line beside the other pair's held nodes
 Random skew by stage
    The drawn driver's random skew was split stage by stage with a copy of the edge_driver deck that measures the mid-supply crossing of every node on both sampling paths (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24). The sampling skew had a sigma of 26.5 ps over those seeds. The split carried 20.7 ps of it (69 % of the variance), the receiver 5.5 ps (15 %), and each of the six chain stages, the phase gate and the output stage 2.3 ps to 4.6 ps, about 9 ps together. A 10 mV threshold shift of one device in the extracted netlist at the same corner moved the skew by -6.4 ps (MNHI), -5.3 ps (MPR), +4.9 ps (MNTG), -4.6 ps (the first chain pfet of pair A) and +4.5 ps (MPHI), and by 2.6 ps or less for each keeper and for MNR and MPTG. Weighted by the kit's threshold mismatch for each device's area, the 0.55/0.15 um pass gate nmos and the lvt receiver pfet carry the most, and then the split inverter and the first chain stage.
 
-   The split inverter and the pass gate at twice the length and the same strength, with a receiver twice as wide, brought the sigma in the same decks to 12.8 ps, with 6.8 ps left in the split. The long pass gate, though, loses strength at low supply and high temperature faster than the inverter beside it, and the mean skew became +18 ps to +55 ps over the five corners. Retrimming the pass gate nmos and the receiver nmos, and then widening the keepers, gave at best -10 ps to +21 ps (sigma 14.5 ps), with ff_hot and ff_hot_1v62 always about 30 ps apart, against the 8 ps of the driver_skew row. These three attempts were run on the extracted netlist with the sizes edited, and are recorded for the image row. None was drawn, and the driver is unchanged. The image bench on the present core (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24) gives a skew sigma of 24.2 ps (-40.6 ps to +41.7 ps), a gain difference sigma of 0.13 % and a worst image of -51.4 dBc at seed 6, so the row is met by 1.4 dB. A pass gate that keeps the split inverter's supply dependence at the longer length is still needed. With the split matched, the chain and the gates still leave about 9 ps.
+   The split inverter and the pass gate at twice the length and the same strength, with a receiver twice as wide, brought the sigma in the same decks to 12.8 ps, with 6.8 ps left in the split. The long pass gate, though, loses strength at low supply and high temperature faster than the inverter beside it, and the mean skew became +18 ps to +55 ps over the five corners. Retrimming the pass gate nmos and the receiver nmos, and then widening the keepers, gave at best -10 ps to +21 ps (sigma 14.5 ps), with ff_hot and ff_hot_1v62 always about 30 ps apart, against the 8 ps of the driver_skew row. These three attempts were run on the extracted netlist with the sizes edited, and are recorded for the image row. None was drawn, and the driver is unchanged. The image bench on the present core (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24) gives a skew sigma of 24.2 ps (-40.6 ps to +41.7 ps), a gain difference sigma of 0.13 % and a worst image of -51.4 dBc at seed 6, so the row is met by 1.4 dB. In the `.ci/run` of cde03c4 (2026-12-25), with the body capacitors and the 32 um mux loads, the same 20 seeds give -50.5 ps to +50.5 ps of skew and a worst image of -50.11 dBc at seed 19, 0.1 dB inside the row. A pass gate that keeps the split inverter's supply dependence at the longer length is still needed. With the split matched, the chain and the gates still leave about 9 ps.
 
 Output clamp against the running mux
    While CLAMP was high the wake bench's differential output carried 9.8 mV to 11.2 mV at ss, -40 C and 8.4 mV to 8.6 mV at ff, 85 C with 0.3 V differential at the input, 7 % to 9 % of the settled output. The edge driver's select lines follow the clock as soon as EN powers the bias and the receiver, so the mux passes the held nodes to the loads for the whole wake-up, and the 4 um clamp of about 370 ohm sat across loads of about 1.9 kohm. Against the steady differential current of about 33 uA a clamp of 30 ohm would be enough, but each select edge drives a current pulse of up to about 150 uA across the outputs for a fraction of a nanosecond. In scratch reruns of the wake deck (first 500 ns, EN early) an nfet_01v8 clamp of 100 um, about 14 ohm, left 2.2 mV at ss, -40 C and ss, 85 C on those pulses, and one of 300 um left 0.73 mV and 0.87 mV.

@@ -1,6 +1,6 @@
 # trackhold
 
-trackhold is a hard-macro differential dual-edge track-and-hold for the 10-bit SAR ADC of a SKY130 microcontroller. It samples at 40 MS/s from a 20 MHz clock, one sample on each clock edge, and runs from 1.62 V to 1.98 V between -40 C and 85 C. Two pairs of dynamic body bias switches take turns: pair A tracks while CLK is high and samples on its falling edge, pair B tracks while CLK is low and samples on its rising edge. Each switch is an nfet_01v8_lvt in a p-well of its own over deep n-well, with a half-width dummy and a body transistor that ties the body to the input while tracking and lets it float in hold. The samples sit on cap_mim_m3_1 hold capacitors, and a 2:1 PMOS mux with a path gain of about 0.41 passes the pair that is holding to the output. A matched edge driver makes both sampling edges, a bias mirror with power-down makes the mux tail bias, and a SystemVerilog wake-up controller sequences enable.
+trackhold is a hard-macro differential dual-edge track-and-hold for the 10-bit SAR ADC of a SKY130 microcontroller. It samples at 40 MS/s from a 20 MHz clock, one sample on each clock edge, and runs from 1.62 V to 1.98 V between -40 C and 85 C. Two pairs of dynamic body bias switches take turns: pair A tracks while CLK is high and samples on its falling edge, pair B tracks while CLK is low and samples on its rising edge. Each switch is an nfet_01v8_lvt in a p-well of its own over deep n-well, with a half-width dummy and a body transistor that ties the body to the input while tracking and lets it float in hold. The samples sit on cap_mim_m3_1 hold capacitors, and a 2:1 PMOS mux with a path gain of about 0.36 to 0.40 passes the pair that is holding to the output. A matched edge driver makes both sampling edges, a bias mirror with power-down makes the mux tail bias, and a SystemVerilog wake-up controller sequences enable.
 
 After each sampling instant a lift driver raises the bottom plates of the pair's hold capacitors, and so the held common mode, to the point where the selected mux tail keeps about 0.3 V of source-drain voltage at the input peak. The level comes from a replica of the tail drop and of one mux input device, so the lift is near zero at slow, cold corners, where the tail needs the room, and grows to about 0.7 V at fast, hot corners, where the low lvt threshold leaves the input devices short of saturation. The idle mux pair keeps a trickle of about 12 uA through its tail and sends it to VSS, so that its sources and channels stay near their operating point and the held node is kicked little when the pair is selected.
 
@@ -24,7 +24,7 @@ After each sampling instant a lift driver raises the bottom plates of the pair's
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | INP, INN | input | differential input, 0.4 V common mode, 0.6 Vpp differential full scale |
-| OUTP, OUTN | output | held differential output, about 0.4 V common mode, for a 0.5 pF load per side |
+| OUTP, OUTN | output | held differential output, 0.23 V to 0.36 V common mode over the corners, for a 0.5 pF load per side |
 | CLK | input | 20 MHz, 50 % duty; a sample is taken on each edge |
 | EN | input | high to run, low to sleep; clears the controller asynchronously |
 | READY | output | high from the seventh rising CLK edge after EN |
@@ -36,27 +36,43 @@ Both clock edges sample, so any departure of CLK from 50 % duty moves pair B's s
 
 ## Results
 
-The figures below are from the drawn core: every bench that uses core simulates its netlist as Magic extracts it (wire capacitance, no wire resistance), with the mux, bias, clamp and wake-up controller from their schematics and the controller as the kit's standard-cell transistor netlists. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of 5df62fc on 2026-12-24. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet. The sign-off command labels the trackhold rows "schematic" in its values.csv because the mux, bias and controller have no layout; their core is the extracted one: `signoff sim` names wake_ctrl, the inverter, bias, mux and out_clamp as the schematic cells of each run, and not core.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of cde03c4 on 2026-12-25 (35.6 minutes on 8 cores), with every transient at `method=gear reltol=1e-4` and the switch bench at reltol=1e-5. Core is extracted: every bench that uses it simulates its netlist as Magic extracts it (wire capacitance, no wire resistance). The mux, bias, output clamp and wake-up controller are schematic, the controller as the kit's standard-cell transistor netlists. The sign-off command labels the trackhold rows "schematic" in its values.csv because those blocks have no layout, and `signoff sim` names them, and not core, as the schematic cells of each run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). There is no model yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
 |---|---|---|---|---|---|---|---|
-| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.71 | 1.08 | 1.02 | 0.56 | 0.81 | met |
-| sfdr_typical (dB) | 64 min, tt | 59.4 | | | | | missed |
-| sfdr (dB) | 60 min | 59.4 | 67.3 | 61.8 | 53.6 | 60.8 | missed at tt and ff_hot |
-| feedthrough (dB) | -45 max | -68.4 | -54.7 | -57.2 | -63.1 | -62.1 | met |
-| image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -50.05 | | | | met |
+| aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.69 | 1.05 | 0.99 | 0.53 | 0.77 | met |
+| sfdr_typical (dB) | 64 min, tt | 73.0 | | | | | met |
+| sfdr (dB) | 60 min | 73.0 | 68.4 | 67.7 | 68.4 | 72.9 | met |
+| sfdr_stretch (dB) | 66, stretch | 73.0 | 68.4 | 67.7 | 68.4 | 72.9 | met |
+| feedthrough (dB) | -45 max | -78.6 | -69.9 | -65.8 | -85.4 | -63.2 | met |
+| image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -50.11 | | | | met |
 | power (mW) | 1.8 max, tt | 1.72 | | | | | met |
 | sleep_current (uA) | 2 max, ff_hot | | | | 0.007 | | met |
-| wake_settle (ns) | 400 max | 273.5 at every corner | | | | | met |
-| wake_ready (ns) | 0 min | 75.6 to 75.8 | | | | | met |
-| tail_headroom (V) | 0.2 min, ss_cold | | 0.330 | | | | met |
-| core_skew (ps), signoff/core.toml | -8 to 8 | 3.0 | 5.0 | | | 1.6 | met |
-| noise, output (uV), estimate | stretch | 158 | 148 | 168 | 166 | 161 | printed |
+| wake_settle (ns) | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | 273.5 | met |
+| wake_ready (ns) | 0 min | 75.7 | 75.8 | 75.8 | 75.6 | 75.7 | met |
+| wake_clamp (mV) | 1 max | 0.50 | 0.43 | 0.61 | 0.28 | 0.32 | met |
+| tail_headroom (V) | 0.2 min, ss_cold | | 0.333 | | | | met |
+| mux_hd3 (dBc) | -72 max | -74.9 | -74.7 | -73.1 | -74.4 | -74.0 | met |
+| mux_gain_a, mux_gain_b | 0.35 to 0.45 | 0.379 | 0.397 | 0.380 | 0.363 | 0.357 | met |
+| switch_held_hd3 (dBc) | -74 max | -85.8 | -76.5 | -75.9 | -88.0 | -80.7 | met |
+| switch_ron_ratio | 1.55 max, ss_hot | | | 1.541 | | | met |
+| body_forward (V) | 0.3 max | 0.183 | 0.098 | 0.151 | 0.259 | 0.207 | met |
+| driver_skew (ps) | -8 to 8 | 2.6 | 4.6 | 7.2 | -6.1 | 0.9 | met |
+| driver_gap_max (ns) | 0.3 max | 0.87 | 1.52 | 1.25 | 0.60 | 0.89 | missed, three attempts recorded |
+| core_skew (ps), signoff/core.toml | -8 to 8 | 2.8 | 4.3 | | | 1.5 | met |
+| core_offset_difference (mV), signoff/core.toml | -0.1 to 0.1 | -0.009 | -0.004 | | | 0.003 | met |
+| noise, output (uV), estimate | stretch | 153 | 143 | 162 | 160 | 155 | printed |
 | model_sfdr, logic, flow | | | | | | | not built yet |
 
-The image at fs/2 - fin sets the SFDR at every corner, and in the whole circuit it comes mostly from a difference in path gain between the pairs (0.22 % at tt, 0.41 % at ff_hot, fitted on the held nodes of the sfdr bench's records from `signoff sim` runs of the same circuit) rather than from skew (within 8 ps). The core with the mux and bias alone shows a twentieth of that gain difference, and taking the wake-up controller out of the whole circuit removes it; the coupling is not found yet (doc/failures.rst). Drawn, each switch couples its input to its hold side through its finger metal and its floating body; a MIM capacitor from each held node to the opposite input cancels that coupling differentially, and the feedthrough row is met, but the SFDR at tt fell with it (doc/failures.rst, Feedthrough of the drawn switch). In a `signoff sim` run of the image bench on the same circuit, the 20 seeds at ss_cold have a random skew sigma of 21 ps and a gain difference of up to 0.42 %; the worst seed meets the row by 0.05 dB. The edge driver meets the own skew row within 8 ps at every corner, and core_skew holds on the extracted core at tt, ss_cold and ff_hot_1v62. Every row that is missed is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts. `make crossings` (doc/crossings.rst) was last run on the schematic, before core was drawn, and has not been run on the extracted core.
+The image at fs/2 - fin sets the SFDR at every corner but ff_hot_1v62, where the third harmonic of the output (-72.9 dBc) does. The held nodes' third harmonic is -72.0 dBc at ss_cold and -74.5 dBc at ss_hot and lower elsewhere. The other rows of the edge driver (overlap, smallest gap, delay at ff_hot) and of the mux (VBP settling, idle pair) are met at every corner they name. signoff/core.toml, the drawn core alone, ends SIGNOFF PASS: DRC, LVS, core_skew, core_offset_difference and its planted fault.
 
-The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain they are 0.34 mV to 0.43 mV rms, over the plan's 0.3 mV, with the mux tails the largest part.
+The path gain from the input to the output is 0.36 (ff_hot_1v62) to 0.40 (ss_cold). The output common mode of the running circuit is 0.23 V (ff_hot_1v62) to 0.36 V (ss_cold), the wake bench's mean over the clamped window, which agrees with the running output after READY within 5 mV; with ideal held inputs the mux bench gives 0.31 V to 0.42 V. Each output sample keeps part of the one before it as the output settles: memory_pct is 0.15 % at tt, 0.42 % at ss_cold, 0.59 % at ss_hot, 0.04 % at ff_hot and -0.05 % at ff_hot_1v62, the same for both pairs within 0.002 %. A scanning converter that changes channel between samples carries that fraction of the previous channel into the next.
+
+Over the 20 mismatch seeds at ss_cold the image bench gives a sampling skew of -50.5 ps to +50.5 ps and a path gain difference of -0.16 % to +0.30 %. The worst image is -50.11 dBc (seed 19, 50.5 ps of skew), so the image row is met by 0.1 dB. Three sizings of the edge driver's split for matching (doc/attempts/image-skew-1.rst to -3.rst) halved the skew's sigma but moved its mean out of the driver_skew row, so the drawn driver is unchanged and the 2 dB of margin sought is not reached. The same seeds give each pair's output offset from -8.5 mV to +7.6 mV, with a difference between the pairs of up to 10.5 mV (seed 20), an fs/2 tone of -21.1 dBc at worst (from -53.9 dBc at best). No row judges the offsets, and the path-gain trim that follows must cover offset as well as gain: about +/-11 mV of offset difference at the output, +/-0.3 % of gain and the image of about 50 ps of skew.
+
+`make crossings` (doc/crossings.rst) ran the sfdr, switch, mux and edge_driver benches on the extracted core at the 18 crossings that the five corners leave out. The SFDR is below 60 dB at 10 of them, down to 43.6 dB at sf, 1.62 V, -40 C, each time from the edge driver's skew (-109 ps to +47 ps at sf and fs), and the mux bench misses its own third-harmonic row at five of them. These misses are on the pending list.
+
+The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain the estimate is 0.41 mV rms at tt, against the 0.3 mV of the noise budget (Architecture, Noise), with the mux tails the largest part. Every row that is missed, and every part not yet built, is in signoff/pending with its figure and reason, and doc/failures.rst keeps the attempts.
 
 ## Benches
 
@@ -68,7 +84,8 @@ Each bench is a plain ngspice deck in benches/ run by `signoff`, with a post scr
 | feedthrough | whole circuit, CLK stopped low after READY so that pair A holds | feedthrough_db (the worse of held_db and out_db), held_db, out_db, path_gain |
 | power, sleep, wake | whole circuit | power_mw, idd_ua, settle_ns and ready_margin_ns (EN early and late in the clock period), clamp_mv and clamp_cm_v (largest differential output and mean common mode while CLAMP is high, from 150 ns after EN) |
 | headroom | whole circuit, 0.3 V differential DC of each polarity | tail_vsd_v, held_cm_min_v, held_cm_max_v, margin_v |
-| switch | core with the real mux and bias, both pairs, so that its record is the same 40 MS/s record as the sfdr bench, and a second core with its clock held high for the on-resistance | held_hd3_dbc, held_gain, lift_mv, ron_ohm_025, ron_ohm_055, ron_ratio |
+| switch | core with the real mux and bias, both pairs, so that its record is the same 40 MS/s record as the sfdr bench | held_hd3_dbc, held_gain, lift_mv |
+| ron | core with the bias cell, its clock held high so that pair A tracks, 1 mV across each switch | ron_ohm_025, ron_ohm_055, ron_ratio |
 | mux (command) | first a clocked core with the bias and mux at full scale near Nyquist, which gives the held common mode of the pair being read 0.5 ns before each edge; then the mux and bias with ideal held inputs at that level and 30 mV either side, full scale and 1.1 times full scale | gain_a, gain_b, hd3_dbc and hd3_over_dbc (worst of the three levels), held_cm_v, vbp_error_mv, off_na |
 | edge_driver | core with the bias cell, inputs at mid-scale, the mux's select and input loads; read at the switch gates | skew_ps, overlap_ps, gap_ns, gap_max_ns, delay_a_ns, delay_b_ns |
 | noise | .noise of the tracking path and of the mux | output_uv, input_uv and each contribution, as an estimate |
@@ -76,7 +93,7 @@ Each bench is a plain ngspice deck in benches/ run by `signoff`, with a post scr
 | body | core with the real mux and bias, clocked, full scale at 19.0625 MHz, the four floating bodies saved (a deck of its own, since the grounded-body fault leaves no body nets) | body_forward_v (largest forward bias of a body junction in hold), body_input_v, body_held_v |
 | core (signoff/core.toml) | core alone, VBP from a diode at the bias cell's current density, 17.5 MHz read on the held nodes | skew_ps, delay_a_ps, delay_b_ps, gain_a, gain_b, offset_a_mv, offset_b_mv, offset_difference_mv |
 
-Two planted faults are patches that signoff applies to a copy of the project. tests/faults/switch_body_to_vss.patch draws the switches without their deep n-well and netlists every body on VSS, the plain switch that this design replaces, and must fail the switch bench's on-resistance ratio. tests/faults/phase_wire_detour.patch draws pair A's PHA line with a 720 um metal5 serpentine, and must fail core_skew.
+Two planted faults are patches that signoff applies to a copy of the project. tests/faults/switch_body_to_vss.patch draws the switches without their deep n-well and netlists every body on VSS, the plain switch that this design replaces, and must fail the on-resistance ratio of the ron bench (1.71 against 1.55 at ss_hot in a `signoff sim` run of the patched copy on 2026-12-25, 1.54 without the patch). tests/faults/phase_wire_detour.patch draws pair A's PHA line with a 720 um metal5 serpentine, and must fail core_skew.
 
 ## Use
 
@@ -87,7 +104,7 @@ make sfdr
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the whole of `.ci/run` took 23 minutes on 2026-12-24 with the extracted core; the sfdr bench, the longest, takes about 8 minutes a corner.
+The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, ron, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the whole of `.ci/run` on cde03c4 took 35.6 minutes on 2026-12-25, over the 30 minutes that CI aims at: the trackhold benches took 26.8 minutes and the grounded-body fault 7.2 minutes, because it reran the whole switch bench at reltol=1e-5. The on-resistance has a short bench of its own since then, which the fault reruns. The sfdr bench takes about 10 minutes a corner and the switch bench about 9.
 
 ## Layout
 
