@@ -4,7 +4,7 @@ CORE_CELLS := edge_driver dbb_switch hold_caps lift_driver
 PYTHON ?= python3
 CROSSING_BENCHES ?= sfdr switch ron mux edge_driver
 
-.PHONY: all netlists logic test signoff sfdr crossings clean layout layout-png layout-check
+.PHONY: all netlists logic test signoff sfdr crossings clean layout layout-png layout-check datasheet
 all: netlists
 
 netlists: $(NETLISTS)
@@ -65,3 +65,8 @@ layout-check: layout netlists build/netlists/core_drawn.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# curves and results table of doc/datasheet.md from the last signoff run; RUN names that run
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet RUN="the run that made build/signoff/trackhold"' >&2; exit 2; }
+	$(PYTHON) doc/datasheet.py build/signoff/trackhold --run-name "$(RUN)"
