@@ -18,14 +18,18 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$w
     exit 1
 }
 
-# sign-off timing, one corner for each session
+# routed timing, one corner for each session
 for corner in slow fast; do
     case $corner in
         slow) lib=$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
         fast) lib=$liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
     esac
     LIBERTY=$lib NETLIST=$results/6_final.v SPEF=$results/6_final.spef SDC=$root/flow/constraint.sdc \
-        sta -no_init -no_splash -threads 1 -exit "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1
+        sta -no_init -no_splash -threads 1 -exit "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1 || {
+        tail -n 20 "$work/sta_$corner.log" >&2
+        echo "flow: OpenSTA failed at the $corner corner, see $work/sta_$corner.log" >&2
+        exit 1
+    }
 done
 
 cd "$root"
