@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import model
 from measure.spice import check_inputs, run_deck
-from measure.waveform import (MeasureError, crossings, decibels, fit_tone, fit_waveform, read_record, run,
+from measure.waveform import (MeasureError, crossings, fit_tone, fit_waveform, read_record, run,
                               supply_voltage, value_at)
 
 COLUMNS = ["v(outp)", "v(outn)", "v(srcp)", "v(srcn)", "v(clk)"]
-FIN = 19.0625e6
 # each pair samples at 20 MS/s, so 17.5 MHz aliases to exactly one cycle in its eight samples,
 # and the harmonics up to the sixth fall in other bins of that cycle
 TONE = 17.5e6
@@ -124,23 +124,19 @@ def fit_pairs(time, clock, source, outputs, vdd, tone=TONE, samples=SAMPLES, set
     return fits
 
 
-def image_figures(fits, fin=FIN):
+def image_figures(fits, folder):
+    """The image and the fs/2 tone from the spectrum of the model given each pair's gain, instant and
+    offset, with the pairs' gain difference and skew beside them."""
     a, b = fits["a"], fits["b"]
     mean_gain = (a["gain"] + b["gain"]) / 2
     if not mean_gain > 0:
         raise MeasureError(f"path gain {mean_gain:.4g} is not positive")
-    mismatch = (a["gain"] - b["gain"]) / mean_gain
-    skew = b["delay"] - a["delay"]
-    image = math.hypot(mismatch / 2, math.pi * fin * skew)
-    carrier = (a["carrier"] + b["carrier"]) / 2
-
-    # the fs/2 tone as the fs/2 bin of the sfdr spectrum shows it, twice a tone of the same amplitude
-    nyquist = abs(a["offset"] - b["offset"]) / carrier
+    spectrum = model.short_record(folder, model.path_parameters(fits, model.RON_OHM))
     return {
-        "image_dbc": decibels(image) if image > 0 else -math.inf,
-        "fs2_dbc": decibels(nyquist) if nyquist > 0 else -math.inf,
-        "gain_mismatch_pct": mismatch * 100,
-        "skew_ps": skew * 1e12,
+        "image_dbc": spectrum["image_dbc"],
+        "fs2_dbc": spectrum["fs2_dbc"],
+        "gain_mismatch_pct": (a["gain"] - b["gain"]) / mean_gain * 100,
+        "skew_ps": (b["delay"] - a["delay"]) * 1e12,
         "gain_a": a["gain"],
         "gain_b": b["gain"],
         "offset_a_mv": a["offset"] * 1e3,
@@ -155,7 +151,9 @@ def measure(record, vdd):
         if not folder:
             raise MeasureError("no run folder: set SIGNOFF_DIR or give --record")
         record = simulate(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
-    return image_figures(fit_paths(record, vdd))
+    else:
+        folder = str(Path(record).resolve().parent)
+    return image_figures(fit_paths(record, vdd), folder)
 
 
 def main(argv=None):

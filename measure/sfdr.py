@@ -18,6 +18,32 @@ def aliased_bin(frequency, rate, count):
     return int(round(folded * count / rate))
 
 
+def tone_figures(samples, fin, rate):
+    """SFDR and the named spurs of a record of samples at rate, each relative to the carrier at fin,
+    and the carrier's bin."""
+    count = len(samples)
+    spectrum = np.abs(np.fft.rfft(samples))
+    carrier = int(round(fin * count / rate))
+    if not 0 < carrier < count / 2:
+        raise MeasureError(f"the carrier falls in bin {carrier} of {count}")
+    others = spectrum[1:count // 2 + 1].copy()
+    others[carrier - 1] = 0
+    if spectrum[carrier] == 0 or others.max() == 0:
+        raise MeasureError("the output samples hold no carrier or no spur")
+
+    def relative(index):
+        return decibels(spectrum[index] / spectrum[carrier])
+
+    figures = {
+        "sfdr_db": decibels(spectrum[carrier] / others.max()),
+        "hd2_dbc": relative(aliased_bin(2 * fin, rate, count)),
+        "hd3_dbc": relative(aliased_bin(3 * fin, rate, count)),
+        "image_dbc": relative(aliased_bin(rate / 2 - fin, rate, count)),
+        "fs2_dbc": relative(count // 2),
+    }
+    return figures, carrier
+
+
 def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     if discard < 1:
         raise MeasureError("--discard must be 1 or more, since each sample belongs to the edge before its own")
@@ -36,17 +62,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     rate = 1 / mean_spacing
 
     # spectrum
-    spectrum = np.abs(np.fft.rfft(output))
-    carrier = int(round(fin * keep / rate))
-    if not 0 < carrier < keep / 2:
-        raise MeasureError(f"the carrier falls in bin {carrier} of {keep}")
-    others = spectrum[1:keep // 2 + 1].copy()
-    others[carrier - 1] = 0
-    if spectrum[carrier] == 0 or others.max() == 0:
-        raise MeasureError("the output samples hold no carrier or no spur")
-
-    def relative(index):
-        return decibels(spectrum[index] / spectrum[carrier])
+    figures, carrier = tone_figures(output, fin, rate)
 
     # held node of the pair being read: A while CLK is low, B while it is high
     reading_b = value_at(time, record["v(clk)"], reads) > level
@@ -79,12 +95,12 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     delay -= period * math.ceil(delay / period - 0.5)
 
     return {
-        "sfdr_db": decibels(spectrum[carrier] / others.max()),
+        "sfdr_db": figures["sfdr_db"],
         "aperture_ns": delay * 1e9,
         "gain": amplitude_out / amplitude_in,
-        "hd2_dbc": relative(aliased_bin(2 * fin, rate, keep)),
-        "hd3_dbc": relative(aliased_bin(3 * fin, rate, keep)),
-        "image_dbc": relative(aliased_bin(rate / 2 - fin, rate, keep)),
+        "hd2_dbc": figures["hd2_dbc"],
+        "hd3_dbc": figures["hd3_dbc"],
+        "image_dbc": figures["image_dbc"],
         "held_hd3_dbc": decibels(held_spectrum[aliased_bin(3 * fin, rate, keep)] / held_spectrum[carrier]),
         "memory_a_pct": memory["a"],
         "memory_b_pct": memory["b"],

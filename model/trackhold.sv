@@ -18,13 +18,15 @@ module trackhold #(
     parameter real delay_a_s = 0.40e-9,
     parameter real delay_b_s = 0.40e-9,
 
-    // mux, each pair its own gain and offset, one curve
+    // mux, each pair its own curve, gain and offset
     parameter real gain_a = 0.381,
     parameter real gain_b = 0.381,
     parameter real offset_a_v = 0.0,
     parameter real offset_b_v = 0.0,
-    parameter real curve_square_per_v = 0.0,
-    parameter real curve_cube_per_v2 = -0.0,
+    parameter real curve_square_a_per_v = 0.0,
+    parameter real curve_square_b_per_v = 0.0,
+    parameter real curve_cube_a_per_v2 = 0.0,
+    parameter real curve_cube_b_per_v2 = 0.0,
     parameter real output_common_mode_v = 0.31,
     parameter real output_time_constant_s = 1.9e-9,
 
@@ -70,8 +72,8 @@ module trackhold #(
         return start + (finish - start) * fraction;
     endfunction
 
-    function automatic real curve(input real v);
-        return v + curve_square_per_v * v * v + curve_cube_per_v2 * v * v * v;
+    function automatic real curve(input real v, input real square_per_v, input real cube_per_v2);
+        return v + square_per_v * v * v + cube_per_v2 * v * v * v;
     endfunction
 
     initial begin
@@ -102,6 +104,7 @@ module trackhold #(
         if (DRIVE_EN) begin
             tracking_a = 1'b1;
             lifted_a = 1'b0;
+            close_a_ps = NEVER;
             close_b_ps = $realtime + delay_b_s * PS;
         end
     end
@@ -110,6 +113,7 @@ module trackhold #(
         if (DRIVE_EN) begin
             tracking_b = 1'b1;
             lifted_b = 1'b0;
+            close_b_ps = NEVER;
             close_a_ps = $realtime + delay_a_s * PS;
         end
     end
@@ -173,11 +177,11 @@ module trackhold #(
         if (read_b) begin
             held_p = cap_bp + feedthrough * (INP - input_at_close_bp) + (lifted_b ? lift_v : 0.0);
             held_n = cap_bn + feedthrough * (INN - input_at_close_bn) + (lifted_b ? lift_v : 0.0);
-            difference = gain_b * curve(held_p - held_n) + offset_b_v;
+            difference = gain_b * curve(held_p - held_n, curve_square_b_per_v, curve_cube_b_per_v2) + offset_b_v;
         end else begin
             held_p = cap_ap + feedthrough * (INP - input_at_close_ap) + (lifted_a ? lift_v : 0.0);
             held_n = cap_an + feedthrough * (INN - input_at_close_an) + (lifted_a ? lift_v : 0.0);
-            difference = gain_a * curve(held_p - held_n) + offset_a_v;
+            difference = gain_a * curve(held_p - held_n, curve_square_a_per_v, curve_cube_a_per_v2) + offset_a_v;
         end
 
         // output pole, the tails scaled by the bias, the clamp shorting the outputs at common mode

@@ -23,13 +23,13 @@ def expected(mismatch, skew):
 ])
 def test_gain_and_skew_of_each_sign(tmp_path, gains, delays):
     path = image_record(tmp_path / "image.txt", gains=gains, delays=delays, hd3=3e-4)
-    figures = image.image_figures(image.fit_paths(str(path), VDD))
+    figures = image.image_figures(image.fit_paths(str(path), VDD), tmp_path)
     mismatch = (gains[0] - gains[1]) / (sum(gains) / 2)
     skew = delays[1] - delays[0]
 
     assert figures["gain_mismatch_pct"] == pytest.approx(mismatch * 100, abs=1e-4)
     assert figures["skew_ps"] == pytest.approx(skew * 1e12, abs=0.05)
-    assert figures["image_dbc"] == pytest.approx(expected(mismatch, skew), abs=0.05)
+    assert figures["image_dbc"] == pytest.approx(expected(mismatch, skew), abs=0.1)
     assert figures["gain_a"] == pytest.approx(gains[0], rel=1e-4)
     assert figures["aperture_a_ps"] == pytest.approx(delays[0] * 1e12, abs=0.05)
 
@@ -39,7 +39,8 @@ def test_swapped_pair_turns_the_signs(tmp_path):
                               VDD)
     swapped = image.fit_paths(str(image_record(tmp_path / "b.txt", gains=(0.6, 0.61), delays=(0.52e-9, 0.5e-9))),
                               VDD)
-    forward, swapped = image.image_figures(forward), image.image_figures(swapped)
+    forward = image.image_figures(forward, tmp_path / "forward")
+    swapped = image.image_figures(swapped, tmp_path / "swapped")
 
     assert forward["skew_ps"] == pytest.approx(20, abs=0.05)
     assert swapped["skew_ps"] == pytest.approx(-20, abs=0.05)
@@ -47,23 +48,32 @@ def test_swapped_pair_turns_the_signs(tmp_path):
     assert swapped["image_dbc"] == pytest.approx(forward["image_dbc"], abs=0.01)
 
 
-def test_equation_terms():
+def test_image_terms_through_the_model(tmp_path):
     fits = {"a": {"gain": 0.602, "delay": 1e-9, "offset": 0.0, "carrier": 0.18},
             "b": {"gain": 0.598, "delay": 1e-9, "offset": 0.0, "carrier": 0.18}}
-    assert image.image_figures(fits)["image_dbc"] == pytest.approx(20 * math.log10(0.004 / 0.6 / 2), abs=1e-9)
+    assert image.image_figures(fits, tmp_path / "gain")["image_dbc"] == pytest.approx(
+        20 * math.log10(0.004 / 0.6 / 2), abs=0.1)
 
     fits["b"]["gain"] = 0.602
     fits["b"]["delay"] = 1e-9 + 8e-12
-    assert image.image_figures(fits)["image_dbc"] == pytest.approx(-66.39, abs=0.01)
+    assert image.image_figures(fits, tmp_path / "skew")["image_dbc"] == pytest.approx(-66.39, abs=0.1)
+
+
+def test_model_that_cannot_be_built_fails(tmp_path, monkeypatch):
+    fits = {"a": {"gain": 0.6, "delay": 1e-9, "offset": 0.0, "carrier": 0.18},
+            "b": {"gain": 0.6, "delay": 1e-9, "offset": 0.0, "carrier": 0.18}}
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError, match="verilator"):
+        image.image_figures(fits, tmp_path)
 
 
 def test_offset_difference_at_half_the_sample_rate(tmp_path):
     path = image_record(tmp_path / "image.txt", offsets=(2e-3, -1e-3))
-    figures = image.image_figures(image.fit_paths(str(path), VDD))
+    figures = image.image_figures(image.fit_paths(str(path), VDD), tmp_path)
 
     assert figures["offset_a_mv"] == pytest.approx(2, abs=1e-3)
     assert figures["offset_b_mv"] == pytest.approx(-1, abs=1e-3)
-    assert figures["fs2_dbc"] == pytest.approx(20 * math.log10(3e-3 / (0.6 * 0.3)), abs=0.01)
+    assert figures["fs2_dbc"] == pytest.approx(20 * math.log10(3e-3 / (0.6 * 0.3)), abs=0.05)
 
 
 def test_record_from_the_command_line(tmp_path):

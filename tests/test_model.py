@@ -1,0 +1,232 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import model
+from measure.sfdr import tone_figures
+from measure.waveform import MeasureError
+
+RATE = 40e6
+FIN = 19.0625e6
+
+# an ideal tracking path and mux, to which each test adds the one thing it checks
+IDEAL = {
+    "ron_low_ohm": 40.0,
+    "ron_high_ohm": 40.0,
+    "feedthrough": 0.0,
+    "gain_a": 0.4,
+    "gain_b": 0.4,
+    "delay_a_s": 0.5e-9,
+    "delay_b_s": 0.5e-9,
+}
+
+
+def tone(count, cycles, spurs=()):
+    index = np.arange(count)
+    samples = 0.1 * np.sin(2 * np.pi * cycles * index / count + 0.3)
+    for bin_number, relative in spurs:
+        samples += 0.1 * relative * np.cos(2 * np.pi * bin_number * index / count)
+    return samples
+
+
+def model_figures(tmp_path, **changes):
+    parameters = {**IDEAL, **changes}
+    binary = model.compile_model(tmp_path, parameters)
+    path = model.simulate(binary, tmp_path, "record", FIN, 0.6, model.DISCARD + model.KEEP)
+    return model.record_figures(path, FIN, model.DISCARD, model.KEEP)
+
+
+def write_samples(path, rows, header="time clk out"):
+    lines = [header] + [" ".join(str(field) for field in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def alternating(count, start=1e-6):
+    return [(f"{start + index / RATE:.9e}", index % 2, f"{math.sin(index):.9e}") for index in range(count)]
+
+
+# spectrum
+
+def test_known_spurs_through_the_spectrum():
+    # 61 cycles in 128 samples is 19.0625 MHz at 40 MS/s: HD3 folds to bin 55 and the image to bin 3
+    samples = tone(128, 61, [(55, 10 ** (-70 / 20)), (3, 10 ** (-60 / 20))])
+    figures, carrier = tone_figures(samples, FIN, RATE)
+    assert carrier == 61
+    assert figures["hd3_dbc"] == pytest.approx(-70, abs=0.01)
+    assert figures["image_dbc"] == pytest.approx(-60, abs=0.01)
+    assert figures["sfdr_db"] == pytest.approx(60, abs=0.01)
+    assert figures["hd2_dbc"] < -200
+
+
+def test_largest_spur_of_two_in_both_orders():
+    first = tone(128, 61, [(55, 1e-3), (3, 3e-4)])
+    second = tone(128, 61, [(55, 3e-4), (3, 1e-3)])
+    assert tone_figures(first, FIN, RATE)[0]["sfdr_db"] == pytest.approx(60, abs=0.01)
+    assert tone_figures(second, FIN, RATE)[0]["sfdr_db"] == pytest.approx(60, abs=0.01)
+    assert tone_figures(first, FIN, RATE)[0]["hd3_dbc"] == pytest.approx(-60, abs=0.01)
+    assert tone_figures(second, FIN, RATE)[0]["image_dbc"] == pytest.approx(-60, abs=0.01)
+
+
+def test_half_rate_tone_against_the_carrier():
+    samples = tone(4096, 1951) + 0.5e-3 * (-1.0) ** np.arange(4096)
+    # an alternating 0.5 mV against a 0.1 V carrier reads as the offset difference over the amplitude
+    assert tone_figures(samples, model.long_frequency(), RATE)[0]["fs2_dbc"] == pytest.approx(
+        20 * math.log10(1e-3 / 0.1), abs=0.01)
+
+
+def test_no_spur_or_carrier_out_of_band_fails():
+    with pytest.raises(MeasureError):
+        tone_figures(np.zeros(128), FIN, RATE)
+    with pytest.raises(MeasureError):
+        tone_figures(tone(128, 61, [(3, 1e-3)]), 21e6 * 2, RATE)
+
+
+def test_long_record_is_coherent_and_prime():
+    cycles = model.LONG_CYCLES
+    assert all(cycles % divisor for divisor in range(2, int(math.sqrt(cycles)) + 1))
+    assert model.long_frequency() == pytest.approx(19.0527e6, abs=1e3)
+
+
+# the model
+
+def test_image_from_a_known_gain_difference(tmp_path):
+    # 1 % of gain difference is an image of half that
+    figures = model_figures(tmp_path, gain_a=0.402, gain_b=0.398)
+    assert figures["image_dbc"] == pytest.approx(20 * math.log10(0.005), abs=0.1)
+
+
+@pytest.mark.parametrize("delays", [(0.5e-9, 0.55e-9), (0.55e-9, 0.5e-9)])
+def test_image_from_a_known_skew_in_both_orders(tmp_path, delays):
+    figures = model_figures(tmp_path, delay_a_s=delays[0], delay_b_s=delays[1])
+    assert figures["image_dbc"] == pytest.approx(20 * math.log10(math.pi * FIN * 50e-12), abs=0.1)
+
+
+def test_skew_and_gain_difference_add_in_quadrature(tmp_path):
+    figures = model_figures(tmp_path, gain_a=0.4012, gain_b=0.3988, delay_b_s=0.52e-9)
+    expected = math.hypot(0.003, math.pi * FIN * 20e-12)
+    assert figures["image_dbc"] == pytest.approx(20 * math.log10(expected), abs=0.1)
+
+
+def test_offset_difference_at_half_the_rate(tmp_path):
+    figures = model_figures(tmp_path, offset_a_v=1e-3, offset_b_v=-1e-3)
+    # the carrier at the output is 0.4 of 0.3 V
+    assert figures["fs2_dbc"] == pytest.approx(20 * math.log10(2e-3 / 0.12), abs=0.1)
+
+
+def test_cube_of_the_curve_gives_its_third_harmonic(tmp_path):
+    figures = model_figures(tmp_path, curve_cube_a_per_v2=-0.04, curve_cube_b_per_v2=-0.04)
+    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(0.04 * 0.3 ** 2 / 4), abs=0.2)
+    assert figures["image_dbc"] < -100
+
+
+def test_input_dependent_on_resistance_gives_distortion(tmp_path):
+    linear = model_figures(tmp_path / "linear")
+    varying = model_figures(tmp_path / "varying", ron_low_ohm=20.0, ron_high_ohm=200.0)
+    assert varying["sfdr_db"] < linear["sfdr_db"] - 20
+    assert varying["sfdr_db"] < 90
+
+
+# block figures into model parameters
+
+def block_figures(delays=(0.7e-9, 0.703e-9), gains=(0.381, 0.3808), offsets=(1e-4, 2e-4)):
+    fits = {pair: {"gain": gains[index], "delay": delays[index], "offset": offsets[index], "carrier": 0.11}
+            for index, pair in enumerate("ab")}
+    curves = {pair: {"gain": 0.38, "offset": 0.0, "square": 0.0, "cube": -0.02} for pair in "ab"}
+    ron = {"ron_low_ohm": 34.0, "ron_high_ohm": 44.0}
+    return fits, ron, 4.5e-5, curves, 0.69, 0.31
+
+
+def test_pairs_keep_their_own_parameters_in_both_orders():
+    forward = model.model_parameters(*block_figures())
+    swapped = model.model_parameters(*block_figures(delays=(0.703e-9, 0.7e-9), gains=(0.3808, 0.381),
+                                                    offsets=(2e-4, 1e-4)))
+    for name in ("delay_{}_s", "gain_{}", "offset_{}_v"):
+        assert forward[name.format("a")] == pytest.approx(swapped[name.format("b")], rel=1e-12)
+        assert forward[name.format("b")] == pytest.approx(swapped[name.format("a")], rel=1e-12)
+    assert forward["delay_b_s"] - forward["delay_a_s"] == pytest.approx(3e-12, rel=1e-6)
+    assert forward["lift_v"] == pytest.approx(0.29)
+
+
+def test_tracking_lag_comes_off_the_instant():
+    parameters = model.model_parameters(*block_figures())
+    tau = (model.SOURCE_OHM + 39.0) * model.HOLD_F
+    assert parameters["delay_a_s"] == pytest.approx(0.7e-9 - tau, abs=2e-12)
+
+
+# measured files
+
+def test_curve_fit_of_a_known_cube(tmp_path):
+    difference = np.linspace(-0.35, 0.35, 141)
+    output = 0.38 * (difference - 0.05 * difference ** 3) + 2e-3
+    path = tmp_path / "curve.dat"
+    np.savetxt(path, np.column_stack([difference, 0.3 + output / 2, 0.3 - output / 2]),
+               header="v-sweep v(outp) v(outn)", comments="")
+    fit = model.curve_fit(str(path))
+    assert fit["gain"] == pytest.approx(0.38, rel=1e-6)
+    assert fit["cube"] == pytest.approx(-0.05, rel=1e-6)
+    assert fit["offset"] == pytest.approx(2e-3, rel=1e-6)
+    assert abs(fit["square"]) < 1e-9
+
+
+def test_curve_of_inverted_sign_fails(tmp_path):
+    difference = np.linspace(-0.35, 0.35, 141)
+    path = tmp_path / "curve.dat"
+    np.savetxt(path, np.column_stack([difference, 0.3 - 0.19 * difference, 0.3 + 0.19 * difference]),
+               header="v-sweep v(outp) v(outn)", comments="")
+    with pytest.raises(MeasureError):
+        model.curve_fit(str(path))
+
+
+def test_feedthrough_in_phase_and_in_antiphase(tmp_path):
+    time = np.linspace(0, 400e-9, 8001)
+    source = 0.15 * np.sin(2 * np.pi * FIN * time)
+    for sign in (1, -1):
+        held = 0.69 + sign * 1e-4 * np.sin(2 * np.pi * FIN * time)
+        path = tmp_path / f"feedthrough_{sign}.dat"
+        np.savetxt(path, np.column_stack([time, held, 1.38 - held, 0.4 + source, 0.4 - source]),
+                   header="time v(hap) v(han) v(srcp) v(srcn)", comments="")
+        ratio = model.feedthrough_ratio(str(path), FIN, 100e-9, 300e-9)
+        assert ratio == pytest.approx(sign * 2e-4 / 0.3, rel=1e-6)
+
+
+def test_samples_read_back(tmp_path):
+    path = write_samples(tmp_path / "record.txt", alternating(20))
+    assert model.read_samples(path, 4, 16) == pytest.approx([math.sin(index) for index in range(4, 20)], abs=1e-8)
+
+
+@pytest.mark.parametrize("rows, header", [
+    (alternating(19), "time clk out"),
+    (alternating(20), "time out"),
+    (alternating(20)[:5] + [("1.2e-6", "1", "nan")] + alternating(20)[6:], "time clk out"),
+    (alternating(20)[:5] + [("1.2e-6", "1")] + alternating(20)[6:], "time clk out"),
+    (alternating(20)[:5] + [("1.2e-6", "x", "0.1")] + alternating(20)[6:], "time clk out"),
+    ([(time, 0, value) for time, _, value in alternating(20)], "time clk out"),
+    ([(f"{1e-6 + index / 20e6:.9e}", index % 2, "0.1") for index in range(20)], "time clk out"),
+], ids=["short", "no clk column", "not finite", "short line", "garbled clk", "one pair", "wrong rate"])
+def test_bad_records_fail(tmp_path, rows, header):
+    path = write_samples(tmp_path / "record.txt", rows, header)
+    with pytest.raises(MeasureError):
+        model.read_samples(path, 4, 16)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_samples(str(tmp_path / "none.txt"), 4, 16)
+    with pytest.raises(MeasureError):
+        model.curve_fit(str(tmp_path / "none.dat"))
+
+
+def test_missing_netlist_or_run_folder_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasureError):
+        model.measure(tmp_path, str(tmp_path / "header.spice"), None, 1.8)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.main(["--vdd", "1.8"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_missing_verilator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError):
+        model.compile_model(tmp_path, IDEAL)
