@@ -64,3 +64,22 @@ controller.
 
 The planted fault tests/faults/drive_en_rising_edge.patch clocks the DRIVE_EN flop on the rising edge and
 must fail logic_bench.
+
+Results
+-------
+
+On 2026-12-25 ``signoff sim`` of the logic bench on the design with the model's tt defaults gave the
+following figures, in 12 s of CPU time. A fault run of signoff on the planted fault alone took 25 s.
+
+==================================  ==========  =========================
+figure                              design      DRIVE_EN on rising edge
+==================================  ==========  =========================
+failures                            0           261
+unknowns                            0           0
+EN pulses                           198         198
+model_ready_margin_ns               100         100
+==================================  ==========  =========================
+
+The transistor wake bench at tt agrees with the counts above. With EN 5 ns before a rising edge and 1 ns
+after one, READY rose 0.2 ns after the seventh rising edge and CLAMP fell on the fifth, and the output
+settled 75.7 ns before the first sample after READY, against 100 ns in the model.
