@@ -4,7 +4,7 @@ CORE_CELLS := edge_driver dbb_switch hold_caps lift_driver
 PYTHON ?= python3
 CROSSING_BENCHES ?= sfdr switch ron mux edge_driver
 
-.PHONY: all netlists logic test signoff sfdr crossings clean layout layout-png layout-check
+.PHONY: all netlists logic test signoff sfdr crossings sweeps clean layout layout-png layout-check
 all: netlists
 
 netlists: $(NETLISTS)
@@ -44,6 +44,9 @@ sfdr: netlists layout
 
 crossings: netlists layout
 	crossings/run $(CROSSING_BENCHES)
+
+sweeps: netlists layout
+	sweeps/run
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3

@@ -458,7 +458,8 @@ def run_model(folder, parameters):
     return figures
 
 
-def measure(folder, header, netlist, vdd):
+def corner_parameters(folder, header, netlist, vdd):
+    """The model's parameters from the block decks at the run's corner, and the block figures."""
     check_inputs(header, netlist)
     folder = Path(folder)
     ron = on_resistance(folder, header, netlist)
@@ -466,23 +467,26 @@ def measure(folder, header, netlist, vdd):
     fits, held_cm, output_cm = paths(folder, header, netlist, vdd)
     curves = transfer_curves(folder, header, netlist, vdd, held_cm)
     parameters = model_parameters(fits, ron, ratio, curves, held_cm, output_cm)
-    figures = run_model(folder, parameters)
-
-    # block figures the model was given
-    skew = fits["b"]["delay"] - fits["a"]["delay"]
-    figures.update({
+    blocks = {
         "ron_low_ohm": ron["ron_low_ohm"],
         "ron_high_ohm": ron["ron_high_ohm"],
         "feedthrough_db": 20 * math.log10(abs(ratio)) if ratio else -math.inf,
         "lift_mv": parameters["lift_v"] * 1e3,
         "gain_a": fits["a"]["gain"],
         "gain_b": fits["b"]["gain"],
-        "skew_ps": skew * 1e12,
+        "skew_ps": (fits["b"]["delay"] - fits["a"]["delay"]) * 1e12,
         "offset_a_mv": fits["a"]["offset"] * 1e3,
         "offset_b_mv": fits["b"]["offset"] * 1e3,
         "curve_cube_a_per_v2": curves["a"]["cube"],
         "curve_cube_b_per_v2": curves["b"]["cube"],
-    })
+    }
+    return parameters, blocks
+
+
+def measure(folder, header, netlist, vdd):
+    parameters, blocks = corner_parameters(folder, header, netlist, vdd)
+    figures = run_model(folder, parameters)
+    figures.update(blocks)
     return figures
 
 

@@ -3,6 +3,7 @@
 // a behavioural model, so its clock processes update its state with blocking assignments
 /* verilator lint_off BLKSEQ */
 
+// defaults are the block figures at tt; the output pole and the bias time constant are estimates
 module trackhold #(
     // tracking path
     parameter real source_resistance_ohm = 200.0,
@@ -13,21 +14,21 @@ module trackhold #(
     parameter real hold_capacitance_f = 1.1e-12,
 
     // hold
-    parameter real feedthrough = 4.5e-5,
-    parameter real lift_v = 0.294,
-    parameter real delay_a_s = 0.40e-9,
-    parameter real delay_b_s = 0.40e-9,
+    parameter real feedthrough = 3.7e-5,
+    parameter real lift_v = 0.295,
+    parameter real delay_a_s = 0.4228e-9,
+    parameter real delay_b_s = 0.4254e-9,
 
     // mux, each pair its own curve, gain and offset
-    parameter real gain_a = 0.381,
-    parameter real gain_b = 0.381,
-    parameter real offset_a_v = 0.0,
-    parameter real offset_b_v = 0.0,
+    parameter real gain_a = 0.3812,
+    parameter real gain_b = 0.3811,
+    parameter real offset_a_v = 0.18e-3,
+    parameter real offset_b_v = 0.18e-3,
     parameter real curve_square_a_per_v = 0.0,
     parameter real curve_square_b_per_v = 0.0,
-    parameter real curve_cube_a_per_v2 = 0.0,
-    parameter real curve_cube_b_per_v2 = 0.0,
-    parameter real output_common_mode_v = 0.31,
+    parameter real curve_cube_a_per_v2 = -0.0053,
+    parameter real curve_cube_b_per_v2 = -0.0053,
+    parameter real output_common_mode_v = 0.352,
     parameter real output_time_constant_s = 1.9e-9,
 
     // wake-up

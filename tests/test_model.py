@@ -19,6 +19,10 @@ IDEAL = {
     "gain_b": 0.4,
     "delay_a_s": 0.5e-9,
     "delay_b_s": 0.5e-9,
+    "offset_a_v": 0.0,
+    "offset_b_v": 0.0,
+    "curve_cube_a_per_v2": 0.0,
+    "curve_cube_b_per_v2": 0.0,
 }
 
 
@@ -230,3 +234,38 @@ def test_missing_verilator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MeasureError):
         model.compile_model(tmp_path, IDEAL)
+
+
+# sweeps and the top level's kit cells
+
+def test_sweep_frequencies_are_coherent_primes():
+    from measure import sweep
+    for cycles in sweep.CYCLES:
+        assert all(cycles % divisor for divisor in range(2, int(math.sqrt(cycles)) + 1))
+        assert cycles < model.LONG_KEEP / 2
+    assert sweep.CYCLES == sorted(sweep.CYCLES)
+
+
+def test_sweep_without_run_folder_fails(monkeypatch):
+    from measure import sweep
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert sweep.main(["--vdd", "1.8"]) == 1
+
+
+def test_kit_cells_copies_only_what_the_netlist_lacks(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("x1 a b sky130_fd_sc_hd__inv_2\nx2 a c sky130_fd_sc_hd__inv_8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__inv_8 A VGND VNB VPB VPWR Y\n.ends\n")
+    text = model.kit_cells(tmp_path, netlist, top).read_text()
+    assert ".subckt sky130_fd_sc_hd__inv_2 " in text
+    assert "inv_8" not in text
+
+
+def test_kit_cell_missing_from_the_library_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("x1 a b sky130_fd_sc_hd__nokit_1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    with pytest.raises(MeasureError):
+        model.kit_cells(tmp_path, netlist, top)
