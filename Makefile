@@ -2,6 +2,8 @@ CELLS := dbb_switch hold_caps lift_driver edge_driver mux bias out_clamp
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/core.spice build/netlists/wake_ctrl.spice
 CORE_CELLS := edge_driver dbb_switch hold_caps lift_driver
 PYTHON ?= python3
+# the model and logic tests each compile with Verilator, so they run side by side
+TEST_JOBS ?= 8
 CROSSING_BENCHES ?= sfdr switch ron mux edge_driver
 
 .PHONY: all netlists logic test signoff sfdr crossings sweeps clean layout layout-png layout-check datasheet
@@ -23,7 +25,7 @@ build/netlists/core.spice: spice/core.spice $(CORE_CELLS:%=build/netlists/%.spic
 	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlists/$$cell.spice; done ) > $@
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
 signoff: netlists layout
 	signoff run signoff/trackhold.toml

@@ -104,7 +104,7 @@ make sfdr
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, ron, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the whole of `.ci/run` on cde03c4 took 35.6 minutes on 2026-12-25, over the 30 minutes that CI aims at: the trackhold benches took 26.8 minutes and the grounded-body fault 7.2 minutes, because it reran the whole switch bench at reltol=1e-5. The on-resistance has a short bench of its own since then, which the fault reruns. The sfdr bench takes about 10 minutes a corner and the switch bench about 9.
+The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, pytest and pytest-xdist (`make test` runs the tests eight at a time, since the model and logic tests each compile with Verilator). `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, ron, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. On the 8-core design machine the whole of `.ci/run` on cde03c4 took 35.6 minutes on 2026-12-25, over the 30 minutes that CI aims at: the trackhold benches took 26.8 minutes and the grounded-body fault 7.2 minutes, because it reran the whole switch bench at reltol=1e-5. The on-resistance has a short bench of its own since then, which the fault reruns. The sfdr bench takes about 10 minutes a corner and the switch bench about 9.
 
 ## Layout
 
