@@ -3,7 +3,8 @@ signoff/trackhold.toml.
 
 usage: python3 doc/datasheet.py [RUN_FOLDER] [--commit COMMIT] [--date DATE]
 
-RUN_FOLDER is the run's folder, build/signoff/trackhold unless given. The curves go to
+RUN_FOLDER is the run's folder, build/signoff/trackhold unless given; the curves against input
+frequency and input level come from what `make sweeps` wrote in build/sweeps. The curves go to
 doc/datasheet/, and the table replaces the lines between the two table markers of doc/datasheet.md.
 """
 import argparse
@@ -18,9 +19,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.spice import printed_values  # noqa: E402
+from measure.sweep import CYCLES  # noqa: E402
 from measure.waveform import MeasureError, read_record, sample_reads, value_at  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_1v62"]
+LEVELS_MV = [100, 200, 300, 400, 500, 600, 700]
+RATE = 40e6
+LONG_KEEP = 4096
 BEGIN = "<!-- table begin: written by doc/datasheet.py -->"
 END = "<!-- table end -->"
 
@@ -194,12 +200,59 @@ def plot_wake(pyplot, folder, target):
     figure.savefig(target / "wake.png", dpi=80)
 
 
+def sweep_figures(sweeps, bench, log, names):
+    """The figures that make sweeps printed for one bench, at every corner."""
+    figures = {}
+    for corner in CORNERS:
+        path = Path(sweeps) / corner / "spec" / bench / corner / log
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read {path}: {error.strerror} (run make sweeps first)") from None
+        figures[corner] = printed_values(text, names)
+    return figures
+
+
+def plot_sfdr_frequency(pyplot, sweeps, target):
+    names = [f"sfdr_{count}_cycles_db" for count in CYCLES]
+    figures = sweep_figures(sweeps, "sweep", "command.log", names)
+    frequency = np.array(CYCLES) * RATE / LONG_KEEP / 1e6
+    figure, axis = pyplot.subplots(figsize=(5, 3))
+    for corner in CORNERS:
+        axis.plot(frequency, [figures[corner][name] for name in names], "o-", markersize=3, label=corner)
+    axis.axhline(60, color="red", linewidth=1)
+    axis.set_xlabel("input frequency (MHz)")
+    axis.set_ylabel("SFDR (dB)")
+    axis.set_title("model, 0.6 Vpp differential, 4096 samples at 40 MS/s", fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target / "sfdr_frequency.png", dpi=80)
+
+
+def plot_on_resistance(pyplot, sweeps, target):
+    names = [f"ron_ohm_{level}" for level in LEVELS_MV]
+    figures = sweep_figures(sweeps, "ron_sweep", "run.log", names)
+    figure, axis = pyplot.subplots(figsize=(5, 3))
+    for corner in CORNERS:
+        axis.plot(np.array(LEVELS_MV) / 1e3, [figures[corner][name] for name in names], "o-", markersize=3,
+                  label=corner)
+    axis.set_xlabel("input (V)")
+    axis.set_ylabel("on-resistance (ohm)")
+    axis.set_title("one tracking switch, 1 mV across it", fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target / "on_resistance.png", dpi=80)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/datasheet.py")
     parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "trackhold"))
     parser.add_argument("--run-name", required=True, help="the run named under the table, e.g. the commit and date")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--curves", default=str(ROOT / "doc" / "datasheet"))
+    parser.add_argument("--sweeps", default=str(ROOT / "build" / "sweeps"), help="the folder that make sweeps wrote")
     args = parser.parse_args(argv)
 
     try:
@@ -219,6 +272,8 @@ def main(argv=None):
         plot_spectra(pyplot, args.run, values, target)
         plot_sfdr_corners(pyplot, values, target)
         plot_wake(pyplot, args.run, target)
+        plot_sfdr_frequency(pyplot, args.sweeps, target)
+        plot_on_resistance(pyplot, args.sweeps, target)
     except (MeasureError, OSError, KeyError) as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
