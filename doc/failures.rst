@@ -173,3 +173,8 @@ Mux third harmonic under the held common mode at ss, 85 C
    With the held inputs 30 mV below the held common mode that the clocked core gives at ss, 85 C (0.559 V), the mux bench gave -70.1 dBc against the -72 dBc row (`signoff sim signoff/trackhold.toml mux --corner ss_hot -j 1` on 3c9ab5a, 2026-12-24). The device whose gate is lowest drives the higher output and runs near triode: its margin is about its threshold less the output common mode (0.458 V) over the held common mode, less (1 + gain) times 0.15 V. Edited copies of that run's netlist, rerun by ngspice in the run folder with its .spiceinit, gave -70.1 dBc with twice as wide drain switches, -69.0 dBc with input devices twice as wide, -72.4 dBc with degeneration 15 % longer (gain 0.369, output common mode unchanged), -71.9 dBc with 5 % shorter loads and -73.6 dBc with 10 % shorter loads (gain 0.373, output common mode 0.414 V). The 10 % shorter loads left a gain of 0.351 at ff, 85 C, 1.62 V, 0.3 % inside mux_gain_a, and shortening the degeneration with them to lift the gain cost 0.9 dB to 1.5 dB per 5 %.
 
    Fix: loads of L 32 um in place of 35 um (1.83 kohm at the typical corner). `signoff sim signoff/trackhold.toml mux --corner CORNER -j 1` on 3c9ab5a with that change gave a worst third harmonic of -74.8 dBc (tt), -74.7 dBc (ss, -40 C), -73.1 dBc (ss, 85 C), -74.4 dBc (ff, 85 C) and -74.0 dBc (ff, 85 C, 1.62 V), path gains of 0.356 (ff, 85 C, 1.62 V) to 0.397 (ss, -40 C), and an output common mode of 0.310 V (ff, 85 C, 1.62 V) to 0.419 V (ss, 85 C), 2026-12-24. The output common mode now lies 0.31 V to 0.42 V over the corners, around the 0.4 V of the specification's description at the slow corners and below it at the fast ones, and the noise referred to the input rises with 1/gain.
+
+Model path figures from the blocks alone
+   The model takes each pair's path gain, sampling instant and offset from a deck of its own. With the core, mux and bias alone, driven like the image bench's deck, the pairs at tt differed in path gain by 0.069 % at 17.5 MHz (8 and 16 samples of each pair, reads from 100 ns and from 300 ns alike), 0.064 % at 18.75 MHz and 0.071 % at 19.0625 MHz (64 samples of each pair), and the output of that deck gave an image of -68.2 dBc in its own 128-sample spectrum. The model given those figures printed 68.3 dB, against the 73.0 dB of the sfdr bench, whose record gives a gain difference of 0.027 % to 0.030 % and a skew of 2.7 ps to 2.9 ps when each pair is fitted over its last 40 or 60 samples. The output clamp added to the block deck changed nothing (0.069 %). The whole circuit (spice/trackhold.spice with the sfdr bench's sources and loads) gave 0.035 % at 17.5 MHz, 0.029 % at 18.75 MHz and 0.018 % at 19.375 MHz, with a skew of 1.1 ps to 2.2 ps, each a scratch run by ngspice through measure.model's functions on the extracted core at tt (2026-12-25). The cause of the difference between the block deck and the whole circuit was not found. Differences at this level moved with the time points in earlier work (see Path gain difference in the whole circuit), so they are not trusted to better than a few hundredths of a percent.
+
+   The model bench therefore measures the paths on the whole circuit at 18.75 MHz, where one alias cycle fits 16 samples of a pair, and takes on-resistance, feedthrough and the mux transfer curve from block decks. With it the model gives 73.9 dB at tt (`signoff sim signoff/trackhold.toml model -j 2`, 2026-12-25). The image bench keeps the block deck for its 20 mismatch seeds, whose skews of up to 50 ps set its figure, so a block-level gain difference of 0.07 % moves its worst image by well under 0.1 dB.
