@@ -204,7 +204,7 @@ def sweep_figures(sweeps, bench, log, names):
     """The figures that make sweeps printed for one bench, at every corner."""
     figures = {}
     for corner in CORNERS:
-        path = Path(sweeps) / corner / "spec" / bench / corner / log
+        path = Path(sweeps) / bench / corner / "spec" / bench / corner / log
         try:
             text = path.read_text()
         except OSError as error:

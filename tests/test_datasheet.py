@@ -76,7 +76,7 @@ def test_table_replaces_only_between_markers(tmp_path):
 
 def test_sweep_figures_of_every_corner(tmp_path):
     for corner in datasheet.CORNERS:
-        folder = tmp_path / corner / "spec" / "ron_sweep" / corner
+        folder = tmp_path / "ron_sweep" / corner / "spec" / "ron_sweep" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("ron_ohm_100 = 31.5\nron_ohm_700 = 56.0\n")
     figures = datasheet.sweep_figures(tmp_path, "ron_sweep", "run.log", ["ron_ohm_100", "ron_ohm_700"])
@@ -84,7 +84,7 @@ def test_sweep_figures_of_every_corner(tmp_path):
 
 
 def test_a_corner_missing_from_the_sweeps_fails(tmp_path):
-    folder = tmp_path / "tt" / "spec" / "ron_sweep" / "tt"
+    folder = tmp_path / "ron_sweep" / "tt" / "spec" / "ron_sweep" / "tt"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("ron_ohm_100 = 31.5\n")
     with pytest.raises(MeasureError, match="make sweeps"):

@@ -100,6 +100,14 @@ SFDR against corner:
 
 ![SFDR against corner](datasheet/sfdr_corners.png)
 
+SFDR against input frequency, from the real-number model at each corner (the sweeps record):
+
+![SFDR against input frequency](datasheet/sfdr_frequency.png)
+
+On-resistance of one tracking switch against its input level, from the on-resistance deck of the sweeps record (extracted core):
+
+![on-resistance](datasheet/on_resistance.png)
+
 Wake-up at tt:
 
 ![wake-up](datasheet/wake.png)
@@ -107,6 +115,14 @@ Wake-up at tt:
 The drawn core:
 
 ![core layout](core_layout.png)
+
+## Model
+
+model/trackhold.sv is a real-number SystemVerilog model of the whole circuit, run under Verilator, with the same pins as the macro. Each switch node tracks its input through dV/dt = (Vin - V) / (Ron(Vin) C) while its phase is high, and freezes at its pair's own sampling instant. The held node adds the feedthrough times the input's change since that instant, and the lift. The mux applies each pair's own cubic transfer curve, path gain and offset, followed by the output pole. The bias settles after BIAS_EN, DRIVE_EN starts and stops the sampling, and CLAMP shorts the outputs at their common mode. The model bench measures the parameters at each corner: on-resistance, feedthrough and the mux transfer curves from block decks, and each pair's gain, sampling instant and offset from the whole circuit at 18.75 MHz. It then runs the sfdr bench's 128-sample record and a 4096-point record through the model and measures both with the transistor benches' spectrum code. The model leaves out the third harmonic that the mux's turn-on kick puts on the held node, so it reads high where that harmonic leads. The output pole and the bias time constant are estimates.
+
+## Logic
+
+wake_ctrl is synthesisable SystemVerilog. It is checked by a self-checking Verilator bench around the model, which raises and lowers EN at 18 phases of CLK and checks every output against its expected count, DRIVE_EN changing only while CLK is low and READY never before the model's output has settled, and by an Icarus reset test that counts every unknown output from EN low onwards. It goes through the kit's stock OpenROAD flow for sky130hd, and OpenSTA times the routed block at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. The rows logic_bench, logic_reset, flow_routing, flow_slack_slow and flow_slack_fast in the table give the figures.
 
 ## Limitations
 
