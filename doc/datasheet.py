@@ -213,37 +213,34 @@ def sweep_figures(sweeps, bench, log, names):
     return figures
 
 
-def plot_sfdr_frequency(pyplot, sweeps, target):
-    names = [f"sfdr_{count}_cycles_db" for count in CYCLES]
-    figures = sweep_figures(sweeps, "sweep", "command.log", names)
-    frequency = np.array(CYCLES) * RATE / LONG_KEEP / 1e6
+def plot_per_corner(pyplot, abscissa, figures, names, labels, target):
+    xlabel, ylabel, title, name = labels
     figure, axis = pyplot.subplots(figsize=(5, 3))
     for corner in CORNERS:
-        axis.plot(frequency, [figures[corner][name] for name in names], "o-", markersize=3, label=corner)
-    axis.axhline(60, color="red", linewidth=1)
-    axis.set_xlabel("input frequency (MHz)")
-    axis.set_ylabel("SFDR (dB)")
-    axis.set_title("model, 0.6 Vpp differential, 4096 samples at 40 MS/s", fontsize=8)
+        axis.plot(abscissa, [figures[corner][key] for key in names], "o-", markersize=3, label=corner)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(target / "sfdr_frequency.png", dpi=80)
+    figure.savefig(target / name, dpi=80)
+    return axis
+
+
+def plot_sfdr_frequency(pyplot, sweeps, target):
+    names = [f"sfdr_{count}_cycles_db" for count in CYCLES]
+    figures = sweep_figures(sweeps, "sweep", "command.log", names)
+    labels = ("input frequency (MHz)", "SFDR (dB)", "model, 0.6 Vpp differential, 4096 samples at 40 MS/s",
+              "sfdr_frequency.png")
+    plot_per_corner(pyplot, np.array(CYCLES) * RATE / LONG_KEEP / 1e6, figures, names, labels, target)
 
 
 def plot_on_resistance(pyplot, sweeps, target):
     names = [f"ron_ohm_{level}" for level in LEVELS_MV]
     figures = sweep_figures(sweeps, "ron_sweep", "run.log", names)
-    figure, axis = pyplot.subplots(figsize=(5, 3))
-    for corner in CORNERS:
-        axis.plot(np.array(LEVELS_MV) / 1e3, [figures[corner][name] for name in names], "o-", markersize=3,
-                  label=corner)
-    axis.set_xlabel("input (V)")
-    axis.set_ylabel("on-resistance (ohm)")
-    axis.set_title("one tracking switch, 1 mV across it", fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target / "on_resistance.png", dpi=80)
+    labels = ("input (V)", "on-resistance (ohm)", "one tracking switch, 1 mV across it", "on_resistance.png")
+    plot_per_corner(pyplot, np.array(LEVELS_MV) / 1e3, figures, names, labels, target)
 
 
 def main(argv=None):
