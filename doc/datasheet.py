@@ -163,8 +163,8 @@ def plot_sfdr_corners(pyplot, values, target):
     figure, axis = pyplot.subplots(figsize=(5, 3))
     positions = np.arange(len(CORNERS))
     axis.plot(positions, [values["sfdr"][corner] for corner in CORNERS], "o", label="extracted core")
-    if "model_sfdr" in values or "model_sfdr_corners" in values:
-        model = values.get("model_sfdr_corners", values.get("model_sfdr"))
+    if "model_sfdr_min" in values:
+        model = values["model_sfdr_min"]
         shown = [corner for corner in CORNERS if corner in model]
         axis.plot([CORNERS.index(corner) for corner in shown], [model[corner] for corner in shown], "x",
                   label="model")

@@ -15,6 +15,7 @@ trackhold is a differential dual-edge track-and-hold for the 10-bit SAR ADC of a
 | power | 1.72 mW | 1.8 V, 27 C, 40 MS/s |
 | sleep current | 7 nA | EN low, CLK low, 1.98 V, ff, 85 C |
 | wake-up | output settled 273.5 ns after EN, READY about 76 ns later | every corner |
+| model agreement | 73.95 dB against 73.00 dB at tt, 0.95 dB apart | same 128-sample record |
 | drawn core | 116.8 um x 230.0 um | switches, hold capacitors, lift driver and edge driver |
 
 ## Pins
@@ -68,6 +69,46 @@ Both clock edges sample, so any departure of CLK from 50 % duty moves pair B's s
 Each row below is a row of the sign-off configuration at each of the five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). "extracted core" means that the bench simulated the core as Magic extracts it (wire capacitance, no wire resistance) with the mux, bias, output clamp and controller from their schematics, the controller as the kit's standard-cell transistor netlists. The table and the curves are written by doc/datasheet.py (`make datasheet`) from the run that the line under the table names.
 
 <!-- table begin: written by doc/datasheet.py -->
+| row | unit | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| aperture_typical | ns | -2.5 to 2.5 | 0.6869 |  |  |  |  | extracted core | met |
+| aperture | ns | -2.5 to 2.5 | 0.6869 | 1.052 | 0.9876 | 0.5307 | 0.7731 | extracted core | met |
+| sfdr_typical | dB | 64 min | 73 |  |  |  |  | extracted core | met |
+| sfdr | dB | 60 min | 73 | 68.37 | 67.66 | 68.41 | 72.91 | extracted core | met |
+| sfdr_stretch | dB | 66 min, stretch | 73 | 68.37 | 67.66 | 68.41 | 72.91 | extracted core | printed |
+| feedthrough | dB | -45 max | -78.62 | -69.89 | -65.83 | -85.35 | -63.23 | extracted core | met |
+| image | dBc | -50 max |  | -50.11 (worst of 20) |  |  |  | extracted core | met |
+| power | mW | 1.8 max | 1.719 |  |  |  |  | extracted core | met |
+| sleep_current | uA | 2 max |  |  |  | 0.007225 |  | extracted core | met |
+| wake_settle | ns | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | 273.5 | extracted core | met |
+| wake_ready | ns | 0 min | 75.7 | 75.82 | 75.81 | 75.64 | 75.69 | extracted core | met |
+| tail_headroom | V | 0.2 min |  | 0.3328 |  |  |  | extracted core | met |
+| model_sfdr | dB | none, stretch | 73.95 |  |  |  |  | model | printed |
+| noise | uV | none, stretch | 152.8 | 142.9 | 161.6 | 159.8 | 155.1 | extracted core | printed |
+| logic_bench |  | 0 max | 0 |  |  |  |  | RTL | met |
+| logic_reset |  | 0 max | 0 |  |  |  |  | RTL | met |
+| flow_routing |  | 0 max | 0 |  |  |  |  | routed | met |
+| flow_slack_slow | ns | 0 min | 0.3911 |  |  |  |  | routed | met |
+| flow_slack_fast | ns | 0 min | 0.2039 |  |  |  |  | routed | met |
+| wake_clamp | mV | 1 max | 0.5016 | 0.4333 | 0.6091 | 0.2764 | 0.3176 | extracted core | met |
+| mux_gain_a |  | 0.35 to 0.45 | 0.3793 | 0.3974 | 0.3796 | 0.3629 | 0.3565 | extracted core | met |
+| mux_gain_b |  | 0.35 to 0.45 | 0.3793 | 0.3974 | 0.3796 | 0.3629 | 0.3565 | extracted core | met |
+| mux_hd3 | dBc | -72 max | -74.85 | -74.68 | -73.14 | -74.44 | -74.02 | extracted core | met |
+| mux_vbp_settling | mV | 1 max | 0.0469 | 0.0001 | 0.2518 | 0.096 | 0.2936 | extracted core | met |
+| mux_idle_pair | nA | 70 max | 0.003594 | 1.29e-06 | 0.04946 | 0.3525 | 0.3106 | extracted core | met |
+| driver_skew | ps | -8 to 8 | 2.621 | 4.615 | 7.231 | -6.125 | 0.8802 | extracted core | met |
+| driver_overlap | ps | 0 max | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| driver_gap | ns | 0.2 min | 0.8381 | 1.47 | 1.197 | 0.5721 | 0.8554 | extracted core | met |
+| driver_gap_max | ns | 0.3 max | 0.8741 | 1.524 | 1.249 | 0.5967 | 0.8926 | extracted core | missed, out of reach after three attempts |
+| driver_delay_a | ns | 0.45 min |  |  |  | 0.8044 |  | extracted core | met |
+| driver_delay_b | ns | 0.45 min |  |  |  | 0.7983 |  | extracted core | met |
+| switch_held_hd3 | dBc | -74 max | -85.74 | -76.47 | -76.09 | -87.78 | -80.81 | extracted core | met |
+| switch_ron_ratio |  | 1.55 max |  |  | 1.541 |  |  | extracted core | met |
+| body_forward | V | 0.3 max | 0.1828 | 0.09842 | 0.1514 | 0.2585 | 0.207 | extracted core | met |
+| model_sfdr_4096 | dB | none, stretch | 73.95 | 70.62 | 67.29 | 68.12 | 74.68 | model | printed |
+| model_sfdr_min | dB | 60 min | 73.95 | 70.62 | 67.29 | 68.12 | 74.68 | model | met |
+
+Figures from the `signoff run` of `.ci/run` on a clean clone of 69ef97a on 2026-12-25 (curves of the spectra, SFDR against corner and wake-up from the same run; SFDR against input frequency and on-resistance from the sweeps record of 2026-12-25).
 <!-- table end -->
 
 ## Noise
@@ -118,7 +159,7 @@ The drawn core:
 
 ## Model
 
-model/trackhold.sv is a real-number SystemVerilog model of the whole circuit, run under Verilator, with the same pins as the macro. Each switch node tracks its input through dV/dt = (Vin - V) / (Ron(Vin) C) while its phase is high, and freezes at its pair's own sampling instant. The held node adds the feedthrough times the input's change since that instant, and the lift. The mux applies each pair's own cubic transfer curve, path gain and offset, followed by the output pole. The bias settles after BIAS_EN, DRIVE_EN starts and stops the sampling, and CLAMP shorts the outputs at their common mode. The model bench measures the parameters at each corner: on-resistance, feedthrough and the mux transfer curves from block decks, and each pair's gain, sampling instant and offset from the whole circuit at 18.75 MHz. It then runs the sfdr bench's 128-sample record and a 4096-point record through the model and measures both with the transistor benches' spectrum code. The model leaves out the third harmonic that the mux's turn-on kick puts on the held node, so it reads high where that harmonic leads. The output pole and the bias time constant are estimates.
+model/trackhold.sv is a real-number SystemVerilog model of the whole circuit, run under Verilator, with the same pins as the macro. Each switch node tracks its input through dV/dt = (Vin - V) / (Ron(Vin) C) while its phase is high, and freezes at its pair's own sampling instant. The held node adds the feedthrough times the input's change since that instant, and the lift. The mux applies each pair's own cubic transfer curve, path gain and offset, followed by the output pole. The bias settles after BIAS_EN, DRIVE_EN starts and stops the sampling, and CLAMP shorts the outputs at their common mode. The model bench measures the parameters at each corner: on-resistance, feedthrough and the mux transfer curves from block decks, and each pair's gain, sampling instant and offset from the whole circuit at 18.75 MHz. It then runs the sfdr bench's 128-sample record and a 4096-point record through the model and measures both with the transistor benches' spectrum code. In the run of the table the model gives 73.95 dB at tt against the extracted circuit's 73.00 dB, so model_error_db is 0.95 dB, within the 3 dB that the specification allows, and 67.3 dB to 74.7 dB over the five corners against 67.7 dB to 73.0 dB. The sweeps record gives its SFDR against input frequency and amplitude at 4096 points. The model leaves out the third harmonic that the mux's turn-on kick puts on the held node, so it reads high where that harmonic leads. The output pole and the bias time constant are estimates.
 
 ## Logic
 
