@@ -4,6 +4,8 @@ trackhold is a differential dual-edge track-and-hold for the 10-bit SAR ADC of a
 
 ## Key figures
 
+Every figure on this page comes from the `signoff run` of `.ci/run` on a clean clone of 69ef97a on 2026-12-25, with the core extracted and the mux, bias, output clamp and controller from their schematics, unless it says model or names the sweeps record. The model figures come from the model bench of the same run.
+
 | figure | value | conditions |
 |---|---|---|
 | sample rate | 40 MS/s | 20 MHz clock, both edges |
