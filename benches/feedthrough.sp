@@ -15,7 +15,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(xdut.hap) v(xdut.han) v(outp) v(outn) v(inp) v(inn) v(clk) v(ready)
-tran 50p 2.27u 0 50p
+* steps of at most 200 ps: 50 ps gave the same figures from twice the time points (design failures, Transient tolerance)
+tran 50p 2.27u 0 200p
 wrdata feedthrough.dat v(xdut.hap) v(xdut.han) v(outp) v(outn) v(inp) v(inn) v(clk) v(ready)
 .endc
 .end

@@ -14,7 +14,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save i(vddpin) i(vibiaspin) v(ready)
-tran 50p 1.4u 0 50p
+* steps of at most 200 ps: 50 ps gave the same figures from twice the time points (design failures, Transient tolerance)
+tran 50p 1.4u 0 200p
 wrdata power.dat i(vddpin) i(vibiaspin) v(ready)
 .endc
 .end

@@ -14,7 +14,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn)
-tran 50p 3.602u 0 50p
+* steps of at most 200 ps: 50 ps gave the SFDR within 0.4 dB from twice the time points (design failures,
+* Transient tolerance)
+tran 50p 3.602u 0 200p
 wrdata sfdr.dat v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn)
 .endc
 .end

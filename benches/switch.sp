@@ -44,7 +44,9 @@ option numdgt=9
 * and the second harmonic sits at -88 dBc against -122 dBc (design failures, Transient tolerance)
 option reltol=1e-5
 save v(hap) v(han) v(hbp) v(hbn) v(srcp) v(srcn) v(clk)
-tran 50p 3.602u 0 50p
+* steps of at most 200 ps: 50 ps gave the same held third harmonic from 1.5 times the time points (design failures,
+* Transient tolerance)
+tran 50p 3.602u 0 200p
 
 wrdata switch.dat v(hap) v(han) v(hbp) v(hbn) v(srcp) v(srcn) v(clk)
 .endc

@@ -46,7 +46,7 @@ C {sky130_fd_pr/res_high_po.sym} 250 150 0 0 {name=RA1 W=2.85 L=200 model=res_hi
 C {lab_pin.sym} 250 120 0 1 {name=l17 lab=SAP}
 C {lab_pin.sym} 250 180 0 1 {name=l18 lab=SAN}
 C {lab_pin.sym} 230 150 0 0 {name=l19 lab=VSS}
-T {three in parallel, 8.55 um wide and 1700 um2: path gain about 0.42, matched to 0.1 %} 290 130 0 0 0.2 0.2 {}
+T {three in parallel, 8.55 um wide and 1700 um2: path gain 0.36 to 0.40 over the corners, matched to 0.1 %} 290 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 370 150 0 0 {name=RA2 W=2.85 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 370 120 0 1 {name=l20 lab=SAP}
 C {lab_pin.sym} 370 180 0 1 {name=l21 lab=SAN}
@@ -113,7 +113,7 @@ C {sky130_fd_pr/res_high_po.sym} 1650 150 0 0 {name=RB1 W=2.85 L=200 model=res_h
 C {lab_pin.sym} 1650 120 0 1 {name=l62 lab=SBP}
 C {lab_pin.sym} 1650 180 0 1 {name=l63 lab=SBN}
 C {lab_pin.sym} 1630 150 0 0 {name=l64 lab=VSS}
-T {three in parallel, 8.55 um wide and 1700 um2: path gain about 0.42, matched to 0.1 %} 1690 130 0 0 0.2 0.2 {}
+T {three in parallel, 8.55 um wide and 1700 um2: path gain 0.36 to 0.40 over the corners, matched to 0.1 %} 1690 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1770 150 0 0 {name=RB2 W=2.85 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1770 120 0 1 {name=l65 lab=SBP}
 C {lab_pin.sym} 1770 180 0 1 {name=l66 lab=SBN}

@@ -151,6 +151,14 @@ Transient tolerance
 
    The switch bench is the exception. On the extracted core of 3c9ab5a at ss, -40 C its held third harmonic at reltol=1e-4 moved between -70.8 dBc and -74.5 dBc as the body capacitors (none, 3.0 um, 3.6 um, 3.8 um, 4.4 um square), the cancellation capacitors (2.7 um to 3.5 um) and the mux loads were changed in edited copies of the run's netlist, with no trend, and its second harmonic lay between -86 dBc and -105 dBc. The same deck at reltol=1e-5 gave -76.39 dBc as drawn, -76.46 dBc with the mux of the next entry and -76.40 dBc with 3.6 um body capacitors, and a second harmonic of -117 dBc to -125 dBc (each rerun by ngspice in a copy of the `signoff sim` run folder with its .spiceinit, 2026-12-24). The switch bench therefore sets reltol=1e-5 in its own control block; it runs in about twice the time. With it, `signoff sim signoff/trackhold.toml switch --corner CORNER -j 1` on 3c9ab5a with the mux of the next entry gave a held third harmonic of -85.8 dBc (tt), -76.5 dBc (ss, -40 C), -75.9 dBc (ss, 85 C), -88.0 dBc (ff, 85 C) and -80.7 dBc (ff, 85 C, 1.62 V), 2026-12-24.
 
+   Steps of at most 50 ps set most of the time points of the whole-circuit benches (90 thousand in the sfdr bench at tt, 72 thousand of them from that cap), and `.ci/run` took 38 minutes against the 30 it aims at. `signoff sim signoff/trackhold.toml BENCH --corner CORNER -j 1` on scratch copies of 8b0feac with steps of at most 200 ps (2026-12-25), against the same at 50 ps or the `.ci/run` of 69ef97a, gave:
+
+   - sfdr: 73.23 dB at tt against 73.00 dB (43 thousand time points, 375 s against 559 s side by side), and 67.35 dB at ss, 85 C against 67.7 dB (336 s against 555 s); at 100 ps, 74.32 dB at tt.
+   - sfdr at reltol=1e-5 at tt: 76.62 dB at 200 ps and 76.61 dB at 50 ps, the image at -76.6 dBc and the third harmonic at -77.2 dBc and -77.3 dBc in both. The step makes no difference once the tolerance is tight, while reltol=1e-4 reads the image at tt 3.4 dB to 3.6 dB high at either step; the sfdr rows are judged on that pessimistic figure.
+   - feedthrough at tt: -78.60 dB, the same; power at tt: 1.719 mW against 1.72 mW; wake at tt and at ss, 85 C: settle and READY margin the same, clamp 0.501 mV and 0.616 mV against 0.502 mV and 0.61 mV; switch bench at ss, -40 C (reltol=1e-5): held third harmonic -76.38 dBc against -76.5 dBc, with 78 thousand time points against 121 thousand.
+
+   The sfdr, feedthrough, power, wake and switch benches and the model's whole-circuit deck therefore step at 200 ps at most. The body bench, whose figure is a peak, the headroom bench and the short decks keep 50 ps.
+
    The decisions taken on whole-circuit figures at the default tolerance were tried again at reltol=1e-4 on 2026-12-24. Each ran through `signoff sim` on a scratch clone of 639de7b with the one change, or as noted.
 
    - The AC-coupled receiver (the edge driver of f1a6751, schematic only, since it was never drawn) against the inverter receiver, both with `--schematic`: 72.0 dB against 69.2 dB at tt and 69.5 dB against 73.3 dB at ss, 85 C, image-limited each time. The 62.4 dB and 62.7 dB that took it back were the tolerance's. It is no worse in the whole circuit now, but it stays out: the drawn driver meets driver_skew at the five corners, the random-skew work was done on the drawn driver, and drawing the receiver anew was not attempted. Its advantage, the skew at sf and fs, is weighed against the crossings record of the drawn core. The driver_gap_max attempts that came with it do not return.
@@ -175,6 +183,6 @@ Mux third harmonic under the held common mode at ss, 85 C
    Fix: loads of L 32 um in place of 35 um (1.83 kohm at the typical corner). `signoff sim signoff/trackhold.toml mux --corner CORNER -j 1` on 3c9ab5a with that change gave a worst third harmonic of -74.8 dBc (tt), -74.7 dBc (ss, -40 C), -73.1 dBc (ss, 85 C), -74.4 dBc (ff, 85 C) and -74.0 dBc (ff, 85 C, 1.62 V), path gains of 0.356 (ff, 85 C, 1.62 V) to 0.397 (ss, -40 C), and an output common mode of 0.310 V (ff, 85 C, 1.62 V) to 0.419 V (ss, 85 C), 2026-12-24. The output common mode now lies 0.31 V to 0.42 V over the corners, around the 0.4 V of the specification's description at the slow corners and below it at the fast ones, and the noise referred to the input rises with 1/gain.
 
 Model path figures from the blocks alone
-   The model takes each pair's path gain, sampling instant and offset from a deck of its own. With the core, mux and bias alone, driven like the image bench's deck, the pairs at tt differed in path gain by 0.069 % at 17.5 MHz (8 and 16 samples of each pair, reads from 100 ns and from 300 ns alike), 0.064 % at 18.75 MHz and 0.071 % at 19.0625 MHz (64 samples of each pair), and the output of that deck gave an image of -68.2 dBc in its own 128-sample spectrum. The model given those figures printed 68.3 dB, against the 73.0 dB of the sfdr bench, whose record gives a gain difference of 0.027 % to 0.030 % and a skew of 2.7 ps to 2.9 ps when each pair is fitted over its last 40 or 60 samples. The output clamp added to the block deck changed nothing (0.069 %). The whole circuit (spice/trackhold.spice with the sfdr bench's sources and loads) gave 0.035 % at 17.5 MHz, 0.029 % at 18.75 MHz and 0.018 % at 19.375 MHz, with a skew of 1.1 ps to 2.2 ps, each a scratch run by ngspice through measure.model's functions on the extracted core at tt (2026-12-25). The cause of the difference between the block deck and the whole circuit was not found. Differences at this level moved with the time points in earlier work (see Path gain difference in the whole circuit), so they are not trusted to better than a few hundredths of a percent.
+   The model takes each pair's path gain, sampling instant and offset from a deck of its own. With the core, mux and bias alone, driven like the image bench's deck, the pairs at tt differed in path gain by 0.069 % at 17.5 MHz (8 and 16 samples of each pair, reads from 100 ns and from 300 ns alike), 0.064 % at 18.75 MHz and 0.071 % at 19.0625 MHz (64 samples of each pair), and the output of that deck gave an image of -68.2 dBc in its own 128-sample spectrum. The model given those figures printed 68.3 dB, against the 73.0 dB of the sfdr bench, whose record gives a gain difference of 0.027 % to 0.030 % and a skew of 2.7 ps to 2.9 ps when each pair is fitted over its last 40 or 60 samples. The output clamp added to the block deck changed nothing (0.069 %). The whole circuit (spice/trackhold.spice with the sfdr bench's sources and loads) gave 0.035 % at 17.5 MHz, 0.029 % at 18.75 MHz and 0.018 % at 19.375 MHz, with a skew of 1.1 ps to 2.2 ps, each a scratch run by ngspice through measure.model's functions on the extracted core at tt (2026-12-25). The cause of the difference between the block deck and the whole circuit was not found then. It is the wake-up controller on CLK: the same block deck at 18.75 MHz with wake_ctrl added, on CLK and an EN of its own and driving nothing, gave 0.024 % (0.070 % without it, and 0.049 % with a 14 fF capacitor on CLK in its place; scratch runs by ngspice of measure.image's deck on the extracted core of the `.ci/run` of 69ef97a at tt, 2026-12-25). The eight flops' clock inputs load CLK behind its 50 ohm source. That deck took 105 s against 42 s without the controller, about what the whole circuit costs for the same reads, so the whole circuit stays. Differences at this level moved with the time points in earlier work (see Path gain difference in the whole circuit), so they are not trusted to better than a few hundredths of a percent.
 
-   The model bench therefore measures the paths on the whole circuit at 18.75 MHz, where one alias cycle fits 16 samples of a pair, and takes on-resistance, feedthrough and the mux transfer curve from block decks. With it the model gives 73.9 dB at tt (`signoff sim signoff/trackhold.toml model -j 2`, 2026-12-25). The image bench keeps the block deck for its 20 mismatch seeds, whose skews of up to 50 ps set its figure, so a block-level gain difference of 0.07 % moves its worst image by well under 0.1 dB.
+   The model bench therefore measures the paths on the whole circuit at 18.75 MHz, where one alias cycle fits 16 samples of a pair, and takes on-resistance, feedthrough and the mux transfer curve from block decks. With it the model gives 73.9 dB at tt (`signoff sim signoff/trackhold.toml model -j 2`, 2026-12-25). Since then the reads start at 400 ns, when READY has risen at every corner, in place of 500 ns, and the deck steps at 200 ps at most, as the sfdr bench does (see Transient tolerance): the model gives 72.3 dB at tt against the sfdr bench's 73.2 dB at the same step, and the bench took 147 s in place of about 250 s (`signoff sim signoff/trackhold.toml model --corner tt -j 1` on a scratch copy of 8b0feac with the change, 2026-12-25). Reads of 8 samples of each pair at 17.5 MHz from 400 ns, a shorter deck, gave 76.7 dB, 3.7 dB from the sfdr bench, and were not taken. The image bench keeps the block deck for its 20 mismatch seeds, whose skews of up to 50 ps set its figure, so a block-level gain difference of 0.07 % moves its worst image by well under 0.1 dB.

@@ -12,7 +12,8 @@ import numpy as np
 from measure import image
 from measure.sfdr import tone_figures
 from measure.spice import check_inputs, printed_values, run_deck
-from measure.waveform import MeasureError, crossings, fit_tone, read_record, run, supply_voltage, value_at
+from measure.waveform import (MeasureError, check_ready, crossings, fit_tone, read_record, run, supply_voltage,
+                              value_at)
 
 SOURCES = Path(__file__).resolve().parent.parent / "model"
 RATE = 40e6
@@ -32,10 +33,11 @@ RON_OHM = 39.4
 CURVE_SPAN = 0.3
 
 # each pair's gain, instant and offset on the whole circuit at 18.75 MHz, whose 1.25 MHz alias makes
-# exactly one cycle in 16 samples of a pair; the reads start after the wake-up has settled
+# exactly one cycle in 16 samples of a pair; the reads start at 400 ns, when READY has risen at every
+# corner (trackhold architecture, section Benches)
 PATH_TONE = 18.75e6
 PATH_SAMPLES = 16
-PATH_SETTLE = 500e-9
+PATH_SETTLE = 400e-9
 HELD = ["v(xdut.hap)", "v(xdut.han)", "v(xdut.hbp)", "v(xdut.hbn)"]
 TOP = Path(__file__).resolve().parent.parent / "spice" / "trackhold.spice"
 
@@ -251,9 +253,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(outp) v(outn) v(srcp) v(srcn) v(clk) {held}
-tran 50p {stop} 0 50p
-wrdata {record} v(outp) v(outn) v(srcp) v(srcn) v(clk) {held}
+save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) {held}
+* steps of at most 200 ps, as in the sfdr bench
+tran 50p {stop} 0 200p
+wrdata {record} v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) {held}
 .endc
 .end
 """
@@ -295,14 +298,15 @@ def paths(folder, header, netlist, vdd, tone=PATH_TONE, samples=PATH_SAMPLES, se
 
 
 def path_figures(path, vdd, tone, samples, settle):
-    record = read_record(path, image.COLUMNS + HELD)
+    record = read_record(path, image.COLUMNS + ["v(ready)"] + HELD)
     output = record["v(outp)"] - record["v(outn)"]
     source = record["v(srcp)"] - record["v(srcn)"]
     fits = image.fit_pairs(record.time, record["v(clk)"], source, {"a": output, "b": output}, vdd, tone, samples,
                            settle)
+    level = vdd / 2
+    check_ready(record.time, record["v(ready)"], level, settle, record.time[-1], "the first read")
 
     # common modes at the reads, of the pair being read
-    level = vdd / 2
     edges = crossings(record.time, record["v(clk)"], level)
     reads = edges[edges >= settle] - image.READ
     if reads.size < 4:

@@ -119,6 +119,20 @@ module trackhold #(
         end
     end
 
+    // the controller raises DRIVE_EN just after a falling edge, and the driver then starts the pair of that
+    // half period at once, so that its first phase is whole
+    always @(posedge DRIVE_EN) begin
+        if (CLK) begin
+            tracking_a = 1'b1;
+            lifted_a = 1'b0;
+            close_a_ps = NEVER;
+        end else begin
+            tracking_b = 1'b1;
+            lifted_b = 1'b0;
+            close_b_ps = NEVER;
+        end
+    end
+
     always @(negedge DRIVE_EN) begin
         tracking_a = 1'b0;
         tracking_b = 1'b0;

@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from measure import model
+from measure import image, model
 from measure.sfdr import tone_figures
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read_record
+from synthetic import VDD, image_record, write_record
 
 RATE = 40e6
 FIN = 19.0625e6
@@ -269,3 +270,35 @@ def test_kit_cell_missing_from_the_library_fails(tmp_path):
     netlist.write_text("* empty\n")
     with pytest.raises(MeasureError):
         model.kit_cells(tmp_path, netlist, top)
+
+
+# the model's path deck: each pair's figures and the common modes, read after READY
+
+def path_record(path, gains, delays, ready_at, held_cm=(0.72, 0.70)):
+    image_record(path, gains=gains, delays=delays, tone=model.PATH_TONE, edge_count=54)
+    record = read_record(str(path), image.COLUMNS)
+    columns = {name: record[name] for name in image.COLUMNS}
+    columns["v(ready)"] = np.where(record.time > ready_at, VDD, 0.0)
+    for pair, common in zip("ab", held_cm):
+        columns[f"v(xdut.h{pair}p)"] = np.full_like(record.time, common + 0.01)
+        columns[f"v(xdut.h{pair}n)"] = np.full_like(record.time, common - 0.01)
+    return write_record(path, record.time, columns)
+
+
+@pytest.mark.parametrize("gains, delays", [((0.381, 0.3805), (0.9e-9, 0.903e-9)), ((0.3805, 0.381), (0.903e-9, 0.9e-9))])
+def test_path_figures_of_each_pair(tmp_path, gains, delays):
+    path = path_record(tmp_path / "paths.txt", gains, delays, ready_at=370e-9)
+    fits, held_cm, output_cm = model.path_figures(str(path), VDD, model.PATH_TONE, model.PATH_SAMPLES,
+                                                  model.PATH_SETTLE)
+    assert fits["a"]["gain"] == pytest.approx(gains[0], rel=1e-4)
+    assert fits["b"]["gain"] == pytest.approx(gains[1], rel=1e-4)
+    assert (fits["b"]["delay"] - fits["a"]["delay"]) * 1e12 == pytest.approx((delays[1] - delays[0]) * 1e12, abs=0.05)
+    # reads alternate between the pairs, so the held common mode is the mean of the two
+    assert held_cm == pytest.approx(0.71, abs=1e-6)
+    assert output_cm == pytest.approx(0.4, abs=1e-3)
+
+
+def test_path_figures_before_ready_fail(tmp_path):
+    path = path_record(tmp_path / "paths.txt", (0.381, 0.381), (0.9e-9, 0.9e-9), ready_at=450e-9)
+    with pytest.raises(MeasureError, match="READY"):
+        model.path_figures(str(path), VDD, model.PATH_TONE, model.PATH_SAMPLES, model.PATH_SETTLE)
