@@ -17,12 +17,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(outp) v(outn) v(clk) v(en) v(ready) v(xdut.clamp)
-* steps of at most 200 ps: 50 ps gave the same figures from twice the time points (design failures, Transient tolerance)
-tran 50p 1.5u 0 200p
+* steps of at most 500 ps: 50 ps and 200 ps gave the same figures from 2.7 and 1.3 times the time points (design
+* failures, Transient tolerance)
+tran 50p 1.5u 0 500p
 wrdata wake_early.dat v(outp) v(outn) v(clk) v(en) v(ready) v(xdut.clamp)
 alterparam enable_at=26n
 reset
-tran 50p 1.5u 0 200p
+tran 50p 1.5u 0 500p
 wrdata wake_late.dat v(outp) v(outn) v(clk) v(en) v(ready) v(xdut.clamp)
 .endc
 .end

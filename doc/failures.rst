@@ -155,9 +155,9 @@ Transient tolerance
 
    - sfdr: 73.23 dB at tt against 73.00 dB (43 thousand time points, 375 s against 559 s side by side), and 67.35 dB at ss, 85 C against 67.7 dB (336 s against 555 s); at 100 ps, 74.32 dB at tt.
    - sfdr at reltol=1e-5 at tt: 76.62 dB at 200 ps and 76.61 dB at 50 ps, the image at -76.6 dBc and the third harmonic at -77.2 dBc and -77.3 dBc in both. The step makes no difference once the tolerance is tight, while reltol=1e-4 reads the image at tt 3.4 dB to 3.6 dB high at either step; the sfdr rows are judged on that pessimistic figure.
-   - feedthrough at tt: -78.60 dB, the same; power at tt: 1.719 mW against 1.72 mW; wake at tt and at ss, 85 C: settle and READY margin the same, clamp 0.501 mV and 0.616 mV against 0.502 mV and 0.61 mV; switch bench at ss, -40 C (reltol=1e-5): held third harmonic -76.38 dBc against -76.5 dBc, with 78 thousand time points against 121 thousand.
+   - feedthrough at tt: -78.60 dB, the same; power at tt: 1.719 mW against 1.72 mW; wake at tt and at ss, 85 C: settle and READY margin the same, clamp 0.501 mV and 0.616 mV against 0.502 mV and 0.61 mV, and at 500 ps 0.502 mV and 0.616 mV again from 14 thousand time points a run against 18 thousand at 200 ps and 37 thousand at 50 ps; switch bench at ss, -40 C (reltol=1e-5): held third harmonic -76.38 dBc against -76.5 dBc, with 78 thousand time points against 121 thousand.
 
-   The sfdr, feedthrough, power, wake and switch benches and the model's whole-circuit deck therefore step at 200 ps at most. The body bench, whose figure is a peak, the headroom bench and the short decks keep 50 ps.
+   The sfdr, feedthrough, power and switch benches and the model's whole-circuit deck therefore step at 200 ps at most, and the wake bench, whose input is DC, at 500 ps. The body bench, whose figure is a peak, the headroom bench and the short decks keep 50 ps.
 
    The decisions taken on whole-circuit figures at the default tolerance were tried again at reltol=1e-4 on 2026-12-24. Each ran through `signoff sim` on a scratch clone of 639de7b with the one change, or as noted.
 

@@ -27,6 +27,7 @@ LONG_CYCLES = 1951
 INPUT_CM = 0.4
 SOURCE_OHM = 200.0
 HOLD_F = 1.1e-12
+# the two input levels of the ron bench's deck
 RON_LEVELS = (0.25, 0.55)
 # on-resistance at the input common mode under the model's defaults, for runs that set only the paths
 RON_OHM = 39.4
@@ -41,42 +42,9 @@ PATH_SETTLE = 400e-9
 HELD = ["v(xdut.hap)", "v(xdut.han)", "v(xdut.hbp)", "v(xdut.hbn)"]
 TOP = Path(__file__).resolve().parent.parent / "spice" / "trackhold.spice"
 
-RON = """\
-* trackhold model: on-resistance of pair A's switches against input, clock held high
-.include {header}
-.include {netlist}
-
-vsupply vdd 0 {{vdd}}
-vbench_supply bench_supply 0 {{vdd}}
-ireference reference_gate 0 10u
-xreference_in reference_gate reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreference_out ibias reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vbias_en bias_en 0 pwl(0 0 5n 0 5.2n {{vdd}})
-vbias_enb bias_enb 0 pwl(0 {{vdd}} 5n {{vdd}} 5.2n 0)
-xbias ibias vbp vbpt bias_en bias_enb vdd 0 bias
-cwire_vbp vbp 0 30f
-
-* 1 mV across each switch
-xcore inp inn vdd vdd vdd hap han hbp hbn sela selab selb selbb vbp vdd 0 core
-vlow_in inp 0 {low_in}
-vlow_out hap 0 {low_out}
-vhigh_in inn 0 {high_in}
-vhigh_out han 0 {high_out}
-rhbp hbp 0 1g
-rhbn hbn 0 1g
-
-.control
-set num_threads=1
-save i(vlow_out) i(vhigh_out)
-tran 50p 101n 0 50p
-meas tran low_current find i(vlow_out) at=100n
-meas tran high_current find i(vhigh_out) at=100n
-let ron_low_ohm = 1e-3/low_current
-let ron_high_ohm = 1e-3/high_current
-print ron_low_ohm ron_high_ohm
-.endc
-.end
-"""
+# the ron bench's deck, with the run's models and cells included: 1 mV across each switch of pair A at
+# 0.25 V and at 0.55 V, clock held high
+RON_DECK = Path(__file__).resolve().parent.parent / "benches" / "ron.sp"
 
 FEEDTHROUGH = """\
 * trackhold model: feedthrough onto pair A's held nodes, CLK stopped low after one pulse
@@ -164,11 +132,14 @@ wrdata curve_b.dat v(outp) v(outn)
 """
 
 
-def on_resistance(folder, header, netlist):
-    low, high = RON_LEVELS
-    deck = RON.format(header=header, netlist=netlist, low_in=low + 5e-4, low_out=low - 5e-4,
-                      high_in=high + 5e-4, high_out=high - 5e-4)
-    values = printed_values(run_deck(folder, "model_ron", deck), ["ron_low_ohm", "ron_high_ohm"])
+def on_resistance(folder, header, netlist, deck=RON_DECK):
+    try:
+        title, _, body = Path(deck).read_text().partition("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read the on-resistance deck {deck}: {error.strerror}") from None
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    printed = printed_values(run_deck(folder, "model_ron", text), ["ron_ohm_025", "ron_ohm_055"])
+    values = {"ron_low_ohm": printed["ron_ohm_025"], "ron_high_ohm": printed["ron_ohm_055"]}
     for name, value in values.items():
         if not 0 < value < 1e4:
             raise MeasureError(f"{name} is {value:.4g} ohm")
@@ -494,9 +465,9 @@ def measure(folder, header, netlist, vdd):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.model",
-                                     description="block parameters at the corner, then SFDR of the real-number model")
+def bench_main(prog, description, measure_run, argv=None):
+    """A command bench's entry: measure_run(folder, header, netlist, vdd) in the run folder that signoff gives."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
@@ -504,10 +475,15 @@ def main(argv=None):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("no run folder: set SIGNOFF_DIR")
-        return measure(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
-                       supply_voltage(args.vdd))
+        return measure_run(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
+                           supply_voltage(args.vdd))
 
-    return run(parser.prog, compute)
+    return run(prog, compute)
+
+
+def main(argv=None):
+    return bench_main("python3 -m measure.model", "block parameters at the corner, then SFDR of the real-number model",
+                      measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
-import argparse
-import os
 import sys
 
 from measure import model
-from measure.waveform import MeasureError, run, supply_voltage
 
 # prime numbers of cycles in 4096 samples at 40 MS/s, from 0.99 MHz to 19.05 MHz
 CYCLES = [101, 307, 503, 709, 1009, 1201, 1409, 1601, 1801, 1951]
@@ -32,19 +29,8 @@ def sweep(folder, header, netlist, vdd, cycles=CYCLES, amplitudes=AMPLITUDES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.sweep",
-                                     description="SFDR of the model against input frequency and amplitude")
-    parser.add_argument("--vdd", type=float)
-    args = parser.parse_args(argv)
-
-    def compute():
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no run folder: set SIGNOFF_DIR")
-        return sweep(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
-                     supply_voltage(args.vdd))
-
-    return run(parser.prog, compute)
+    return model.bench_main("python3 -m measure.sweep", "SFDR of the model against input frequency and amplitude",
+                            sweep, argv)
 
 
 if __name__ == "__main__":

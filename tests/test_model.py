@@ -302,3 +302,39 @@ def test_path_figures_before_ready_fail(tmp_path):
     path = path_record(tmp_path / "paths.txt", (0.381, 0.381), (0.9e-9, 0.9e-9), ready_at=450e-9)
     with pytest.raises(MeasureError, match="READY"):
         model.path_figures(str(path), VDD, model.PATH_TONE, model.PATH_SAMPLES, model.PATH_SETTLE)
+
+
+# on-resistance through the ron bench's deck
+
+def ron_deck(path, low, high):
+    path.write_text("* on-resistance stand-in\nvone one 0 1\nrone one 0 1k\n.control\nop\n"
+                    f"let ron_ohm_025 = {low}\nlet ron_ohm_055 = {high}\nprint ron_ohm_025 ron_ohm_055\n.endc\n.end\n")
+    return path
+
+
+@pytest.mark.parametrize("low, high", [(34.0, 44.0), (44.0, 34.0)])
+def test_on_resistance_reads_each_level(tmp_path, low, high):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    values = model.on_resistance(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                 ron_deck(tmp_path / "ron.sp", low, high))
+    assert values == {"ron_low_ohm": pytest.approx(low), "ron_high_ohm": pytest.approx(high)}
+    assert ".include" in (tmp_path / "model_ron.sp").read_text().splitlines()[1]
+
+
+def test_on_resistance_fails_without_its_deck_or_a_sane_value(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(MeasureError, match="deck"):
+        model.on_resistance(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "none.sp")
+    with pytest.raises(MeasureError, match="ohm"):
+        model.on_resistance(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                            ron_deck(tmp_path / "ron.sp", -3.0, 44.0))
+
+
+def test_on_resistance_deck_is_the_ron_bench():
+    assert model.RON_DECK.name == "ron.sp" and model.RON_DECK.parent.name == "benches"
+    text = model.RON_DECK.read_text()
+    low, high = model.RON_LEVELS
+    for level in (low, high):
+        assert f"{level + 5e-4:.4f}" in text and f"{level - 5e-4:.4f}" in text
