@@ -20,33 +20,34 @@ After each sampling instant a lift driver raises the bottom plates of the pair's
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of 69ef97a on 2026-12-25, with every transient at `method=gear reltol=1e-4` and the switch bench at reltol=1e-5. Core is extracted: every bench that uses it simulates its netlist as Magic extracts it (wire capacitance, no wire resistance). The mux, bias, output clamp and wake-up controller are schematic, the controller as the kit's standard-cell transistor netlists. The sign-off command labels the trackhold rows "schematic" in its values.csv because those blocks have no layout, and `signoff sim` names them, and not core, as the schematic cells of each run. The model rows come from the real-number model with its parameters from block decks and the whole circuit at each corner, the logic rows from the RTL and the flow rows from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C).
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, with every transient at `method=gear reltol=1e-4`, the switch bench at reltol=1e-5, and the whole-circuit and switch benches in steps of at most 200 ps (the wake bench, with its DC input, 500 ps). Core is extracted: every bench that uses it simulates its netlist as Magic extracts it (wire capacitance, no wire resistance). The mux, bias, output clamp and wake-up controller are schematic, the controller as the kit's standard-cell transistor netlists. The sign-off command labels the trackhold rows "schematic" in its values.csv because those blocks have no layout, and `signoff sim` names them, and not core, as the schematic cells of each run. The model rows come from the real-number model with its parameters from block decks and the whole circuit at each corner, the logic rows from the RTL and the flow rows from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | from | status |
 |---|---|---|---|---|---|---|---|---|
 | aperture_typical, aperture (ns) | -2.5 to 2.5 | 0.69 | 1.05 | 0.99 | 0.53 | 0.77 | extracted | met |
-| sfdr_typical (dB) | 64 min, tt | 73.0 | | | | | extracted | met |
-| sfdr (dB) | 60 min | 73.0 | 68.4 | 67.7 | 68.4 | 72.9 | extracted | met |
-| sfdr_stretch (dB) | 66, stretch | 73.0 | 68.4 | 67.7 | 68.4 | 72.9 | extracted | met |
-| feedthrough (dB) | -45 max | -78.6 | -69.9 | -65.8 | -85.4 | -63.2 | extracted | met |
+| sfdr_typical (dB) | 64 min, tt | 73.2 | | | | | extracted | met |
+| sfdr (dB) | 60 min | 73.2 | 69.1 | 67.3 | 68.8 | 72.0 | extracted | met |
+| sfdr_stretch (dB) | 66, stretch | 73.2 | 69.1 | 67.3 | 68.8 | 72.0 | extracted | met |
+| feedthrough (dB) | -45 max | -78.6 | -69.9 | -65.8 | -85.1 | -63.2 | extracted | met |
 | image (dBc) | -50 max, ss_cold, worst of 20 seeds | | -50.11 | | | | extracted, through the model | met |
 | power (mW) | 1.8 max, tt | 1.72 | | | | | extracted | met |
 | sleep_current (uA) | 2 max, ff_hot | | | | 0.007 | | extracted | met |
 | wake_settle (ns) | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | 273.5 | extracted | met |
 | wake_ready (ns) | 0 min | 75.7 | 75.8 | 75.8 | 75.6 | 75.7 | extracted | met |
-| wake_clamp (mV) | 1 max | 0.50 | 0.43 | 0.61 | 0.28 | 0.32 | extracted | met |
+| wake_clamp (mV) | 1 max | 0.50 | 0.43 | 0.62 | 0.28 | 0.32 | extracted | met |
 | tail_headroom (V) | 0.2 min, ss_cold | | 0.333 | | | | extracted | met |
-| model_sfdr (dB) | stretch, tt | 73.95 | | | | | model | printed |
-| model_error_db (dB) | 3 max | 0.95 | | | | | model against extracted | met |
-| model_sfdr_min (dB) | 60 min | 73.95 | 70.62 | 67.29 | 68.12 | 74.68 | model | met |
-| model_sfdr_4096 (dB) | stretch | 73.95 | 70.62 | 67.29 | 68.12 | 74.68 | model | printed |
+| model_sfdr (dB) | stretch, tt | 72.34 | | | | | model | printed |
+| model_error_db (dB) | 3 max | 0.89 | | | | | model against extracted | met |
+| model_sfdr_typical (dB) | 64 min, tt | 72.34 | | | | | model | met |
+| model_sfdr_min (dB) | 60 min | 72.34 | 69.04 | 67.38 | 69.30 | 75.33 | model | met |
+| model_sfdr_4096 (dB) | stretch | 72.34 | 69.04 | 67.39 | 69.30 | 75.33 | model | printed |
 | logic_bench (failures) | 0 max | 0 | | | | | RTL, Verilator | met |
 | logic_reset (unknowns) | 0 max | 0 | | | | | RTL, Icarus | met |
 | flow_routing (violations) | 0 max | 0 | | | | | routed | met |
 | flow_slack_slow, flow_slack_fast (ns) | 0 min | 0.391 (ss_n40C_1v60), 0.204 (ff_n40C_1v95) | | | | | routed | met |
 | mux_hd3 (dBc) | -72 max | -74.9 | -74.7 | -73.1 | -74.4 | -74.0 | extracted | met |
 | mux_gain_a, mux_gain_b | 0.35 to 0.45 | 0.379 | 0.397 | 0.380 | 0.363 | 0.357 | extracted | met |
-| switch_held_hd3 (dBc) | -74 max | -85.8 | -76.5 | -75.9 | -88.0 | -80.7 | extracted | met |
+| switch_held_hd3 (dBc) | -74 max | -85.9 | -76.4 | -75.9 | -88.8 | -80.9 | extracted | met |
 | switch_ron_ratio | 1.55 max, ss_hot | | | 1.541 | | | extracted | met |
 | body_forward (V) | 0.3 max | 0.183 | 0.098 | 0.151 | 0.259 | 0.207 | extracted | met |
 | driver_skew (ps) | -8 to 8 | 2.6 | 4.6 | 7.2 | -6.1 | 0.9 | extracted | met |
@@ -55,15 +56,15 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | core_offset_difference (mV), signoff/core.toml | -0.1 to 0.1 | -0.009 | -0.004 | | | 0.003 | extracted | met |
 | noise, output (uV), estimate | stretch | 153 | 143 | 162 | 160 | 155 | extracted | printed |
 
-signoff/trackhold.toml ends SIGNOFF OPEN: every row is met but driver_gap_max, which is recorded as out of reach with three attempts (doc/attempts/driver_gap_max-1.rst to -3.rst), and the four planted faults each fail their row. signoff/core.toml, the drawn core alone, ends SIGNOFF PASS: DRC, LVS, core_skew, core_offset_difference and its planted fault. `signoff run signoff/trackhold.toml --release`, run once on the same clone (34.3 minutes), ends with "SIGNOFF OPEN trackhold (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt". The one row in its way is driver_gap_max, 0.60 ns to 1.52 ns against 0.3 ns: the gate stack after the non-overlap sense takes about twice as long at ss_hot as at ff_hot, and a 0.2 ns to 0.3 ns window allows 1.5, so the row is recorded as out of reach and stands on the pending list.
+signoff/trackhold.toml ends SIGNOFF OPEN: every row is met but driver_gap_max, which is recorded as out of reach with three attempts (doc/attempts/driver_gap_max-1.rst to -3.rst), and the four planted faults each fail their row. signoff/core.toml, the drawn core alone, ends SIGNOFF PASS: DRC, LVS, core_skew, core_offset_difference and its planted fault. `signoff run signoff/trackhold.toml --release`, run once on the same clone after it (17.1 minutes), ends with "SIGNOFF OPEN trackhold (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt". The one row in its way is driver_gap_max, 0.60 ns to 1.52 ns against 0.3 ns: the gate stack after the non-overlap sense takes about twice as long at ss_hot as at ff_hot, and a 0.2 ns to 0.3 ns window allows 1.5, so the row is recorded as out of reach and stands on the pending list.
 
-The image at fs/2 - fin sets the SFDR at every corner but ff_hot_1v62, where the third harmonic of the output (-72.9 dBc) does. The held nodes' third harmonic is -72.0 dBc at ss_cold and -74.5 dBc at ss_hot and lower elsewhere. The other rows of the edge driver (overlap, smallest gap, delay at ff_hot) and of the mux (VBP settling, idle pair) are met at every corner they name. The model follows the extracted circuit within 2.3 dB at every corner. It leaves out the held node's third harmonic from the mux's turn-on kick, which is why it reads high at ss_cold.
+The image at fs/2 - fin sets the SFDR at every corner but ff_hot_1v62, where the third harmonic of the output (-72.0 dBc) does. The held nodes' third harmonic is -73.3 dBc at ss_cold and -75.0 dBc at ss_hot and lower elsewhere. At tt the same sfdr deck at reltol=1e-5 gives 76.6 dB, with the image at -76.6 dBc, so the rows are judged on a figure about 3.5 dB pessimistic there (design failures, Transient tolerance). The other rows of the edge driver (overlap, smallest gap, delay at ff_hot) and of the mux (VBP settling, idle pair) are met at every corner they name. The model follows the extracted circuit within 0.9 dB at four corners and reads 3.3 dB high at ff_hot_1v62. It leaves out the held node's third harmonic from the mux's turn-on kick, and the output's third harmonic sets the SFDR there.
 
 The path gain from the input to the output is 0.36 (ff_hot_1v62) to 0.40 (ss_cold). The output common mode of the running circuit is 0.23 V (ff_hot_1v62) to 0.36 V (ss_cold), the wake bench's mean over the clamped window, which agrees with the running output after READY within 5 mV; with ideal held inputs the mux bench gives 0.31 V to 0.42 V. Each output sample keeps part of the one before it as the output settles: memory_pct is 0.15 % at tt, 0.42 % at ss_cold, 0.59 % at ss_hot, 0.04 % at ff_hot and -0.05 % at ff_hot_1v62, the same for both pairs within 0.002 %. A scanning converter that changes channel between samples carries that fraction of the previous channel into the next.
 
 Over the 20 mismatch seeds at ss_cold the image bench gives a sampling skew of -50.5 ps to +50.5 ps and a path gain difference of -0.16 % to +0.30 %, and takes the image and the fs/2 tone from the model's spectrum with each seed's gains, offsets and instants. The worst image is -50.11 dBc (seed 19, 50.5 ps of skew), so the image row is met by 0.1 dB. Three sizings of the edge driver's split for matching (doc/attempts/image-skew-1.rst to -3.rst) halved the skew's sigma but moved its mean out of the driver_skew row, so the drawn driver is unchanged and the 2 dB of margin sought is not reached. The same seeds give each pair's output offset from -8.5 mV to +7.6 mV, with a difference between the pairs of up to 10.5 mV (seed 20), an fs/2 tone of -21.1 dBc at worst (from -53.9 dBc at best). No row judges the offsets, and the path-gain trim that follows must cover offset as well as gain: about +/-11 mV of offset difference at the output, +/-0.3 % of gain and the image of about 50 ps of skew.
 
-`make crossings` (doc/crossings.rst) ran the sfdr, switch, mux and edge_driver benches on the extracted core at the 18 crossings that the five corners leave out. The SFDR is below 60 dB at 10 of them, down to 43.6 dB at sf, 1.62 V, -40 C, each time from the edge driver's skew (-109 ps to +47 ps at sf and fs), and the mux bench misses its own third-harmonic row at five of them. `make sweeps` (doc/sweeps.rst) gives the model's SFDR against input frequency and amplitude at 4096 points: 67.3 dB to 74.7 dB near 19 MHz and 75.7 dB to 86.9 dB near 1 MHz. These misses, the noise estimate and the CI time are on the pending list.
+`make crossings` (doc/crossings.rst) ran the sfdr, switch, mux and edge_driver benches on the extracted core at the 18 crossings that the five corners leave out. The SFDR is below 60 dB at 10 of them, down to 43.6 dB at sf, 1.62 V, -40 C, each time from the edge driver's skew (-109 ps to +47 ps at sf and fs), and the mux bench misses its own third-harmonic row at five of them. `make sweeps` (doc/sweeps.rst, run on 9da95a1) gives the model's SFDR against input frequency and amplitude at 4096 points: 67.3 dB to 74.7 dB near 19 MHz and 75.7 dB to 86.9 dB near 1 MHz. These misses and the noise estimate are on the pending list.
 
 The noise figures are estimates from .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand, plus the hold capacitors' kT/C, because ngspice has no periodic noise analysis. Referred to the input through the path gain the estimate is 0.41 mV rms at tt, against the 0.3 mV of the noise budget, with the mux tails the largest part. doc/failures.rst keeps the design failures and the attempts.
 
@@ -105,7 +106,7 @@ Each bench is a plain ngspice deck in benches/ run by `signoff`, with a post scr
 | flow (command, no corner) | wake_ctrl through the kit's stock OpenROAD flow for sky130hd (flow/run.sh), then OpenSTA at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate | route_violations, slack_slow_ns, slack_fast_ns |
 | core (signoff/core.toml) | core alone, VBP from a diode at the bias cell's current density, 17.5 MHz read on the held nodes | skew_ps, delay_a_ps, delay_b_ps, gain_a, gain_b, offset_a_mv, offset_b_mv, offset_difference_mv |
 
-Four planted faults are patches that signoff applies to a copy of the project, each failing its row in the run above. tests/faults/switch_body_to_vss.patch draws the switches without their deep n-well and netlists every body on VSS, the plain switch that this design replaces, and fails the on-resistance ratio of the ron bench (1.71 against 1.55 at ss_hot). tests/faults/mux_degeneration_width.patch draws pair B's middle degeneration resistor 2.58 um wide instead of 2.85 um, and fails model_sfdr_min (37.9 dB to 38.4 dB against 60 dB). tests/faults/drive_en_rising_edge.patch releases DRIVE_EN on a rising CLK edge, and fails logic_bench with 261 failures. tests/faults/phase_wire_detour.patch draws pair A's PHA line with a 720 um metal5 serpentine, and fails core_skew in signoff/core.toml.
+Four planted faults are patches that signoff applies to a copy of the project, each failing its row in the run above. tests/faults/switch_body_to_vss.patch draws the switches without their deep n-well and netlists every body on VSS, the plain switch that this design replaces, and fails the on-resistance ratio of the ron bench (1.71 against 1.55 at ss_hot). tests/faults/mux_degeneration_width.patch draws pair B's middle degeneration resistor 2.58 um wide instead of 2.85 um, and fails model_sfdr_typical (38.0 dB against 64 dB at tt; model_sfdr_min, which the same figure at every corner judges, fell to 37.9 dB to 38.3 dB in the `.ci/run` of d0484b0, when the fault named that row). tests/faults/drive_en_rising_edge.patch releases DRIVE_EN on a rising CLK edge, and fails logic_bench with 261 failures. tests/faults/phase_wire_detour.patch draws pair A's PHA line with a 720 um metal5 serpentine, and fails core_skew in signoff/core.toml.
 
 ## Use
 
@@ -116,7 +117,7 @@ make sfdr
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, pytest and pytest-xdist (`make test` runs the tests eight at a time, since the model and logic tests each compile with Verilator). `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, ron, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. `make sweeps` runs the model's sweeps and the on-resistance deck (sweeps/sweeps.toml), and doc/sweeps.rst records what it printed. `make datasheet RUN=...` draws the datasheet's curves and writes its results table from the last `signoff run` and the sweeps. On the 8-core design machine the whole of `.ci/run` on 69ef97a took 38.0 minutes on 2026-12-25, over the 30 minutes that CI aims at: the trackhold benches took 24.8 minutes and the planted faults 10.3 minutes, most of it the degeneration fault's five model runs. The sfdr bench takes about 10 minutes a corner and the switch bench about 9.
+The project needs `signoff`, the sign-off command installed on the design machines. `make signoff` runs it over the whole configuration, and only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failure is on the pending list in signoff/pending. The project also needs xschem, Yosys with read_slang, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, pytest and pytest-xdist (`make test` runs the tests eight at a time, since the model and logic tests each compile with Verilator). `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/. `make crossings` runs the sfdr, switch, ron, mux and edge_driver benches at sf and fs and at the crossings of supply and temperature that the five corners leave out (crossings/crossings.toml, `JOBS` runs at a time, two unless set); it is too long for CI, and doc/crossings.rst records what it printed. `make sweeps` runs the model's sweeps and the on-resistance deck (sweeps/sweeps.toml), and doc/sweeps.rst records what it printed. `make datasheet RUN=...` draws the datasheet's curves and writes its results table from the last `signoff run` and the sweeps. On the 8-core design machine the whole of `.ci/run` on a clean clone of fd952ef took 18.7 minutes (1124 s) on 2026-12-25, within the 30 minutes that CI aims at: the tests 1.0 minute, the trackhold benches 15.4 minutes with signoff/core.toml running beside them, and the planted faults 2.2 minutes. The two configurations run side by side, each into its own log under build/ci, which `.ci/run` prints when each ends.
 
 ## Layout
 

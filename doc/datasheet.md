@@ -4,12 +4,12 @@ trackhold is a differential dual-edge track-and-hold for the 10-bit SAR ADC of a
 
 ## Key figures
 
-Every figure on this page comes from the `signoff run` of `.ci/run` on a clean clone of 69ef97a on 2026-12-25, with the core extracted and the mux, bias, output clamp and controller from their schematics, unless it says model or names the sweeps record. The model figures come from the model bench of the same run.
+Every figure on this page comes from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, with the core extracted and the mux, bias, output clamp and controller from their schematics, unless it says model or names the sweeps record. The model figures come from the model bench of the same run.
 
 | figure | value | conditions |
 |---|---|---|
 | sample rate | 40 MS/s | 20 MHz clock, both edges |
-| SFDR | 73.0 dB typical, 67.7 dB worst corner | 0.6 Vpp differential at 19.0625 MHz, extracted core |
+| SFDR | 73.2 dB typical, 67.3 dB worst corner | 0.6 Vpp differential at 19.0625 MHz, extracted core |
 | image at fs/2 - fin before trim | -50.1 dBc worst of 20 mismatch seeds | 1.62 V, ss, -40 C |
 | hold feedthrough | -63.2 dB worst corner | 19.0625 MHz |
 | path gain | 0.36 to 0.40 | over the five corners |
@@ -17,7 +17,7 @@ Every figure on this page comes from the `signoff run` of `.ci/run` on a clean c
 | power | 1.72 mW | 1.8 V, 27 C, 40 MS/s |
 | sleep current | 7 nA | EN low, CLK low, 1.98 V, ff, 85 C |
 | wake-up | output settled 273.5 ns after EN, READY about 76 ns later | every corner |
-| model agreement | 73.95 dB against 73.00 dB at tt, 0.95 dB apart | same 128-sample record |
+| model agreement | 72.34 dB against 73.23 dB at tt, 0.89 dB apart | same 128-sample record |
 | drawn core | 116.8 um x 230.0 um | switches, hold capacitors, lift driver and edge driver |
 
 ## Pins
@@ -73,26 +73,31 @@ Each row below is a row of the sign-off configuration at each of the five corner
 <!-- table begin: written by doc/datasheet.py -->
 | row | unit | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| aperture_typical | ns | -2.5 to 2.5 | 0.6869 |  |  |  |  | extracted core | met |
-| aperture | ns | -2.5 to 2.5 | 0.6869 | 1.052 | 0.9876 | 0.5307 | 0.7731 | extracted core | met |
-| sfdr_typical | dB | 64 min | 73 |  |  |  |  | extracted core | met |
-| sfdr | dB | 60 min | 73 | 68.37 | 67.66 | 68.41 | 72.91 | extracted core | met |
-| sfdr_stretch | dB | 66 min, stretch | 73 | 68.37 | 67.66 | 68.41 | 72.91 | extracted core | printed |
-| feedthrough | dB | -45 max | -78.62 | -69.89 | -65.83 | -85.35 | -63.23 | extracted core | met |
+| aperture_typical | ns | -2.5 to 2.5 | 0.687 |  |  |  |  | extracted core | met |
+| aperture | ns | -2.5 to 2.5 | 0.687 | 1.052 | 0.9876 | 0.5305 | 0.7729 | extracted core | met |
+| sfdr_typical | dB | 64 min | 73.23 |  |  |  |  | extracted core | met |
+| sfdr | dB | 60 min | 73.23 | 69.13 | 67.34 | 68.77 | 72.04 | extracted core | met |
+| sfdr_stretch | dB | 66 min, stretch | 73.23 | 69.13 | 67.34 | 68.77 | 72.04 | extracted core | printed |
+| feedthrough | dB | -45 max | -78.6 | -69.92 | -65.81 | -85.14 | -63.21 | extracted core | met |
 | image | dBc | -50 max |  | -50.11 (worst of 20) |  |  |  | extracted core | met |
 | power | mW | 1.8 max | 1.719 |  |  |  |  | extracted core | met |
 | sleep_current | uA | 2 max |  |  |  | 0.007225 |  | extracted core | met |
 | wake_settle | ns | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | 273.5 | extracted core | met |
 | wake_ready | ns | 0 min | 75.7 | 75.82 | 75.81 | 75.64 | 75.69 | extracted core | met |
 | tail_headroom | V | 0.2 min |  | 0.3328 |  |  |  | extracted core | met |
-| model_sfdr | dB | none, stretch | 73.95 |  |  |  |  | model | printed |
+| model_sfdr | dB | none, stretch | 72.34 |  |  |  |  | model | printed |
 | noise | uV | none, stretch | 152.8 | 142.9 | 161.6 | 159.8 | 155.1 | extracted core | printed |
 | logic_bench |  | 0 max | 0 |  |  |  |  | RTL | met |
 | logic_reset |  | 0 max | 0 |  |  |  |  | RTL | met |
 | flow_routing |  | 0 max | 0 |  |  |  |  | routed | met |
 | flow_slack_slow | ns | 0 min | 0.3911 |  |  |  |  | routed | met |
 | flow_slack_fast | ns | 0 min | 0.2039 |  |  |  |  | routed | met |
-| wake_clamp | mV | 1 max | 0.5016 | 0.4333 | 0.6091 | 0.2764 | 0.3176 | extracted core | met |
+| wake_clamp | mV | 1 max | 0.5017 | 0.4332 | 0.6161 | 0.2763 | 0.3177 | extracted core | met |
+| model_sfdr_4096 | dB | none, stretch | 72.34 | 69.04 | 67.39 | 69.3 | 75.33 | model | printed |
+| model_sfdr_min | dB | 60 min | 72.34 | 69.04 | 67.38 | 69.3 | 75.33 | model | met |
+| model_sfdr_typical | dB | 64 min | 72.34 |  |  |  |  | model | met |
+| switch_held_hd3 | dBc | -74 max | -85.86 | -76.38 | -75.95 | -88.8 | -80.86 | extracted core | met |
+| body_forward | V | 0.3 max | 0.1828 | 0.09842 | 0.1514 | 0.2585 | 0.207 | extracted core | met |
 | mux_gain_a |  | 0.35 to 0.45 | 0.3793 | 0.3974 | 0.3796 | 0.3629 | 0.3565 | extracted core | met |
 | mux_gain_b |  | 0.35 to 0.45 | 0.3793 | 0.3974 | 0.3796 | 0.3629 | 0.3565 | extracted core | met |
 | mux_hd3 | dBc | -72 max | -74.85 | -74.68 | -73.14 | -74.44 | -74.02 | extracted core | met |
@@ -104,13 +109,9 @@ Each row below is a row of the sign-off configuration at each of the five corner
 | driver_gap_max | ns | 0.3 max | 0.8741 | 1.524 | 1.249 | 0.5967 | 0.8926 | extracted core | missed, out of reach after three attempts |
 | driver_delay_a | ns | 0.45 min |  |  |  | 0.8044 |  | extracted core | met |
 | driver_delay_b | ns | 0.45 min |  |  |  | 0.7983 |  | extracted core | met |
-| switch_held_hd3 | dBc | -74 max | -85.74 | -76.47 | -76.09 | -87.78 | -80.81 | extracted core | met |
 | switch_ron_ratio |  | 1.55 max |  |  | 1.541 |  |  | extracted core | met |
-| body_forward | V | 0.3 max | 0.1828 | 0.09842 | 0.1514 | 0.2585 | 0.207 | extracted core | met |
-| model_sfdr_4096 | dB | none, stretch | 73.95 | 70.62 | 67.29 | 68.12 | 74.68 | model | printed |
-| model_sfdr_min | dB | 60 min | 73.95 | 70.62 | 67.29 | 68.12 | 74.68 | model | met |
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of 69ef97a on 2026-12-25 (curves of the spectra, SFDR against corner and wake-up from the same run; SFDR against input frequency and on-resistance from the sweeps record of 2026-12-25).
+Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25 (curves of the spectra, SFDR against corner and wake-up from the same run; SFDR against input frequency and on-resistance from the sweeps record of 2026-12-25).
 <!-- table end -->
 
 ## Noise
@@ -161,7 +162,7 @@ The drawn core:
 
 ## Model
 
-model/trackhold.sv is a real-number SystemVerilog model of the whole circuit, run under Verilator, with the same pins as the macro. Each switch node tracks its input through dV/dt = (Vin - V) / (Ron(Vin) C) while its phase is high, and freezes at its pair's own sampling instant. The held node adds the feedthrough times the input's change since that instant, and the lift. The mux applies each pair's own cubic transfer curve, path gain and offset, followed by the output pole. The bias settles after BIAS_EN, DRIVE_EN starts and stops the sampling, and CLAMP shorts the outputs at their common mode. The model bench measures the parameters at each corner: on-resistance, feedthrough and the mux transfer curves from block decks, and each pair's gain, sampling instant and offset from the whole circuit at 18.75 MHz. It then runs the sfdr bench's 128-sample record and a 4096-point record through the model and measures both with the transistor benches' spectrum code. In the run of the table the model gives 73.95 dB at tt against the extracted circuit's 73.00 dB, so model_error_db is 0.95 dB, within the 3 dB that the specification allows, and 67.3 dB to 74.7 dB over the five corners against 67.7 dB to 73.0 dB. The sweeps record gives its SFDR against input frequency and amplitude at 4096 points. The model leaves out the third harmonic that the mux's turn-on kick puts on the held node, so it reads high where that harmonic leads. The output pole and the bias time constant are estimates.
+model/trackhold.sv is a real-number SystemVerilog model of the whole circuit, run under Verilator, with the same pins as the macro. Each switch node tracks its input through dV/dt = (Vin - V) / (Ron(Vin) C) while its phase is high, and freezes at its pair's own sampling instant. The held node adds the feedthrough times the input's change since that instant, and the lift. The mux applies each pair's own cubic transfer curve, path gain and offset, followed by the output pole. The bias settles after BIAS_EN, DRIVE_EN starts and stops the sampling, and CLAMP shorts the outputs at their common mode. The model bench measures the parameters at each corner: on-resistance, feedthrough and the mux transfer curves from block decks, and each pair's gain, sampling instant and offset from the whole circuit at 18.75 MHz, read from 400 ns, when READY has risen. It then runs the sfdr bench's 128-sample record and a 4096-point record through the model and measures both with the transistor benches' spectrum code. In the run of the table the model gives 72.34 dB at tt against the extracted circuit's 73.23 dB, so model_error_db is 0.89 dB, within the 3 dB that the specification allows, and 67.4 dB to 75.3 dB over the five corners against 67.3 dB to 73.2 dB. The sweeps record gives its SFDR against input frequency and amplitude at 4096 points. The model leaves out the third harmonic that the mux's turn-on kick puts on the held node, so it reads high where that harmonic leads: 3.3 dB at ff_hot_1v62, where the output's third harmonic sets the SFDR. The output pole and the bias time constant are estimates.
 
 ## Logic
 
