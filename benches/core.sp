@@ -1,5 +1,7 @@
 core alone: sampling instant and gain of each pair from its held nodes
 
+.include fixture.spice
+
 * supply, and VBP from a diode at the bias cell's current density in place of the bias cell
 vsupply vdd 0 {vdd}
 ivbp vbp 0 16u
@@ -16,7 +18,9 @@ vsignal_n srcn 0 sin(0.4 -0.15 17.5meg)
 rsource_p srcp inp 200
 rsource_n srcn inn 200
 
-xcore inp inn clk drive_en vdd hap han hbp hbn sela selab selb selbb vbp vdd 0 core
+xcore inp inn clk drive_en vdd hap han hbp hbn sela selab selb selbb vbp vdd 0
++ body_ap body_an body_bp body_bn core
+xwells body_ap body_an body_bp body_bn vdd well_junctions
 
 * mux inputs and select lines
 cload_ap hap 0 50f

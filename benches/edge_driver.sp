@@ -1,5 +1,7 @@
 edge driver bench, at the switch gates inside core
 
+.include fixture.spice
+
 .control
 set num_threads=1
 .endc
@@ -18,13 +20,12 @@ VINP inp_src 0 0.4
 VINN inn_src 0 0.4
 RINP inp_src inp 200
 RINN inn_src inn 200
-VBENCH bench_supply 0 {vdd}
-IREF mirror_gate 0 10u
-XREF_IN mirror_gate mirror_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XREF_OUT ibias mirror_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREFERENCE ibias bias_reference
 VBIASB bias_enb 0 PWL(0 {vdd} 1n {vdd} 1.2n 0)
 XBIAS ibias vbp vbpt bias_en bias_enb vdd 0 bias
-XDUT inp inn clk drive_en bias_en hap han hbp hbn sela selab selb selbb vbp vdd 0 core
+XDUT inp inn clk drive_en bias_en hap han hbp hbn sela selab selb selbb vbp vdd 0
++ body_ap body_an body_bp body_bn core
+XWELLS body_ap body_an body_bp body_bn vdd well_junctions
 CHAP hap 0 100f
 CHAN han 0 100f
 CHBP hbp 0 100f

@@ -1,7 +1,6 @@
 * trackhold hold feedthrough: pair A holds while the tone runs on
 
-.include fixture.spice
-.include ../spice/trackhold.spice
+.include macro.spice
 
 * 28 whole periods: READY, then 20 samples of pair A for the path gain; CLK stays low from 1400 ns
 vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n 28)

@@ -1,7 +1,6 @@
 * trackhold mux headroom: 0.3 V differential DC of each polarity on the whole circuit
 
-.include fixture.spice
-.include ../spice/trackhold.spice
+.include macro.spice
 
 vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n)
 venable en 0 pwl(0 0 19.9n 0 20.1n {vdd})

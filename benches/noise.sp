@@ -4,8 +4,8 @@
 * every source scales with on, so that on=0 leaves the circuit dead for the resistance check
 * held_cm is the input common mode, without the lift and the kick that the headroom bench shows
 .param on=1 held_cm=0.4
+.include fixture.spice
 vsupply vdd 0 {vdd*on}
-vbench_supply bench_supply 0 {vdd*on}
 
 * tracking path: CLK high, so pair A tracks through 200 ohm per side onto its hold capacitors
 vsignal_p srcp 0 dc {0.4*on} ac 1
@@ -15,12 +15,12 @@ rsource_n srcn inn 200
 vclock clk_source 0 {vdd*on}
 rsource_clk clk_source clk 50
 vdrive drive_en 0 {vdd*on}
-xcore inp inn clk drive_en drive_en hap han hbp hbn sela selab selb selbb track_vbp vdd 0 core
+xcore inp inn clk drive_en drive_en hap han hbp hbn sela selab selb selbb track_vbp vdd 0
++ body_ap body_an body_bp body_bn core
+xwells body_ap body_an body_bp body_bn vdd well_junctions
 
 * the mux that the held nodes drive, with its own bias
-ireference_track track_gate 0 {10u*on}
-xtrack_mirror_in track_gate track_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrack_mirror_out track_ibias track_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrack_reference track_ibias bias_reference scale={on}
 xtrack_bias track_ibias track_vbp track_vbpt drive_en 0 vdd 0 bias
 xtrack_mux hap han hbp hbn track_outp track_outn sela selab selb selbb track_vbp track_vbpt vdd 0 mux
 ctrack_load_p track_outp 0 0.5p
@@ -33,9 +33,7 @@ vheld_bp held_bp 0 dc {held_cm*on}
 vheld_bn held_bn 0 dc {held_cm*on}
 vselect_a select_a 0 {vdd*on}
 vselect_b select_b 0 0
-ireference reference_gate 0 {10u*on}
-xreference_in reference_gate reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreference_out ibias reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreference ibias bias_reference scale={on}
 xbias ibias vbp vbpt drive_en 0 vdd 0 bias
 xmux held_ap held_an held_bp held_bn outp outn select_a select_b select_b select_a vbp vbpt vdd 0 mux
 cload_p outp 0 0.5p

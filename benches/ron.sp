@@ -1,19 +1,20 @@
 on-resistance of pair A's switches, clock held high so that they track
 
+.include fixture.spice
+
 vsupply vdd 0 {vdd}
 
-* 10 uA into the bias cell from a pfet_01v8 mirror on a supply of its own
-vbench_supply bench_supply 0 {vdd}
-ireference mirror_gate 0 10u
-xmirror_in mirror_gate mirror_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xmirror_out ibias mirror_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+* 10 uA into the bias cell
+xreference ibias bias_reference
 vbias_en bias_en 0 pwl(0 0 5n 0 5.2n {vdd})
 vbias_enb bias_enb 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 xbias ibias vbp vbpt bias_en bias_enb vdd 0 bias
-cwire_vbp vbp 0 30f
+xwires vbp ron_sela ron_selab ron_selb ron_selbb wire_outp wire_outn 0 wire_estimates
 
 * 1 mV across each switch of pair A, at 0.25 V and at 0.55 V
-xron ron_inp ron_inn vdd vdd vdd ron_hap ron_han ron_hbp ron_hbn ron_sela ron_selab ron_selb ron_selbb vbp vdd 0 core
+xron ron_inp ron_inn vdd vdd vdd ron_hap ron_han ron_hbp ron_hbn ron_sela ron_selab ron_selb ron_selbb vbp vdd 0
++ body_ap body_an body_bp body_bn core
+xwells body_ap body_an body_bp body_bn vdd well_junctions
 vlow_in ron_inp 0 0.2505
 vlow_out ron_hap 0 0.2495
 vhigh_in ron_inn 0 0.5505

@@ -1,7 +1,6 @@
 * trackhold sfdr: 0.6 Vpp differential at 19.0625 MHz, 40 MS/s
 
-.include fixture.spice
-.include ../spice/trackhold.spice
+.include macro.spice
 
 vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n)
 venable en 0 pwl(0 0 19.9n 0 20.1n {vdd})
@@ -13,9 +12,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* reltol=1e-5 here alone: at reltol=1e-4 the held nodes' closing error moves the image by several dB with no
+* fixed sign (design failures, Transient tolerance)
+option reltol=1e-5
 save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn)
-* steps of at most 200 ps: 50 ps gave the SFDR within 0.4 dB from twice the time points (design failures,
-* Transient tolerance)
+* steps of at most 200 ps
 tran 50p 3.602u 0 200p
 wrdata sfdr.dat v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) v(xdut.hap) v(xdut.han) v(xdut.hbp) v(xdut.hbn)
 .endc

@@ -1,7 +1,6 @@
 * trackhold sleep: EN low, CLK held low
 
-.include fixture.spice
-.include ../spice/trackhold.spice
+.include macro.spice
 
 vclock clk_source 0 0
 venable en 0 0

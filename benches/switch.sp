@@ -1,12 +1,11 @@
 clocked switch pairs with lift and mux, held nodes read at the end of each hold
 
+.include fixture.spice
+
 vsupply vdd 0 {vdd}
 
-* 10 uA into the bias cell from a pfet_01v8 mirror on a supply of its own
-vbench_supply bench_supply 0 {vdd}
-ireference mirror_gate 0 10u
-xmirror_in mirror_gate mirror_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xmirror_out ibias mirror_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+* 10 uA into the bias cell
+xreference ibias bias_reference
 
 * enables: bias first, then the driver while CLK is low so that the first phase is whole
 vbias_en bias_en 0 pwl(0 0 5n 0 5.2n {vdd})
@@ -21,18 +20,16 @@ vsignal_n srcn 0 sin(0.4 -0.15 19.0625meg)
 rsource_p srcp inp 200
 rsource_n srcn inn 200
 
-xcore inp inn clk drive_en bias_en hap han hbp hbn sela selab selb selbb vbp vdd 0 core
+xcore inp inn clk drive_en bias_en hap han hbp hbn sela selab selb selbb vbp vdd 0
++ body_ap body_an body_bp body_bn core
+xwells body_ap body_an body_bp body_bn vdd well_junctions
 xbias ibias vbp vbpt bias_en bias_enb vdd 0 bias
 xmux hap han hbp hbn outp outn sela selab selb selbb vbp vbpt vdd 0 mux
 
-* wire estimates as in the top level, and the output loads
-cwire_vbp vbp 0 30f
-cwire_sela sela 0 20f
-cwire_selab selab 0 20f
-cwire_selb selb 0 20f
-cwire_selbb selbb 0 20f
-cload_p outp 0 0.525p
-cload_n outn 0 0.525p
+* wire estimates of the top level, and the output loads
+xwires vbp sela selab selb selbb outp outn 0 wire_estimates
+cload_p outp 0 0.5p
+cload_n outn 0 0.5p
 
 .control
 set num_threads=1

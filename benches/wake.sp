@@ -1,7 +1,6 @@
 * trackhold wake-up: 0.3 V differential DC, EN early and late in the clock period
 
-.include fixture.spice
-.include ../spice/trackhold.spice
+.include macro.spice
 
 * EN 5 ns before a rising CLK edge, then 1 ns after one
 .param enable_at=20n

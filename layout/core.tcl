@@ -307,6 +307,7 @@ pin OUT metal2 4.6 0.9 5.1 1.4
 pin PHI metal3 1.9 2.1 2.3 2.6
 pin PHIB metal3 5.9 2.1 6.3 2.6
 pin DNW metal1 [expr {$wx1 - 0.95}] -0.5 [expr {$wx1 - 0.45}] 0.5
+pin BODY metal3 -4.77 -0.55 -4.27 0.05
 
 # rectangles of a generated device, by layer, in um
 proc shapes {cell} {
@@ -774,6 +775,13 @@ foreach {net x orientation} $switches {
     place dbb_switch $x $switch_y $orientation
 }
 
+# bodies out to the well junctions, on the body capacitor's bottom plate riser
+foreach name {AP AN BP BN} {
+    set x [switch_x $name -4.52]
+    rect metal3 [expr {$x - 0.25}] [expr {$switch_y - 0.55}] [expr {$x + 0.25}] [expr {$switch_y + 0.05}]
+    pin BODY_$name metal3 [expr {$x - 0.25}] [expr {$switch_y - 0.55}] [expr {$x + 0.25}] [expr {$switch_y + 0.05}]
+}
+
 # deep n-well ties to VDD between the switches
 set ring_out 7.3
 set ring_in -5.85
@@ -832,7 +840,7 @@ foreach {name route_y} {AP 52.0 AN 50.0 BP 52.0 BN 50.0} {
 
 # feedthrough cancellation: a MIM capacitor from each held node's riser to the opposite input,
 # beside the riser and below the input rails, pair B the mirror image of pair A
-set cancel_w 3.1
+set cancel_w 2.95
 set cancel_y 54.6
 set cancel_cell [device sky130_fd_pr__cap_mim_m3_1 w $cancel_w l $cancel_w]
 load core -silent

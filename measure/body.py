@@ -3,56 +3,45 @@ import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, read_record, run, run_path, supply_voltage
+from measure.waveform import MeasureError, crossings, read_record, run, supply_voltage
 
-# switch: its input, its held node, its body; pair A holds while CLK is low, pair B while it is high
+# switch: its input, its held node, its body and its gate
 SWITCHES = {
-    "ap": ("v(inp)", "v(hap)", "v(xcore.xswitch_ap.body)"),
-    "an": ("v(inn)", "v(han)", "v(xcore.xswitch_an.body)"),
-    "bp": ("v(inp)", "v(hbp)", "v(xcore.xswitch_bp.body)"),
-    "bn": ("v(inn)", "v(hbn)", "v(xcore.xswitch_bn.body)"),
+    "ap": ("v(inp)", "v(hap)", "v(body_ap)", "v(xcore.pha)"),
+    "an": ("v(inn)", "v(han)", "v(body_an)", "v(xcore.pha)"),
+    "bp": ("v(inp)", "v(hbp)", "v(body_bp)", "v(xcore.phb)"),
+    "bn": ("v(inn)", "v(hbn)", "v(body_bn)", "v(xcore.phb)"),
 }
 LEAST = 4
 
 
-def body_column(path, name):
-    # the extracted core names the body net xswitch_ap_body, the schematic xswitch_ap.body
-    extracted = name.replace(".body)", "_body)")
-    try:
-        with open(run_path(path)) as handle:
-            header = handle.readline().lower().split()
-    except OSError:
-        return name
-    return extracted if extracted in header and name not in header else name
-
-
-def hold_windows(time, clock, level, start, pair):
-    # from the edge that opens the hold to the edge that ends it
-    opening = crossings(time, clock, level, "fall" if pair == "a" else "rise")
-    closing = crossings(time, clock, level, "rise" if pair == "a" else "fall")
+def hold_windows(time, gate, level, start, name):
+    """From each fall of the switch gate through level to its next rise, so that the lift's release and
+    the dummy's turn-off at the end of the hold fall inside."""
+    falls = crossings(time, gate, level, "fall")
+    rises = crossings(time, gate, level, "rise")
     windows = []
-    for edge in opening[opening >= start]:
-        following = closing[closing > edge]
+    for fall in falls[falls >= start]:
+        following = rises[rises > fall]
         if following.size:
-            windows.append((edge, following[0]))
+            windows.append((fall, following[0]))
     if len(windows) < LEAST:
-        raise MeasureError(f"{len(windows)} holds of pair {pair.upper()} after {start * 1e9:.0f} ns, "
+        raise MeasureError(f"{len(windows)} holds of switch {name.upper()} after {start * 1e9:.0f} ns, "
                            f"{LEAST} needed")
     return windows
 
 
 def measure(path, vdd, start=200e-9):
-    switches = {switch: (source, held, body_column(path, body)) for switch, (source, held, body) in SWITCHES.items()}
-    columns = {name for names in switches.values() for name in names} | {"v(clk)"}
+    columns = {name for names in SWITCHES.values() for name in names}
     record = read_record(path, sorted(columns))
     time = record.time
     level = vdd / 2
 
     toward_input, toward_held = [], []
-    for name, (source, held, body) in switches.items():
+    for name, (source, held, body, gate) in SWITCHES.items():
         inside = np.zeros(time.size, dtype=bool)
-        for opening, closing in hold_windows(time, record["v(clk)"], level, start, name[0]):
-            inside |= (time >= opening) & (time <= closing)
+        for fall, rise in hold_windows(time, record[gate], level, start, name):
+            inside |= (time >= fall) & (time <= rise)
         toward_input.append(np.max(record[body][inside] - record[source][inside]))
         toward_held.append(np.max(record[body][inside] - record[held][inside]))
 

@@ -1,13 +1,34 @@
+import re
 import subprocess
 from pathlib import Path
 
 from measure.waveform import MeasureError
+
+# bias reference, wire estimates and the upper levels, for every command bench's decks
+FIXTURE = Path(__file__).resolve().parent.parent / "benches" / "fixture.spice"
 
 
 def check_inputs(header, netlist):
     for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
         if not path or not Path(path).is_file():
             raise MeasureError(f"{name} does not name a file: {path!r}")
+
+
+def bench_deck(path, header, netlist):
+    """A plain bench deck with the run's models and cells, its own includes made absolute, so that it runs
+    in a command bench's folder."""
+    path = Path(path)
+    try:
+        title, _, body = path.read_text().partition("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read the deck {path}: {error.strerror}") from None
+
+    def absolute(match):
+        included = Path(match.group(2))
+        return match.group(1) + str(included if included.is_absolute() else (path.parent / included).resolve())
+
+    body = re.sub(r"^(\.include\s+)(\S+)", absolute, body, flags=re.MULTILINE | re.IGNORECASE)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
 def run_deck(folder, name, text, record=None):
