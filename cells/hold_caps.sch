@@ -10,8 +10,8 @@ C {iopin.sym} -400 -560 0 0 {name=p3 lab=HBP}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=HBN}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=LIFTA}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=LIFTB}
-T {four 10.5 um units per held node, about 1.1 pF, so that the array can be drawn common centroid} 0 -200 0 0 0.2 0.2 {}
-T {bottom plates on the pair's lift line: held at VSS while the pair tracks and samples, then raised by the lift driver} 0 -170 0 0 0.2 0.2 {}
+T {four 10.5 um units per held node, about 0.9 pF, so that the array can be drawn common centroid} 0 -200 0 0 0.2 0.2 {}
+T {bottom plates on lift lines} 0 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=HAP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=LIFTA}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {400 um lvt, about 4 ohm: the mux keeps running while clamped, and each select edge sends a current pulse of up to about 150 uA across the outputs} 60 -70 0 0 0.2 0.2 {}
-T {p side of the gate: the outputs sit near 0.4 V, where the n side does most of the work} 360 -70 0 0 0.2 0.2 {}
+T {400 um lvt, about 4 ohm, because the running mux drives up to about 150 uA across the outputs at each select edge} 60 -70 0 0 0.2 0.2 {}
+T {p side of the gate} 360 -70 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -200 -140 0 0 {name=p3 lab=CLAMP}

@@ -63,6 +63,7 @@ def main(argv):
     config = tomllib.load(open(argv[2] if len(argv) == 3 else "crossings/crossings.toml", "rb"))
     head = ["Corner", "Process", "VDD (V)", "Temp (C)", "R, C"] + [title for title, _, _ in COLUMNS]
     print(".. list-table::\n   :header-rows: 1\n")
+    # one row per corner
     rows = [head]
     for corner in config["corner"]:
         name = corner["name"]

@@ -1,11 +1,11 @@
 Crossings
 =========
 
-`make crossings` was run once on 2026-12-24 (starting 23:29 UTC, about 55 minutes with `JOBS=8`) on commit 5f5c0b4: the sfdr, switch, mux and edge_driver benches at the 18 corners of crossings/crossings.toml, which are sf and fs and the crossings of process, supply and temperature that the five locked corners leave out. Core is the extracted one, as in the sign-off runs, and every transient ran at `method=gear reltol=1e-4`, the switch bench at reltol=1e-5 from its own control block. The mux bench became a command bench with the review's repairs, and the runner read only the figures of plain decks, so its 18 mux runs printed FAILED although each had written its figures. The runner was mended to read a command bench's log as well, and `crossings/run mux` was run again on 2026-12-25 on 8c5fa9e, whose circuit is the same. The table below is written by crossings/table.py from what the two runs printed.
+`make crossings` was run once on 2026-12-24 (starting 23:29 UTC, about 55 minutes with `JOBS=8`) on commit 5f5c0b4: the sfdr, switch, mux and edge_driver benches at the 18 corners of crossings/crossings.toml, which are sf and fs and the crossings of process, supply and temperature that the five locked corners leave out. Core is the extracted one, as in the sign-off runs, and every transient ran at `method=gear reltol=1e-4`, the switch bench at reltol=1e-5 from its own control block. The mux bench had become a command bench, and the runner then read only the figures of plain decks, so its 18 mux runs printed FAILED although each had written its figures. The runner was mended to read a command bench's log as well, and `crossings/run mux` was run again on 2026-12-25 on 8c5fa9e, whose circuit is the same. The table below is written by crossings/table.py from what the two runs printed.
 
 Ten of the 18 crossings miss 60 dB of SFDR, and each time the image at fs/2 - fin sets it: all five sf corners (43.6 dB at sf, 1.62 V, -40 C), four of the fs corners and ss, 1.98 V, -40 C (58.6 dB). The edge driver bench gives the cause. Its sampling skew is -109 ps at sf, 1.62 V, -40 C, -74 ps at sf, 1.98 V, -40 C, +47 ps at fs, 1.62 V, -40 C and -18.6 ps at ss, 1.98 V, -40 C, against the 8 ps that the driver_skew row holds at the locked corners. The receiver is one CMOS inverter, and pair A's sampling edge leaves it on a rising output while pair B's leaves it on a falling one, so its threshold shift and the difference between its pull-up and pull-down at sf and fs go straight into the skew. The AC-coupled receiver of the design failures (Edge driver skew at sf and fs) held the driver bench within 7.2 ps over these crossings on the schematic, and it has not been drawn. The misses stand on the pending list.
 
-The mux bench's third harmonic misses the project's -72 dBc row at ff, -40 C (-71.2 dBc), ff, 1.62 V, -40 C (-70.9 dBc), sf, 85 C (-70.2 dBc), fs, -40 C (-71.9 dBc) and fs, 85 C (-69.4 dBc), where VBP also settles to 1.23 mV against 1 mV. In the whole circuit the third harmonic is -72.6 dBc and -77.0 dBc at the two ff crossings and -68.1 dBc at fs, 85 C, under the image each time. The switch bench's held third harmonic is -76.2 dBc or lower at every crossing. Its on-resistance ratio, whose row is set at ss, 85 C alone, reaches 1.64 at fs, -40 C and 1.61 at ss, -40 C with low resistors and capacitors. No phase overlap was found, the smallest gap is 0.57 ns, and the largest is 1.52 ns against the 0.3 ns of the driver_gap_max row, which is recorded as out of reach.
+The mux bench's third harmonic misses the project's -72 dBc row at ff, -40 C (-71.2 dBc), ff, 1.62 V, -40 C (-70.9 dBc), sf, 85 C (-70.2 dBc), fs, -40 C (-71.9 dBc) and fs, 85 C (-69.4 dBc), where VBP also settles to 1.23 mV against 1 mV. In the whole circuit the third harmonic is -72.6 dBc and -77.0 dBc at the two ff crossings and -68.1 dBc at fs, 85 C, under the image each time. The switch bench's held third harmonic is -76.2 dBc or lower at every crossing. Its on-resistance ratio, whose row is set at ss, 85 C alone, reaches 1.64 at fs, -40 C and 1.61 at ss, -40 C with low resistors and capacitors. No phase overlap was found. The smallest gap is 0.57 ns, and the largest is 1.52 ns against the 0.3 ns of the driver_gap_max row, which is recorded as out of reach.
 
 .. list-table::
    :header-rows: 1

@@ -1,16 +1,17 @@
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
+# design and platform
 export DESIGN_NAME = wake_ctrl
 export DESIGN_NICKNAME = wake_ctrl
 export PLATFORM = sky130hd
 
-# the same front end as the synthesis of the netlist that ngspice simulates
+# slang, as in synthesis
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/wake_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# repair at both corners that sign-off times
+# timing corners and margins
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -1,16 +1,15 @@
 current_design wake_ctrl
 
+# 20 MHz clock
 set period 50.0
 create_clock -name clk -period $period [get_ports CLK]
 
-# EN comes from the microcontroller's logic, and the outputs go to the analog
-# blocks and to the microcontroller. A fifth of the period is left outside the
-# macro on each side for that logic and its wiring.
+# a fifth of the period is left outside the macro on each side for the
+# microcontroller's logic and its wiring
 set outside [expr {$period * 0.2}]
 
-# EN is asynchronous to CLK and enters through a synchroniser. It is given a
-# budget anyway so that the release of the clears and the first stage stay
-# timed, with a minimum of 0 for the fastest source there could be.
+# EN is asynchronous and enters through a synchroniser, but it is still timed so
+# that the release of the clears and the first stage are checked
 set_input_delay -max $outside -clock clk [get_ports EN]
 set_input_delay -min 0 -clock clk [get_ports EN]
 set_output_delay -max $outside -clock clk [all_outputs]

@@ -9,7 +9,7 @@ results=$work/results/sky130hd/wake_ctrl/base
 logs=$work/logs/sky130hd/wake_ctrl/base
 mkdir -p "$work"
 
-# stock flow, run from the work folder so that no tool writes beside the flow's sources
+# the stock flow runs from the work folder, so that no tool writes beside the sources
 cd "$work"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     NUM_CORES="$threads" finish > "$work/make.log" 2>&1 || {
@@ -18,7 +18,7 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$w
     exit 1
 }
 
-# routed timing, one corner for each session
+# routed timing per corner
 for corner in slow fast; do
     case $corner in
         slow) lib=$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
@@ -32,5 +32,6 @@ for corner in slow fast; do
     }
 done
 
+# route and slack figures
 cd "$root"
 python3 -m measure.flow "$logs/5_2_route.log" "$work/sta_slow.log" "$work/sta_fast.log"

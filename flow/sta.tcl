@@ -6,6 +6,7 @@ read_sdc $::env(SDC)
 read_spef $::env(SPEF)
 set_propagated_clock [all_clocks]
 
+# on-chip variation
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 set sta_recovery_removal_checks_enabled 1
@@ -13,6 +14,7 @@ set sta_recovery_removal_checks_enabled 1
 # unconstrained endpoints and missing clocks
 check_setup -verbose
 
+# path reports and worst slacks
 report_checks -path_delay max -group_path_count 2 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 2 -format full_clock_expanded -digits 3
 

@@ -12,6 +12,7 @@ module reset_test;
 
     wake_ctrl controller (.CLK, .EN, .BIAS_EN, .DRIVE_EN, .CLAMP, .READY);
 
+    // result counts
     int unknowns = 0;
     int checks = 0;
     bit armed = 1'b0;
@@ -32,8 +33,7 @@ module reset_test;
         judge("READY", READY);
     endfunction
 
-    // every output 1 ps after it changes and every nanosecond, from 1 ps after EN first goes low, so that
-    // the values within one time step of zero-delay logic are not judged
+    // outputs are judged 1 ps late, so that values within one time step of the zero-delay flops are not counted
     initial begin
         wait (EN === 1'b0);
         #(SETTLE);
@@ -50,7 +50,7 @@ module reset_test;
         if (armed) check();
     end
 
-    // clock, known only while it runs
+    // clock, unknown when stopped
     initial begin
         wait (clock_running);
         forever begin
@@ -72,7 +72,7 @@ module reset_test;
     endtask
 
     initial begin
-        // EN low alone, the clock still unknown, then running
+        // EN low, clock unknown
         #(3.0);
         EN = 1'b0;
         #(40.0);
@@ -81,7 +81,7 @@ module reset_test;
         clock_running = 1'b1;
         #(60.0);
 
-        // wake past READY, then sleep with the clock unknown again
+        // wake, then unknown clock
         enable_for(500.0);
         #(30.0);
         clock_running = 1'b0;
@@ -89,7 +89,7 @@ module reset_test;
         clock_running = 1'b1;
         #(12.5);
 
-        // EN low in each half of the clock and near both edges
+        // EN low near both edges
         enable_for(180.0);
         #(24.99);
         enable_for(400.01);

@@ -2,11 +2,12 @@ module wake_bench;
     timeunit 1ns;
     timeprecision 1ps;
 
-    // rising CLK edges after EN on which each output must change
+    // expected edges after EN
     localparam int DRIVE_EDGE = 3;
     localparam int RELEASE_EDGE = 5;
     localparam int READY_EDGE = 7;
 
+    // timing and limits
     localparam real HALF_PERIOD = 25.0;
     localparam real PERIOD = 2 * HALF_PERIOD;
     localparam real FIRST_RISE = HALF_PERIOD;
@@ -17,7 +18,7 @@ module wake_bench;
     localparam int LONG_EDGES = 30;
     localparam real CHECK_DELAY = 0.001;
 
-    // EN edges within the clock period, in ns after a rising CLK edge, close to both edges at either end
+    // EN phases after rising CLK
     localparam int PHASES = 18;
     localparam real PHASE [PHASES] = '{
         0.01, 0.1, 1.0, 6.25, 12.5, 18.75, 24.0, 24.9, 24.99,
@@ -37,12 +38,13 @@ module wake_bench;
     wake_ctrl controller (.CLK, .EN, .BIAS_EN, .DRIVE_EN, .CLAMP, .READY);
     trackhold model (.CLK, .BIAS_EN, .DRIVE_EN, .CLAMP, .INP, .INN, .OUTP, .OUTN);
 
+    // result counts
     int failures = 0;
     int pulses = 0;
     int settle_checks = 0;
     real worst_margin = 1e9;
 
-    // clock, 20 MHz, rising at 25 ns and every 50 ns after
+    // 20 MHz clock
     initial begin
         #(FIRST_RISE);
         forever begin
@@ -88,7 +90,7 @@ module wake_bench;
             fail($sformatf("READY is %b, expected %b, %0d rising edges after EN (%s)", READY, ready, rises, cause));
     endfunction
 
-    // every comparison 1 ps after its event, once the flops and the counts above have settled
+    // compare 1 ps after each event, once the flops and the counts above have settled
     always @(posedge CLK) begin
         #(CHECK_DELAY);
         compare("rising CLK edge");
@@ -104,13 +106,13 @@ module wake_bench;
         compare(EN ? "EN rose" : "EN fell");
     end
 
-    // the driver may start only in the low half of the clock; EN low clears it at any time
+    // DRIVE_EN only with CLK low
     always @(DRIVE_EN) begin
         if (CLK !== 1'b0 && EN)
             fail($sformatf("DRIVE_EN changed to %b while CLK was high", DRIVE_EN));
     end
 
-    // output samples 0.5 ns before each CLK edge while EN is high
+    // output samples while enabled
     real sample_value [$];
     real sample_time [$];
     real ready_at = -1.0;
@@ -129,7 +131,7 @@ module wake_bench;
         end
     end
 
-    // READY against the settled output, judged when EN falls
+    // READY against settling
     task automatic judge_settling();
         real settled, error, margin;
         int first_after, settled_from;
@@ -180,9 +182,7 @@ module wake_bench;
         ready_at = -1.0;
     end
 
-    // one EN pulse, rising at a phase after a rising CLK edge and falling at a phase after the rising edge
-    // a given number of edges later; the low time before it is whole periods from the last fall, shortened
-    // to less than a period where the phases allow it
+    // one EN pulse
     real last_fall = 0.0;
 
     task automatic pulse(real rise_phase, int edges, real fall_phase, int gap, bit long);
@@ -208,11 +208,11 @@ module wake_bench;
     initial begin
         last_fall = FIRST_RISE + PERIOD;
 
-        // long pulses, each past READY and its settling
+        // long pulses
         for (int i = 0; i < PHASES; i++)
             pulse(PHASE[i], LONG_EDGES, PHASE[(5 * i + 3) % PHASES], GAP[i % GAPS], 1'b1);
 
-        // short pulses that end before READY, at READY and just after it
+        // short pulses
         for (int i = 0; i < PHASES; i++)
             for (int edges = 0; edges <= SHORT_EDGES; edges++)
                 pulse(PHASE[i], edges, PHASE[(7 * i + 3 * edges + 1) % PHASES], GAP[(i + edges) % GAPS], 1'b0);

@@ -13,8 +13,8 @@ def measure(path, vdd):
     held = {"a": record["v(hap)"] - record["v(han)"], "b": record["v(hbp)"] - record["v(hbn)"]}
     source = record["v(srcp)"] - record["v(srcn)"]
     fits = fit_pairs(record.time, record["v(clk)"], source, held, vdd, tone=TONE)
-    # the fitted offset is each pair's mean held value over one cycle of the tone, which is what
-    # the fs/2 bin of a spectrum of both pairs carries, even-order terms of the held signal included
+    # the fitted offset is each pair's mean held value over a cycle of the tone, even-order terms included,
+    # which is what the fs/2 bin of both pairs together carries
     return {
         "skew_ps": (fits["b"]["delay"] - fits["a"]["delay"]) * 1e12,
         "delay_a_ps": fits["a"]["delay"] * 1e12,

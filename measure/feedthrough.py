@@ -7,7 +7,7 @@ from measure.waveform import (MeasureError, check_ready, crossings, decibels, fi
                               read_record, run, supply_voltage, value_at)
 
 COLUMNS = ["v(xdut.hap)", "v(xdut.han)", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(clk)", "v(ready)"]
-# the mux pair that takes over at the hold kicks the held node for several ns
+# the window starts well after the hold, because the mux pair that takes over kicks the held node for several ns
 SETTLE = 20e-9
 TRACK_CHECK = 1e-9
 TRACK_LIMIT = 20.0
@@ -15,7 +15,7 @@ GAIN_SAMPLES = 12
 
 
 def path_gain(time, output, driven, clock, level, fin, first, read):
-    # pair A samples at each falling edge and is read just before the next rising one
+    # pair A instants and reads
     falls = crossings(time, clock, level, "fall")
     rises = crossings(time, clock, level, "rise")
     instants, reads = [], []
@@ -49,7 +49,6 @@ def measure(path, vdd, fin=19.0625e6, cycles=16, gain_from=400e-9, read=0.5e-9):
     hold = falls[-1]
     start = hold + SETTLE
     stop = start + cycles / fin
-    # a record that ends within a picosecond of the window is taken as whole
     if stop > time[-1] + 1e-12:
         raise MeasureError(
             f"the record ends {(time[-1] - start) * fin:.2f} cycles after the hold settles, {cycles} needed"
@@ -60,13 +59,13 @@ def measure(path, vdd, fin=19.0625e6, cycles=16, gain_from=400e-9, read=0.5e-9):
     output = record["v(outp)"] - record["v(outn)"]
     driven = record["v(inp)"] - record["v(inn)"]
 
-    # path gain while the clock runs
+    # path gain
     gain, first = path_gain(time, output, driven, clock, level, fin, gain_from, read)
     check_ready(time, record["v(ready)"], level, first, stop, "the first sample of the path gain")
     if not gain > 0:
         raise MeasureError(f"path gain {gain:.4g} is not positive")
 
-    # pair A tracked before the hold
+    # tracking before the hold
     before = [hold - TRACK_CHECK]
     tracked = abs(value_at(time, held, before)[0] - value_at(time, driven, before)[0]) * 1e3
     if tracked > TRACK_LIMIT:
@@ -74,6 +73,7 @@ def measure(path, vdd, fin=19.0625e6, cycles=16, gain_from=400e-9, read=0.5e-9):
             f"the held node is {tracked:.1f} mV from the input just before the hold, so pair A did not track"
         )
 
+    # feedthrough in hold
     held_amplitude = fit_waveform(time, held, fin, start, stop, drift=True)[0]
     output_amplitude = fit_waveform(time, output, fin, start, stop, drift=True)[0]
     input_amplitude = fit_waveform(time, driven, fin, start, stop, drift=True)[0]

@@ -37,6 +37,7 @@ def route_violations(path):
     if not any("DRT-0198" in line and "Complete detail routing" in line for line in lines):
         raise MeasureError(f"{path}: detail routing did not complete")
 
+    # last violation count
     counts = []
     for line in lines:
         if "Number of violations" in line:
@@ -50,12 +51,12 @@ def route_violations(path):
 
 
 def slacks(path):
-    # the worst setup and hold slack of one corner, each checked against its path report
     text = read_text(path)
     paths = {"max": [], "min": []}
     figures = {}
     path_type = None
 
+    # path reports and printed slacks
     for line in text.splitlines():
         if line.startswith(("Error", "Warning")):
             raise MeasureError(f"{path}: {line.strip()}")
@@ -86,6 +87,7 @@ def slacks(path):
                 raise MeasureError(f"{path}: unparsed slack line: {line.strip()}") from None
             figures[name] = value
 
+    # printed against reported
     for name, path_type in (("setup", "max"), ("hold", "min")):
         if not paths[path_type]:
             raise MeasureError(f"{path}: no {path_type} path report")

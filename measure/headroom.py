@@ -10,7 +10,7 @@ NODES = {"held": "v(xdut.h{})", "source": "v(xdut.xmux.s{})", "drain": "v(xdut.x
 COLUMNS = ["v(vdd)", "v(srcp)", "v(srcn)", "v(clk)", "v(ready)"] + [
     pattern.format(side) for sides in PAIRS.values() for side in sides for pattern in NODES.values()
 ]
-# the pair being read must have tracked a steady input through its last track and hold
+# read selection
 STEADY = 1e-3
 LEAST = 2
 
@@ -20,7 +20,7 @@ def measure(path, vdd, start=400e-9, read=0.5e-9):
     time = record.time
     level = vdd / 2
 
-    # reads before each edge, with the pair being read
+    # a read counts only if the input held still through the read pair's last track and hold
     edges = crossings(time, record["v(clk)"], level)
     edges = edges[edges - read >= start]
     if edges.size < 3:
@@ -45,6 +45,7 @@ def measure(path, vdd, start=400e-9, read=0.5e-9):
                 raise MeasureError(f"{count} reads of pair {pair.upper()} with input polarity {polarity:+d}, "
                                    f"{LEAST} needed")
 
+    # tail, common mode and margin
     supply = value_at(time, record["v(vdd)"], reads)
     tails, commons, margins = [], [], []
     for instant, pair, high in zip(reads, pairs, supply):

@@ -45,8 +45,7 @@ def execute(arguments, folder, log):
 
 
 def counted(output, marker, total, names=()):
-    """The count line TOTAL, which must equal the number of lines that start with marker, and the other
-    figures NAMES, each printed exactly once as 'name = number'."""
+    """The count line total and the figures in names, each printed once as 'name = number'."""
     values = {}
     marked = 0
     for line in output.splitlines():
@@ -109,7 +108,7 @@ def measure(folder, rtl=RTL, model=MODEL):
     bench_output, bench = logic_bench(folder, rtl, model)
     reset_output, reset = reset_test(folder, rtl)
 
-    # each failed check and unknown output, for the run's log
+    # failures to the log
     for line in (bench_output + reset_output).splitlines():
         if line.startswith(FAILURE) or line.startswith(UNKNOWN):
             print(line, file=sys.stderr)

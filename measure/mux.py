@@ -5,12 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spice import check_inputs, printed_values, run_deck
+from measure.spice import FIXTURE, check_inputs, printed_values, run_deck
 from measure.waveform import MeasureError, crossings, read_record, run, supply_voltage, value_at
 
 HELD = ["v(hap)", "v(han)", "v(hbp)", "v(hbn)", "v(clk)"]
-# the held common mode is read on the pair being read once the driver has run 140 ns,
-# and the mux is then driven there and 30 mV either side
+# the held common mode is read once the driver has run 140 ns, and the mux is driven there and 30 mV either side
 START = 200e-9
 READ = 0.5e-9
 SHIFTS = {"low": -0.03, "mid": 0.0, "high": 0.03}
@@ -21,15 +20,12 @@ BENCH = """\
 {title}
 .include {header}
 .include {netlist}
+.include {fixture}
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-* bias reference
-vbench bench 0 {{vdd}}
-iref mirror 0 10u
-xref1 mirror mirror bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref2 reference mirror bench bench sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreference reference bias_reference
 vibias reference ibias 0
 ven bias_en 0 {{vdd}}
 venb bias_enb 0 0
@@ -37,7 +33,7 @@ xbias ibias vbp vbpt bias_en bias_enb vdd vss bias
 """
 
 OPERATING = BENCH + """
-* clocked core at full scale near Nyquist, through its source impedances
+* clocked core near Nyquist
 vdrive_en drive_en 0 pwl(0 0 60n 0 60.2n {{vdd}})
 vclock clk_source 0 pulse(0 {{vdd}} 24.9n 200p 200p 24.8n 50n)
 rsource_clk clk_source clk 50
@@ -45,17 +41,15 @@ vsignal_p srcp 0 sin(0.4 0.15 19.0625meg)
 vsignal_n srcn 0 sin(0.4 -0.15 19.0625meg)
 rsource_p srcp inp 200
 rsource_n srcn inn 200
-xcore inp inn clk drive_en bias_en hap han hbp hbn sela selab selb selbb vbp vdd vss core
+xcore inp inn clk drive_en bias_en hap han hbp hbn sela selab selb selbb vbp vdd vss
++ body_ap body_an body_bp body_bn core
+xwells body_ap body_an body_bp body_bn vdd well_junctions
 xmux hap han hbp hbn outp outn sela selab selb selbb vbp vbpt vdd vss mux
 
-* wire estimates of the top level and the 0.5 pF load per output
-cwire_vbp vbp 0 30f
-cwire_sela sela 0 20f
-cwire_selab selab 0 20f
-cwire_selb selb 0 20f
-cwire_selbb selbb 0 20f
-cload_p outp 0 0.525p
-cload_n outn 0 0.525p
+* top-level wires and loads
+xwires vbp sela selab selb selbb outp outn 0 wire_estimates
+cload_p outp 0 0.5p
+cload_n outn 0 0.5p
 
 .control
 set num_threads=1
@@ -90,18 +84,14 @@ meas tran c3b{suffix} integ cos3b from=1400n to=2400n
 """
 
 MUX = BENCH + """
-* held inputs at the held common mode of the clocked core
-* A carries a 1 MHz full-scale sine from 300 ns to 1300 ns, B from 1400 ns to 2400 ns.
-* Both then hold 0.3 V differential of opposite sign while the selects toggle.
+* held inputs
 .param fin=1e6 amp=0.15 hcm={held_cm:.6f}
 bhap hap 0 v = hcm + (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
 bhan han 0 v = hcm - (time > 300n && time < 1300n ? amp*sin(2*pi*fin*(time - 300n)) : (time > 2400n ? amp : 0))
 bhbp hbp 0 v = hcm + (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
 bhbn hbn 0 v = hcm - (time > 1400n && time < 2400n ? amp*sin(2*pi*fin*(time - 1400n)) : (time > 2400n ? -amp : 0))
 
-* selects
-* A is selected to 1350 ns and B from then on. From 2500 ns the selects
-* toggle at 20 MHz, with A selected in the low clock half.
+* selects, toggling from 2500 ns
 vsela sela 0 pwl(0 {{vdd}} 1350n {{vdd}} 1350.1n 0 2500n 0 2500.1n {{vdd}} 2525n {{vdd}} 2525.1n 0 2550n 0 r=2500n)
 vselab selab 0 pwl(0 0 1350n 0 1350.1n {{vdd}} 2500n {{vdd}} 2500.1n 0 2525n 0 2525.1n {{vdd}} 2550n {{vdd}} r=2500n)
 vselb selb 0 pwl(0 0 1350n 0 1350.1n {{vdd}} 2500n {{vdd}} 2500.1n 0 2525n 0 2525.1n {{vdd}} 2550n {{vdd}} r=2500n)
@@ -118,7 +108,7 @@ save v(outp) v(outn) v(vbp) i(vdd) i(vibias)
 + @m.xmux.xmb5.msky130_fd_pr__nfet_01v8[id] @m.xmux.xmb6.msky130_fd_pr__nfet_01v8[id]
 tran 20p 2750n 0 0.5n
 
-* harmonics of each path over one input period
+* harmonics of each path
 """ + HARMONICS.format(suffix="") + """let cm = (v(outp) + v(outn))/2
 meas tran cm_a avg cm from=300n to=1300n
 meas tran cm_b avg cm from=1400n to=2400n
@@ -129,7 +119,7 @@ let hd3_b = 20*log10(sqrt(s3b^2 + c3b^2)/sqrt(s1b^2 + c1b^2))
 let hd3_dbc = max(hd3_a, hd3_b)
 let outcm_v = (cm_a + cm_b)/2
 
-* bias settling and the idle pair, 5.5 ns and 0.5 ns before the last four select edges
+* VBP settling and idle pair
 meas tran vbp_static_a find v(vbp) at=1345n
 meas tran vbp_static_b find v(vbp) at=2495n
 meas tran vbp_a1 find v(vbp) at=2669.5n
@@ -148,13 +138,13 @@ meas tran offp_a2 find @m.xmux.xma6.msky130_fd_pr__nfet_01v8[id] at=2749.5n
 meas tran offn_a2 find @m.xmux.xma5.msky130_fd_pr__nfet_01v8[id] at=2749.5n
 let off_na = 1e9*max(max(max(abs(offp_b1), abs(offn_b1)), max(abs(offp_a1), abs(offn_a1))), max(max(abs(offp_b2), abs(offn_b2)), max(abs(offp_a2), abs(offn_a2))))
 
-* supply and reference pin current over the last two select periods
+* supply and pin current
 meas tran ivdd avg i(vdd) from=2650n to=2750n
 meas tran ipin avg i(vibias) from=2650n to=2750n
 let idd_ua = 1e6*(ipin - ivdd)
 print gain_a gain_b hd3_a hd3_b hd3_dbc outcm_v vbp_error_mv off_na idd_ua
 
-* the same at 1.1 times full scale
+* 1.1 times full scale
 alterparam amp=0.165
 reset
 tran 20p 2400n 0 0.5n
@@ -183,7 +173,6 @@ def held_common_mode(path, vdd, start=START, read=READ):
 
 
 def combine(held_cm, runs):
-    """Figures at the held common mode, with the third harmonic the worst of the three levels."""
     middle = runs["mid"]
     figures = {name: middle[name] for name in ("gain_a", "gain_b")}
     figures["hd3_dbc"] = max(values["hd3_dbc"] for values in runs.values())
@@ -199,14 +188,14 @@ def measure(folder, header, netlist):
     check_inputs(header, netlist)
     folder = Path(folder)
     title = "* trackhold mux: held common mode of the clocked core"
-    run_deck(folder, "operating", OPERATING.format(title=title, header=header, netlist=netlist,
+    run_deck(folder, "operating", OPERATING.format(title=title, header=header, netlist=netlist, fixture=FIXTURE,
                                                    record="operating.dat"), record="operating.dat")
     held_cm = held_common_mode(str(folder / "operating.dat"), supply_voltage(None))
 
     runs = {}
     for name, shift in SHIFTS.items():
         title = f"* trackhold mux: ideal held inputs at {held_cm + shift:.4f} V"
-        deck = MUX.format(title=title, header=header, netlist=netlist, held_cm=held_cm + shift)
+        deck = MUX.format(title=title, header=header, netlist=netlist, fixture=FIXTURE, held_cm=held_cm + shift)
         runs[name] = printed_values(run_deck(folder, f"mux_{name}", deck), FIGURES)
     return combine(held_cm, runs)
 

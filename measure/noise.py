@@ -8,8 +8,8 @@ import numpy as np
 from measure.waveform import MeasureError, corner_number, read_record, read_values, run
 
 BOLTZMANN = 1.380649e-23
-# the integral of the mux spectrum must match ngspice's own total, and the hand figure of the poly
-# resistors must match ngspice's where the kit's models make them noisy, so that neither is counted twice
+# the mux spectrum must integrate to ngspice's own total, and the poly resistors by hand must match ngspice
+# where the kit's models make them noisy, to avoid counting either twice
 INTEGRAL_TOLERANCE = 0.02
 POLY_TOLERANCE = 0.05
 GROUPS = [
@@ -29,7 +29,7 @@ def temperature(value):
 
 
 def integrate(frequency, density):
-    # trapezoids in log frequency follow the power laws of a noise spectrum closely
+    # trapezoids in log frequency
     if frequency[0] <= 0:
         raise MeasureError("the noise sweep starts at zero frequency")
     power = density ** 2 * frequency
@@ -42,7 +42,7 @@ def spectrum(path, names=("onoise_spectrum",)):
 
 
 def device_totals(path):
-    # each device's total is the entry that no other entry extends by a suffix
+    # leaf entries only
     entries = {}
     for name, value in read_values(path).items():
         if name.startswith("onoise_total") and len(name) > len("onoise_total") + 1:
@@ -53,6 +53,7 @@ def device_totals(path):
 
 
 def measure(kelvin, prefix="noise"):
+    # path gains
     values = read_values(f"{prefix}_values.txt")
     for name in ("track_gain", "mux_gain"):
         if name not in values:
@@ -63,11 +64,11 @@ def measure(kelvin, prefix="noise"):
     if not mux_gain > 0:
         raise MeasureError(f"mux gain {mux_gain:.3g} is not positive")
 
-    # sampled noise of the hold capacitors, carried to the output by the mux
+    # sampled hold noise
     frequency, (density,) = spectrum(f"{prefix}_track.dat")
     hold = abs(mux_gain) * math.sqrt(integrate(frequency, density))
 
-    # mux devices, from ngspice's own share of each
+    # mux device shares
     frequency, (density,) = spectrum(f"{prefix}_mux.dat")
     mux_total = math.sqrt(integrate(frequency, density))
     devices = device_totals(f"{prefix}_mux_devices.txt")
@@ -87,7 +88,7 @@ def measure(kelvin, prefix="noise"):
         group = next((group for group, pattern in GROUPS if pattern.match(name)), "other")
         shares[group] += value ** 2
 
-    # poly resistors by hand: 4kT/R across each group through its transfer to the output
+    # poly resistors by hand
     hand = {}
     resistors = {name[2:]: value for name, value in values.items() if name.startswith("r_")}
     if not resistors:
@@ -106,7 +107,7 @@ def measure(kelvin, prefix="noise"):
         raise MeasureError(f"the poly resistors give {math.sqrt(poly_ngspice) * 1e6:.2f} uV in .noise and "
                            f"{math.sqrt(hand_total) * 1e6:.2f} uV by hand")
 
-    # every figure is an estimate: ngspice has no periodic noise analysis
+    # output and input totals
     output_power = hold ** 2 + ngspice_total ** 2 - poly_ngspice + hand_total
     output_noise = math.sqrt(output_power)
     figures = {

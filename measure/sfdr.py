@@ -19,8 +19,7 @@ def aliased_bin(frequency, rate, count):
 
 
 def tone_figures(samples, fin, rate):
-    """SFDR and the named spurs of a record of samples at rate, each relative to the carrier at fin,
-    and the carrier's bin."""
+    """SFDR and the named spurs in dBc, and the carrier's bin."""
     count = len(samples)
     spectrum = np.abs(np.fft.rfft(samples))
     carrier = int(round(fin * count / rate))
@@ -53,7 +52,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     time = record.time
     level = vdd / 2
 
-    # samples and the edges that open them
+    # sample reads
     edges, chosen, reads, opens, mean_spacing = sample_reads(time, record["v(clk)"], level, discard, keep, read)
     check_ready(time, record["v(ready)"], level, reads[0], reads[-1], "the first kept sample")
 
@@ -61,10 +60,10 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     source = record["v(srcp)"] - record["v(srcn)"]
     rate = 1 / mean_spacing
 
-    # spectrum
+    # output spectrum
     figures, carrier = tone_figures(output, fin, rate)
 
-    # held node of the pair being read: A while CLK is low, B while it is high
+    # held spectrum, read pair
     reading_b = value_at(time, record["v(clk)"], reads) > level
     if np.all(reading_b[1:] == reading_b[:-1]):
         raise MeasureError("the kept samples do not alternate between the pairs")
@@ -74,7 +73,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     if held_spectrum[carrier] == 0:
         raise MeasureError("the held samples hold no carrier")
 
-    # memory: each pair's sample against its held value and the output sample before it
+    # memory fit of each pair
     previous = value_at(time, record["v(outp)"] - record["v(outn)"], edges[chosen - 1] - read)
     held = np.where(reading_b, held_b, held_a)
     memory = {}

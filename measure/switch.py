@@ -26,7 +26,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     if np.any(rising[chosen][1:] == rising[chosen][:-1]):
         raise MeasureError("the kept clock edges do not alternate between rising and falling")
 
-    # pair A holds while CLK is low, so a rising edge ends its hold
+    # held values, read pair
     held_a = value_at(time, record["v(hap)"] - record["v(han)"], reads)
     held_b = value_at(time, record["v(hbp)"] - record["v(hbn)"], reads)
     common_a = value_at(time, (record["v(hap)"] + record["v(han)"]) / 2, reads)
@@ -37,7 +37,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     source = record["v(srcp)"] - record["v(srcn)"]
     input_common = fit_waveform(time, (record["v(srcp)"] + record["v(srcn)"]) / 2, fin, opens[0], reads[-1])[2]
 
-    # spectrum of the held samples
+    # held spectrum
     rate = 1 / mean_spacing
     spectrum = np.abs(np.fft.rfft(held))
     carrier = int(round(fin * keep / rate))
@@ -50,7 +50,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     def relative(index):
         return decibels(max(spectrum[index] / spectrum[carrier], 1e-12))
 
-    # gain, negative for a held node of the wrong sign
+    # signed gain
     amplitude_in, phase_in, _ = fit_waveform(time, source, fin, opens[0], reads[-1])
     amplitude_out, phase_out, _ = fit_tone(opens, held, fin)
     if amplitude_in == 0:
@@ -58,6 +58,7 @@ def measure(path, vdd, fin=19.0625e6, discard=16, keep=128, read=0.5e-9):
     lag = math.remainder(phase_out - phase_in, 2 * math.pi)
     sign = 1 if abs(lag) < math.pi / 2 else -1
 
+    # lift of each pair
     lift_a = np.mean(common[is_a]) - input_common
     lift_b = np.mean(common[~is_a]) - input_common
     return {

@@ -11,7 +11,7 @@ BAND = 1e-3
 FINAL_SAMPLES = 8
 OUTPUT_COMMON = 0.4
 
-# VBP is budgeted 150 ns to settle after EN, and the mux output follows it, so the clamp is judged from then on
+# the clamp is judged from the end of the 150 ns VBP settling budget, because the mux output follows VBP until then
 CLAMP_START = 150e-9
 
 
@@ -31,11 +31,12 @@ def settling(path, vdd, read=0.5e-9):
         raise MeasureError(f"{path}: {reads.size} clock edges after EN, {FINAL_SAMPLES} needed")
     samples = value_at(time, record["v(outp)"] - record["v(outn)"], reads)
 
-    # first sample from which all stay in the band
+    # first settled sample
     final = samples[-FINAL_SAMPLES:].mean()
     outside = np.flatnonzero(np.abs(samples - final) > BAND)
     settled = min(outside[-1] + 1, reads.size - 1) if outside.size else 0
 
+    # READY after EN
     readies = crossings(time, record["v(ready)"], level, "rise")
     readies = readies[readies > enable]
     if not readies.size:
@@ -55,6 +56,7 @@ def clamping(path, vdd, start=CLAMP_START):
     if not time[0] <= begin < time[-1]:
         raise MeasureError(f"{path}: the clamp window at {begin * 1e9:.3f} ns lies outside the record")
 
+    # clamp release
     clamp = record["v(xdut.clamp)"]
     if value_at(time, clamp, [begin])[0] < level:
         raise MeasureError(f"{path}: CLAMP is not high {start * 1e9:.1f} ns after EN")
@@ -64,7 +66,7 @@ def clamping(path, vdd, start=CLAMP_START):
         raise MeasureError(f"{path}: CLAMP never falls after EN")
     end = releases[0]
 
-    # window edges interpolated, every simulated point between them
+    # output over the window
     inside = (time > begin) & (time < end)
     points = np.concatenate(([begin], time[inside], [end]))
     outp = value_at(time, record["v(outp)"], points)

@@ -20,7 +20,7 @@ class Record:
 
 
 def run_path(path):
-    # relative names are taken in the run folder of signoff, where the deck wrote them
+    # relative to the run folder
     folder = os.environ.get("SIGNOFF_DIR")
     if folder and not os.path.isabs(path):
         path = os.path.join(folder, path)
@@ -35,6 +35,7 @@ def read_record(path, names, axis="time"):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
 
+    # header line
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = [name.lower() for name in lines[0].split()]
@@ -46,6 +47,7 @@ def read_record(path, names, axis="time"):
         if header.count(name.lower()) > 1:
             raise MeasureError(f"{path}: column {name} appears twice")
 
+    # data rows
     width = len(header)
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -59,6 +61,7 @@ def read_record(path, names, axis="time"):
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} data rows, an empty record")
 
+    # finite values, rising axis
     data = np.array(rows)
     bad = np.argwhere(~np.isfinite(data))
     if bad.size:
@@ -101,7 +104,6 @@ def read_values(path):
 
 
 def corner_number(value, variable, what, option):
-    # a figure given on the command line wins over the one that signoff sets for the corner
     if value is not None:
         return value
     text = os.environ.get(variable, "").strip()

@@ -1,5 +1,3 @@
-"""Writes the synthesised wake_ctrl as a SPICE subcircuit of the kit's standard cells."""
-
 import argparse
 import json
 import os
@@ -32,6 +30,7 @@ def net_names(module):
 def write(design, top, ports, supplies):
     module = design["modules"][top]
     names = net_names(module)
+    # subcircuit pins
     pins = []
     for port, entry in module["ports"].items():
         if len(entry["bits"]) != 1:
@@ -40,6 +39,7 @@ def write(design, top, ports, supplies):
             raise SystemExit(f"port {port} shares its net with {names[entry['bits'][0]]}; buffer it in synthesis")
         pins.append(port)
     lines = [f".subckt {top} {' '.join(pins + supplies)}"]
+    # cell instances
     for number, (name, cell) in enumerate(sorted(module["cells"].items()), 1):
         kind = cell["type"]
         if kind not in ports:

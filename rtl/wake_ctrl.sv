@@ -26,7 +26,7 @@ module wake_ctrl #(
         else sync <= {sync[0], EN};
     end
 
-    // rising edges since the synchroniser let go
+    // edge counter
     always_ff @(posedge CLK or negedge EN) begin
         if (!EN) count <= '0;
         else if (sync[1] && count != WIDTH'(READY_COUNT)) count <= count + 1'b1;

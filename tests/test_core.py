@@ -32,7 +32,7 @@ def test_gain_of_each_pair(tmp_path):
 
 
 def with_offsets(path, offsets):
-    # each pair's held nodes moved apart by its differential offset
+    # offsets on the held nodes
     lines = path.read_text().splitlines()
     names = lines[0].split()
     data = np.loadtxt(path, skiprows=1)

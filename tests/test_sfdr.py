@@ -42,7 +42,7 @@ def test_path_offset_at_half_the_sample_rate_counts(tmp_path):
     path = sfdr_record(tmp_path / "offset.txt", hd2=level(-75), hd3=level(-72), image=level(-70),
                        nyquist=level(-67))
 
-    # raw bins: an alternating offset fills the fs/2 bin twice as high as a tone of that amplitude
+    # an alternating offset fills the raw fs/2 bin twice as high as a tone of that amplitude
     assert sfdr.measure(str(path), VDD)["sfdr_db"] == pytest.approx(67 - 20 * math.log10(2), abs=0.1)
 
 

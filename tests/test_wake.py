@@ -15,7 +15,7 @@ SHORT_START = "20e-9"
 
 
 def clamped(path, release_at, common=COMMON, pulses=(), stays_high=True):
-    # CLAMP high until release_at; each pulse is (start, stop, differential) on the clamped output
+    # clamp window and pulses
     lines = path.read_text().splitlines()
     names = lines[0].split()
     data = np.loadtxt(path, skiprows=1)
