@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from measure.image import fit_pairs
+from measure.pairs import fit_pairs
 from measure.waveform import read_record, run, supply_voltage
 
 COLUMNS = ["v(hap)", "v(han)", "v(hbp)", "v(hbn)", "v(srcp)", "v(srcn)", "v(clk)"]

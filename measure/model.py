@@ -2,41 +2,29 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import image
-from measure.sfdr import tone_figures
-from measure.spice import check_inputs, printed_values, run_deck
+from measure import switch
+from measure.held import cubic_terms, held_terms, third_harmonic_dbc
+from measure.pairs import COLUMNS, READ, fit_pairs
+from measure.spice import FIXTURE, bench_deck, check_inputs, printed_values, run_deck
+from measure.verilated import (DISCARD, FIN, HOLD_F, KEEP, LONG_KEEP, PATH_TONE, SOURCE_OHM, VPP, compile_model,
+                               long_frequency, path_parameters, read_reads, record_figures, sample_instants,
+                               simulate)
 from measure.waveform import (MeasureError, check_ready, crossings, fit_tone, read_record, run, supply_voltage,
                               value_at)
 
-SOURCES = Path(__file__).resolve().parent.parent / "model"
-RATE = 40e6
-FIN = 19.0625e6
-VPP = 0.6
-DISCARD = 16
-KEEP = 128
-LONG_KEEP = 4096
-# a prime number of cycles in the long record, near 19.0625 MHz
-LONG_CYCLES = 1951
 INPUT_CM = 0.4
-SOURCE_OHM = 200.0
-HOLD_F = 1.1e-12
 # the two input levels of the ron bench's deck
 RON_LEVELS = (0.25, 0.55)
-# on-resistance at the input common mode under the model's defaults, for runs that set only the paths
-RON_OHM = 39.4
 CURVE_SPAN = 0.3
 
 # each pair's gain, instant and offset on the whole circuit at 18.75 MHz, whose 1.25 MHz alias makes
 # exactly one cycle in 16 samples of a pair; the reads start at 400 ns, when READY has risen at every
 # corner (trackhold architecture, section Benches)
-PATH_TONE = 18.75e6
 PATH_SAMPLES = 16
 PATH_SETTLE = 400e-9
 HELD = ["v(xdut.hap)", "v(xdut.han)", "v(xdut.hbp)", "v(xdut.hbn)"]
@@ -46,17 +34,19 @@ TOP = Path(__file__).resolve().parent.parent / "spice" / "trackhold.spice"
 # 0.25 V and at 0.55 V, clock held high
 RON_DECK = Path(__file__).resolve().parent.parent / "benches" / "ron.sp"
 
+# the switch bench's deck, with the run's models and cells included: held nodes of both pairs at full
+# scale and 19.0625 MHz, at reltol=1e-5 from its own control block
+SWITCH_DECK = Path(__file__).resolve().parent.parent / "benches" / "switch.sp"
+
 FEEDTHROUGH = """\
 * trackhold model: feedthrough onto pair A's held nodes, CLK stopped low after one pulse
 .include {header}
 .include {netlist}
+.include {fixture}
 
 vsupply vdd 0 {{vdd}}
-vbench_supply bench_supply 0 {{vdd}}
 venable enable 0 {{vdd}}
-ireference reference_gate 0 10u
-xreference_in reference_gate reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreference_out ibias reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreference ibias bias_reference
 
 * one clock pulse, then pair A holds while the input moves from 100 ns
 vclock clk_source 0 pwl(0 0 10n 0 10.2n {{vdd}} 35n {{vdd}} 35.2n 0)
@@ -66,16 +56,14 @@ vsignal_n srcn 0 sin(0.4 -0.15 {tone} 100n)
 rsource_p srcp inp 200
 rsource_n srcn inn 200
 
-xcore inp inn clk enable enable hap han hbp hbn sela selab selb selbb vbp vdd 0 core
+xcore inp inn clk enable enable hap han hbp hbn sela selab selb selbb vbp vdd 0
++ body_ap body_an body_bp body_bn core
+xwells body_ap body_an body_bp body_bn vdd well_junctions
 xbias ibias vbp vbpt enable 0 vdd 0 bias
 xmux hap han hbp hbn outp outn sela selab selb selbb vbp vbpt vdd 0 mux
-cwire_vbp vbp 0 30f
-cwire_sela sela 0 20f
-cwire_selab selab 0 20f
-cwire_selb selb 0 20f
-cwire_selbb selbb 0 20f
-cload_p outp 0 0.525p
-cload_n outn 0 0.525p
+xwires vbp sela selab selb selbb outp outn 0 wire_estimates
+cload_p outp 0 0.5p
+cload_n outn 0 0.5p
 
 .control
 set num_threads=1
@@ -93,13 +81,11 @@ CURVE = """\
 * trackhold model: DC transfer of each mux pair, held inputs at the held common mode
 .include {header}
 .include {netlist}
+.include {fixture}
 
 vsupply vdd 0 {{vdd}}
-vbench_supply bench_supply 0 {{vdd}}
 venable enable 0 {{vdd}}
-ireference reference_gate 0 10u
-xreference_in reference_gate reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreference_out ibias reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreference ibias bias_reference
 xbias ibias vbp vbpt enable 0 vdd 0 bias
 
 vdifference difference 0 0
@@ -133,12 +119,8 @@ wrdata curve_b.dat v(outp) v(outn)
 
 
 def on_resistance(folder, header, netlist, deck=RON_DECK):
-    try:
-        title, _, body = Path(deck).read_text().partition("\n")
-    except OSError as error:
-        raise MeasureError(f"cannot read the on-resistance deck {deck}: {error.strerror}") from None
-    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
-    printed = printed_values(run_deck(folder, "model_ron", text), ["ron_ohm_025", "ron_ohm_055"])
+    printed = printed_values(run_deck(folder, "model_ron", bench_deck(deck, header, netlist)),
+                             ["ron_ohm_025", "ron_ohm_055"])
     values = {"ron_low_ohm": printed["ron_ohm_025"], "ron_high_ohm": printed["ron_ohm_055"]}
     for name, value in values.items():
         if not 0 < value < 1e4:
@@ -150,7 +132,7 @@ def feedthrough(folder, header, netlist, tone=FIN):
     """Held differential node of pair A over the differential input, in phase with it."""
     start = 100e-9 + 2 / tone
     stop = start + 4 / tone
-    deck = FEEDTHROUGH.format(header=header, netlist=netlist, tone=tone, stop=f"{stop * 1e9:.1f}n",
+    deck = FEEDTHROUGH.format(header=header, netlist=netlist, fixture=FIXTURE, tone=tone, stop=f"{stop * 1e9:.1f}n",
                               record="model_feedthrough.dat")
     run_deck(folder, "model_feedthrough", deck, record="model_feedthrough.dat")
     return feedthrough_ratio(str(Path(folder) / "model_feedthrough.dat"), tone, start, stop)
@@ -185,7 +167,7 @@ def curve_fit(path, span=CURVE_SPAN):
 
 
 def transfer_curves(folder, header, netlist, vdd, held_cm):
-    deck = CURVE.format(header=header, netlist=netlist, held_cm=f"{held_cm:.6f}", span=CURVE_SPAN + 0.05,
+    deck = CURVE.format(header=header, netlist=netlist, fixture=FIXTURE, held_cm=f"{held_cm:.6f}", span=CURVE_SPAN + 0.05,
                         vdd_value=f"{vdd:.4f}")
     for name in ("curve_a.dat", "curve_b.dat"):
         if (Path(folder) / name).exists():
@@ -198,14 +180,11 @@ PATHS = """\
 * trackhold model: gain, offset and sampling instant of each pair on the whole circuit
 .include {header}
 .include {netlist}
+.include {fixture}
 .include {kit_cells}
-.include {top}
 
 vsupply vdd 0 {{vdd}}
-vbench_supply bench_supply 0 {{vdd}}
-ireference reference_gate 0 10u
-xreference_in reference_gate reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreference_out ibias reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreference ibias bias_reference
 
 vclock clk_source 0 pulse(0 {{vdd}} 24.9n 200p 200p 24.8n 50n)
 rsource_clk clk_source clk 50
@@ -224,6 +203,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* reltol=1e-5 here, as in the sfdr bench that the model is compared with: at reltol=1e-4 the whole circuit
+* is not converged (73.2 dB against 76.6 dB at tt, design failures, Transient tolerance)
+option reltol=1e-5
 save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(ready) {held}
 * steps of at most 200 ps, as in the sfdr bench
 tran 50p {stop} 0 200p
@@ -262,24 +244,23 @@ def paths(folder, header, netlist, vdd, tone=PATH_TONE, samples=PATH_SAMPLES, se
     mode, all read 0.5 ns before each edge."""
     cells = kit_cells(folder, netlist)
     stop = settle + (2 * samples + 2) * 25e-9
-    deck = PATHS.format(header=header, netlist=netlist, kit_cells=cells, top=TOP, tone=tone, stop=f"{stop * 1e9:.1f}n",
+    deck = PATHS.format(header=header, netlist=netlist, fixture=FIXTURE, kit_cells=cells, tone=tone, stop=f"{stop * 1e9:.1f}n",
                         held=" ".join(HELD), record="model_paths.dat")
     run_deck(folder, "model_paths", deck, record="model_paths.dat")
     return path_figures(str(Path(folder) / "model_paths.dat"), vdd, tone, samples, settle)
 
 
 def path_figures(path, vdd, tone, samples, settle):
-    record = read_record(path, image.COLUMNS + ["v(ready)"] + HELD)
+    record = read_record(path, COLUMNS + ["v(ready)"] + HELD)
     output = record["v(outp)"] - record["v(outn)"]
     source = record["v(srcp)"] - record["v(srcn)"]
-    fits = image.fit_pairs(record.time, record["v(clk)"], source, {"a": output, "b": output}, vdd, tone, samples,
-                           settle)
+    fits = fit_pairs(record.time, record["v(clk)"], source, {"a": output, "b": output}, vdd, tone, samples, settle)
     level = vdd / 2
     check_ready(record.time, record["v(ready)"], level, settle, record.time[-1], "the first read")
 
     # common modes at the reads, of the pair being read
     edges = crossings(record.time, record["v(clk)"], level)
-    reads = edges[edges >= settle] - image.READ
+    reads = edges[edges >= settle] - READ
     if reads.size < 4:
         raise MeasureError(f"{reads.size} reads after {settle * 1e9:.0f} ns")
     reading_b = value_at(record.time, record["v(clk)"], reads) > level
@@ -291,27 +272,32 @@ def path_figures(path, vdd, tone, samples, settle):
     return fits, held_cm, output_cm
 
 
-def tracking_response(ron_ohm, frequency):
-    """Magnitude and group delay of the tracking pole at frequency."""
-    tau = (SOURCE_OHM + ron_ohm) * HOLD_F
-    omega = 2 * math.pi * frequency
-    return 1 / math.hypot(1, omega * tau), math.atan(omega * tau) / omega
+def held_distortion(folder, header, netlist, vdd, deck=SWITCH_DECK):
+    """Third-order terms of the transistors' held nodes and their third harmonic, from the switch bench's deck."""
+    run_deck(folder, "model_switch", bench_deck(deck, header, netlist), record="switch.dat")
+    path = str(Path(folder).resolve() / "switch.dat")
+    return held_terms(path, vdd, FIN), switch.measure(path, vdd, FIN)["held_hd3_dbc"]
 
 
-def path_parameters(fits, ron_ohm, curves=None, frequency=PATH_TONE):
-    """Each pair's gain, instant and offset; gains and instants are taken back through the model's own
-    tracking pole and the fundamental's compression by the curve, so that the model's output matches
-    the measured path at the tone."""
-    magnitude, lag = tracking_response(ron_ohm, frequency)
-    amplitude = VPP / 2
-    parameters = {}
+def own_held_terms(folder, parameters, frequency=FIN, vpp=VPP):
+    """Third-order terms that the model's tracking puts on its own held node, read through a unit mux with
+    the held terms at zero, at the switch bench's tone and amplitude."""
+    unit = {**parameters, "held_cube_per_v2": 0.0, "held_lag_s_per_v2": 0.0}
     for pair in ("a", "b"):
-        cube = curves[pair]["cube"] if curves else 0.0
-        compression = 1 + 0.75 * cube * amplitude ** 2
-        parameters[f"delay_{pair}_s"] = fits[pair]["delay"] - lag
-        parameters[f"gain_{pair}"] = fits[pair]["gain"] / (magnitude * compression)
-        parameters[f"offset_{pair}_v"] = fits[pair]["offset"]
-    return parameters
+        unit.update({f"gain_{pair}": 1.0, f"offset_{pair}_v": 0.0, f"curve_square_{pair}_per_v": 0.0,
+                     f"curve_cube_{pair}_per_v2": 0.0})
+    binary = compile_model(folder, unit, "model_held_build")
+    path = simulate(binary, folder, "model_held", frequency, vpp, DISCARD + KEEP)
+    time, clock, output = read_reads(path, DISCARD, KEEP)
+    return cubic_terms(sample_instants(time), output, clock == 1, vpp / 2, 0.0, frequency)
+
+
+def held_parameters(transistors, own, frequency=FIN):
+    """The model's held terms: the transistors' less what the model's tracking already gives."""
+    return {
+        "held_cube_per_v2": transistors["cube"] - own["cube"],
+        "held_lag_s_per_v2": -(transistors["quadrature"] - own["quadrature"]) / (2 * math.pi * frequency),
+    }
 
 
 def model_parameters(fits, ron, feedthrough_ratio_value, curves, held_cm, output_cm, frequency=PATH_TONE):
@@ -336,91 +322,6 @@ def model_parameters(fits, ron, feedthrough_ratio_value, curves, held_cm, output
     return parameters
 
 
-def write_parameters(folder, parameters):
-    lines = [f"        .{name}({value:.12g}),\n" for name, value in parameters.items()]
-    (Path(folder) / "parameters.svh").write_text("// written by measure.model\n" + "".join(lines))
-
-
-def compile_model(folder, parameters):
-    """Verilate the model and its bench with these parameters into folder/model_build."""
-    if shutil.which("verilator") is None:
-        raise MeasureError("verilator is not on PATH")
-    build = Path(folder) / "model_build"
-    if build.exists():
-        shutil.rmtree(build)
-    build.mkdir(parents=True)
-    write_parameters(build, parameters)
-    command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-O3", "--top-module", "bench",
-               "-I" + str(build), "--Mdir", str(build / "obj"), "-o", "model",
-               str(SOURCES / "trackhold.sv"), str(SOURCES / "bench.sv")]
-    result = subprocess.run(command, cwd=build, capture_output=True, text=True)
-    (build / "verilator.log").write_text(result.stdout + result.stderr)
-    binary = build / "obj" / "model"
-    if result.returncode != 0 or not binary.is_file():
-        raise MeasureError(f"verilator failed ({result.returncode}), see {build / 'verilator.log'}")
-    return binary
-
-
-def simulate(binary, folder, name, frequency, vpp, reads):
-    record = Path(folder) / f"{name}.txt"
-    if record.exists():
-        record.unlink()
-    command = [str(binary), f"+frequency_hz={frequency:.12g}", f"+differential_vpp={vpp:.12g}", f"+reads={reads}",
-               f"+record={record}"]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not record.is_file():
-        raise MeasureError(f"the model failed on {name} ({result.returncode}), see {name}.log")
-    return str(record)
-
-
-def read_samples(path, discard, keep):
-    """The kept output samples of a model record, checked to alternate between the pairs at 40 MS/s."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != ["time", "clk", "out"]:
-        raise MeasureError(f"{path}: no header line 'time clk out'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            if len(fields) != 3:
-                raise ValueError
-            rows.append((float(fields[0]), int(fields[1]), float(fields[2])))
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot read {line!r}") from None
-    if len(rows) < discard + keep:
-        raise MeasureError(f"{path}: {len(rows)} samples, {discard + keep} needed")
-    table = np.array(rows[discard:discard + keep])
-    time, clock, output = table[:, 0], table[:, 1], table[:, 2]
-    if not np.all(np.isfinite(output)):
-        raise MeasureError(f"{path}: a sample is not finite")
-    if np.any(clock[1:] == clock[:-1]):
-        raise MeasureError(f"{path}: the samples do not alternate between the pairs")
-    spacing = np.diff(time)
-    if np.max(np.abs(spacing * RATE - 1)) > 1e-6:
-        raise MeasureError(f"{path}: samples are not spaced at {RATE / 1e6:g} MS/s")
-    return output
-
-
-def record_figures(path, frequency, discard, keep):
-    figures, _ = tone_figures(read_samples(path, discard, keep), frequency, RATE)
-    return figures
-
-
-def long_frequency(keep=LONG_KEEP, cycles=LONG_CYCLES):
-    return cycles * RATE / keep
-
-
-def short_record(folder, parameters):
-    """The sfdr bench's 128-sample record through the model."""
-    binary = compile_model(folder, parameters)
-    return record_figures(simulate(binary, folder, "model_sfdr", FIN, VPP, DISCARD + KEEP), FIN, DISCARD, KEEP)
-
-
 def run_model(folder, parameters):
     binary = compile_model(folder, parameters)
     short = simulate(binary, folder, "model_sfdr", FIN, VPP, DISCARD + KEEP)
@@ -442,6 +343,9 @@ def corner_parameters(folder, header, netlist, vdd):
     fits, held_cm, output_cm = paths(folder, header, netlist, vdd)
     curves = transfer_curves(folder, header, netlist, vdd, held_cm)
     parameters = model_parameters(fits, ron, ratio, curves, held_cm, output_cm)
+    transistors, held_hd3_dbc = held_distortion(folder, header, netlist, vdd)
+    own = own_held_terms(folder, parameters)
+    parameters.update(held_parameters(transistors, own))
     blocks = {
         "ron_low_ohm": ron["ron_low_ohm"],
         "ron_high_ohm": ron["ron_high_ohm"],
@@ -454,6 +358,10 @@ def corner_parameters(folder, header, netlist, vdd):
         "offset_b_mv": fits["b"]["offset"] * 1e3,
         "curve_cube_a_per_v2": curves["a"]["cube"],
         "curve_cube_b_per_v2": curves["b"]["cube"],
+        "held_cube_per_v2": parameters["held_cube_per_v2"],
+        "held_lag_ps_per_v2": parameters["held_lag_s_per_v2"] * 1e12,
+        "held_hd3_dbc": held_hd3_dbc,
+        "own_held_hd3_dbc": third_harmonic_dbc(own, VPP / 2),
     }
     return parameters, blocks
 

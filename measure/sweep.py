@@ -1,6 +1,6 @@
 import sys
 
-from measure import model
+from measure import model, verilated
 
 # prime numbers of cycles in 4096 samples at 40 MS/s, from 0.99 MHz to 19.05 MHz
 CYCLES = [101, 307, 503, 709, 1009, 1201, 1409, 1601, 1801, 1951]
@@ -10,20 +10,20 @@ AMPLITUDES = [0.06, 0.15, 0.3, 0.45, 0.6, 0.66]
 
 def sweep(folder, header, netlist, vdd, cycles=CYCLES, amplitudes=AMPLITUDES):
     parameters, _ = model.corner_parameters(folder, header, netlist, vdd)
-    binary = model.compile_model(folder, parameters)
+    binary = verilated.compile_model(folder, parameters)
     figures = {}
     for count in cycles:
-        frequency = model.long_frequency(cycles=count)
-        record = model.simulate(binary, folder, f"sweep_{count}", frequency, model.VPP,
-                                model.DISCARD + model.LONG_KEEP)
-        spectrum = model.record_figures(record, frequency, model.DISCARD, model.LONG_KEEP)
+        frequency = verilated.long_frequency(cycles=count)
+        record = verilated.simulate(binary, folder, f"sweep_{count}", frequency, verilated.VPP,
+                                    verilated.DISCARD + verilated.LONG_KEEP)
+        spectrum = verilated.record_figures(record, frequency, verilated.DISCARD, verilated.LONG_KEEP)
         figures[f"sfdr_{count}_cycles_db"] = spectrum["sfdr_db"]
-    frequency = model.long_frequency()
+    frequency = verilated.long_frequency()
     for amplitude in amplitudes:
         name = f"{amplitude * 1e3:.0f}mv"
-        record = model.simulate(binary, folder, f"sweep_{name}", frequency, amplitude,
-                                model.DISCARD + model.LONG_KEEP)
-        spectrum = model.record_figures(record, frequency, model.DISCARD, model.LONG_KEEP)
+        record = verilated.simulate(binary, folder, f"sweep_{name}", frequency, amplitude,
+                                    verilated.DISCARD + verilated.LONG_KEEP)
+        spectrum = verilated.record_figures(record, frequency, verilated.DISCARD, verilated.LONG_KEEP)
         figures[f"sfdr_{name}_db"] = spectrum["sfdr_db"]
     return figures
 

@@ -14,16 +14,22 @@ module trackhold #(
     parameter real hold_capacitance_f = 1.1e-12,
 
     // hold
-    parameter real feedthrough = 3.7e-5,
+    parameter real feedthrough = -1.64e-4,
     parameter real lift_v = 0.295,
-    parameter real delay_a_s = 0.4228e-9,
-    parameter real delay_b_s = 0.4254e-9,
+    parameter real delay_a_s = 0.4188e-9,
+    parameter real delay_b_s = 0.4209e-9,
+
+    // held node's own distortion from tracking, the mux kick and the lift: the held difference v reads as
+    // v + held_cube_per_v2 v^3 - held_lag_s_per_v2 v^2 dv/dt, with dv/dt taken as the pair closes; the
+    // second term is a sampling instant that moves with v^2, which carries most of the third harmonic
+    parameter real held_cube_per_v2 = 2.3e-5,
+    parameter real held_lag_s_per_v2 = 19.6e-12,
 
     // mux, each pair its own curve, gain and offset
-    parameter real gain_a = 0.3812,
-    parameter real gain_b = 0.3811,
-    parameter real offset_a_v = 0.18e-3,
-    parameter real offset_b_v = 0.18e-3,
+    parameter real gain_a = 0.3813,
+    parameter real gain_b = 0.3813,
+    parameter real offset_a_v = 0.175e-3,
+    parameter real offset_b_v = 0.176e-3,
     parameter real curve_square_a_per_v = 0.0,
     parameter real curve_square_b_per_v = 0.0,
     parameter real curve_cube_a_per_v2 = -0.0053,
@@ -48,6 +54,7 @@ module trackhold #(
     // capacitor node of each switch; tracking while the switch conducts, frozen after it opens
     real cap_ap, cap_an, cap_bp, cap_bn;
     real input_at_close_ap, input_at_close_an, input_at_close_bp, input_at_close_bn;
+    real slope_at_close_a, slope_at_close_b;
     logic tracking_a, tracking_b;
     logic lifted_a, lifted_b;
     real close_a_ps, close_b_ps;
@@ -69,8 +76,17 @@ module trackhold #(
         return vin_end - slope * tau + (v - vin_start + slope * tau) * $exp(-seconds / tau);
     endfunction
 
+    // dV/dt of a tracking node from the same equation
+    function automatic real tracking_slope(input real v, input real vin);
+        return (vin - v) / ((source_resistance_ohm + ron(vin)) * hold_capacitance_f);
+    endfunction
+
     function automatic real between(input real start, input real finish, input real fraction);
         return start + (finish - start) * fraction;
+    endfunction
+
+    function automatic real held(input real v, input real slope_v_per_s);
+        return v + held_cube_per_v2 * v * v * v - held_lag_s_per_v2 * v * v * slope_v_per_s;
     endfunction
 
     function automatic real curve(input real v, input real square_per_v, input real cube_per_v2);
@@ -86,6 +102,8 @@ module trackhold #(
         input_at_close_an = input_common_mode_v;
         input_at_close_bp = input_common_mode_v;
         input_at_close_bn = input_common_mode_v;
+        slope_at_close_a = 0.0;
+        slope_at_close_b = 0.0;
         tracking_a = 1'b0;
         tracking_b = 1'b0;
         lifted_a = 1'b0;
@@ -156,6 +174,8 @@ module trackhold #(
                 input_at_close_an = between(previous_n, INN, fraction);
                 cap_ap = track(cap_ap, previous_p, input_at_close_ap, fraction * seconds);
                 cap_an = track(cap_an, previous_n, input_at_close_an, fraction * seconds);
+                slope_at_close_a = tracking_slope(cap_ap, input_at_close_ap)
+                                   - tracking_slope(cap_an, input_at_close_an);
                 tracking_a = 1'b0;
                 lifted_a = 1'b1;
                 close_a_ps = NEVER;
@@ -171,6 +191,8 @@ module trackhold #(
                 input_at_close_bn = between(previous_n, INN, fraction);
                 cap_bp = track(cap_bp, previous_p, input_at_close_bp, fraction * seconds);
                 cap_bn = track(cap_bn, previous_n, input_at_close_bn, fraction * seconds);
+                slope_at_close_b = tracking_slope(cap_bp, input_at_close_bp)
+                                   - tracking_slope(cap_bn, input_at_close_bn);
                 tracking_b = 1'b0;
                 lifted_b = 1'b1;
                 close_b_ps = NEVER;
@@ -192,11 +214,13 @@ module trackhold #(
         if (read_b) begin
             held_p = cap_bp + feedthrough * (INP - input_at_close_bp) + (lifted_b ? lift_v : 0.0);
             held_n = cap_bn + feedthrough * (INN - input_at_close_bn) + (lifted_b ? lift_v : 0.0);
-            difference = gain_b * curve(held_p - held_n, curve_square_b_per_v, curve_cube_b_per_v2) + offset_b_v;
+            difference = held(held_p - held_n, slope_at_close_b);
+            difference = gain_b * curve(difference, curve_square_b_per_v, curve_cube_b_per_v2) + offset_b_v;
         end else begin
             held_p = cap_ap + feedthrough * (INP - input_at_close_ap) + (lifted_a ? lift_v : 0.0);
             held_n = cap_an + feedthrough * (INN - input_at_close_an) + (lifted_a ? lift_v : 0.0);
-            difference = gain_a * curve(held_p - held_n, curve_square_a_per_v, curve_cube_a_per_v2) + offset_a_v;
+            difference = held(held_p - held_n, slope_at_close_a);
+            difference = gain_a * curve(difference, curve_square_a_per_v, curve_cube_a_per_v2) + offset_a_v;
         end
 
         // output pole, the tails scaled by the bias, the clamp shorting the outputs at common mode

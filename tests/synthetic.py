@@ -326,3 +326,30 @@ def core_record(path, gains=(0.996, 0.996), delays=(0.45e-9, 0.45e-9), tone=17.5
     columns["v(srcp)"], columns["v(srcn)"] = differential(amplitude * np.sin(omega * time + phase))
     columns["v(clk)"] = np.interp(time, *clock)
     return write_record(path, time, columns)
+
+
+def held_record(path, cube=0.0, quadrature=0.0, gains=(0.99, 0.99), delays=(0.4e-9, 0.43e-9), offsets=(0.0, 0.0),
+                amplitude=0.3, phase=0.3, edge_count=150, vdd=VDD):
+    # switch bench's columns; each pair holds gain (x + cube x^3 + quadrature x^2 dx/dt / omega) + offset of
+    # the input x at its own instant, pair A from the falling edges (odd index)
+    omega = 2 * np.pi * FIN
+    edges = clock_edges(edge_count)
+    stop = edges[-1] + 10e-9
+    clock = clock_points(edges, vdd)
+    time = grid(stop, np.concatenate((clock[0], edges + 1e-9)))
+    source = amplitude * np.sin(omega * time + phase)
+    level = np.interp(time, *clock)
+    columns = {}
+    for pair, first, gain, delay, offset in zip("ab", (1, 0), gains, delays, offsets):
+        angle = omega * (edges[first::2] + delay) + phase
+        x = amplitude * np.sin(angle)
+        slope = amplitude * np.cos(angle)
+        samples = gain * (x + cube * x ** 3 + quadrature * x ** 2 * slope) + offset
+        held = np.interp(time, *held_points(edges[first::2] + 1e-9, samples))
+        low = level < vdd / 2
+        holding = (low if pair == "a" else ~low) & (time > edges[first] + 1e-9)
+        difference = np.where(holding, held, source)
+        columns[f"v(h{pair}p)"] = COMMON + 0.09 + difference / 2
+        columns[f"v(h{pair}n)"] = COMMON + 0.09 - difference / 2
+    srcp, srcn = differential(source)
+    return write_record(path, time, {**columns, "v(srcp)": srcp, "v(srcn)": srcn, "v(clk)": level})

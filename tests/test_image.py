@@ -123,6 +123,19 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch):
     assert result.stdout == ""
 
 
+def test_deck_at_the_tolerance_of_the_sfdr_bench():
+    assert image.DECK.index("option reltol=1e-5") < image.DECK.index("tran ")
+
+
+@pytest.mark.parametrize("module, other", [("measure.image", "measure.model"), ("measure.model", "measure.image")])
+def test_image_and_model_import_neither_the_other(module, other):
+    result = subprocess.run([sys.executable, "-c", f"import sys, {module}; print({other!r} in sys.modules)"],
+                            cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "False"
+
+
 def test_missing_header_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
