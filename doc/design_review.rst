@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, and the review of the drawn core added E1 to E11.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, the review of the drawn core added E1 to E11, and the review of the finished specification added F1 to F8 and G1 to G4. F1, G1, G2 and G3 concern the second edge driver and are not built yet; they stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -186,4 +186,45 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - At reltol=1e-4 the image bench's 20 seeds at ss_cold gave a random sampling skew sigma of 24 ps and a worst image of -51.4 dBc.
      - The image row holds with no margin
      - The sampling edge was followed stage by stage over the 20 seeds: the split carries 69 % of the variance and the receiver 15 %. Three sizings of the split for matching (doc/attempts/image-skew-1.rst to -3.rst) halved the sigma to about 13 ps but none held the mean skew within 8 ps at the five corners, so the drawn driver is unchanged. The image row held by 1.4 dB on the core of that search, and by 0.1 dB (-50.11 dBc at seed 19, 50.5 ps of skew) in the `.ci/run` of cde03c4, whose body capacitors and mux loads draw the seeds' mismatch anew (design failures, Random skew by stage).
-     - image bench, 20 seeds at ss_cold; doc/attempts/image-skew-*.rst
+     - image bench, 20 seeds at ss_cold; doc/attempts/image-skew-1.rst to -3.rst
+   * - F2
+     - reltol=1e-4 is not converged for the whole circuit: the sfdr deck at tt gave 73.2 dB at reltol=1e-4 and 76.6 dB at reltol=1e-5, and model_error_db compared two figures at reltol=1e-4.
+     - The sfdr rows and the model's agreement judged on unconverged figures
+     - The sfdr bench, the model's whole-circuit deck and the image deck set reltol=1e-5 in their own control blocks. reltol=1e-6 moves the sfdr bench at tt by 0.24 dB; the other whole-circuit benches move by less than a tenth of their margin and stay at reltol=1e-4.
+     - sfdr bench (sfdr_typical, sfdr, sfdr_stretch); convergence record at the five corners (design failures, Converged whole-circuit figures)
+   * - F3
+     - The model's agreement held by construction where the image sets the SFDR, and at ff_hot_1v62, where the third harmonic sets it, the model read 75.33 dB against 72.04 dB.
+     - The model's own prediction untested
+     - The model carries the held node's third-order terms, in phase and as a sampling instant that moves with the square of the input, fitted at each corner from the switch bench's deck, beside the mux curve. Its error is a goal of its own at each corner.
+     - model bench at the five corners (held_cube_per_v2, held_lag_ps_per_v2, held_hd3_dbc, own_held_hd3_dbc); goals model_error_ss_cold_db, model_error_ss_hot_db, model_error_ff_hot_db and model_error_ff_hot_1v62_db (3 dB at most) beside model_error_db at tt; test_model.py (known held terms recovered from a record and from the model's own held node)
+   * - F4
+     - At reltol=1e-5 the image bench's worst seed of cd9e196 read -49.9997 dBc, and the image deck has no wake-up controller on CLK, whose flops moved the pairs' gain difference by 0.04 % in the model's deck.
+     - The image row not met on the converged figure, and a load missing from its deck
+     - The image deck runs at reltol=1e-5. With the well junctions the netlist draws each seed anew, and the worst of the 20 seeds is -52.25 dBc. CLK's real load in the image deck is not built yet and stands on the pending list with the second edge driver.
+     - image bench, 20 seeds at ss_cold (image row); the three worst seeds at both tolerances (design failures, Converged whole-circuit figures)
+   * - F5
+     - The body bench's hold window ran from one clock edge to the next and missed the end of the hold, where the lift is released and the dummy turns off.
+     - A guard row that cannot see its failure
+     - The bench saves the switch gates and judges each body from its gate's fall to its next rise.
+     - body bench (body_forward at every corner); test_end_of_hold_after_the_clock_edge, test_before_the_gate_falls_is_left_out, test_missing_gate_fails
+   * - F6
+     - Magic extracts each well's junction to the deep n-well as a fixed 13 fF, against 33 fF to 49 fF from the kit's card for the drawn well, and the cancellation capacitors were sized on the 13 fF.
+     - Margins of body_forward and feedthrough not known
+     - The kit's junction took 68 % to 74 % of the feedthrough row's margin in scratch runs, so every bench carries it: core has body ports, a well_junction cell carries the card from each body to VDD, and the simulated extraction leaves Magic's fixed capacitance out. The cancellation capacitors went from 3.1 um to 2.95 um square.
+     - scratch runs of the body, feedthrough and switch decks at ff_hot and ss_cold with and without the junction (design failures, Well junction in every bench); every bench; test_well_caps.py
+   * - F7
+     - The datasheet's key SFDR figure was without mismatch, while the same run's seeds give an untrimmed fs/2 tone of -53.9 dBc to -21.1 dBc.
+     - Misleads a converter designer
+     - The key figure says "without mismatch" and its row gives the fs/2 tone over the 20 seeds.
+     - datasheet table, written by doc/datasheet.py from the run; test_datasheet.py
+   * - F8
+     - The README and the datasheet repeated each other and disagreed, the design failures repeated a paragraph and kept overturned entries unmarked, few comments were bare labels, and the bench mirror and the wire estimates were typed in several files.
+     - Slows every reader and every change
+     - README with the IP, its block diagram, one results table and its use; pins, timing and curves in the datasheet; overturned design failures say so in their first sentence; comments as labels; the mirror in benches/fixture.spice and the wire estimates in the top level, which every deck and command deck includes.
+     - reading; test_power.py (the power deck's blocks against the top level)
+   * - G4
+     - With the sfdr deck converged and the model's path deck at reltol=1e-4, the model's agreement would read 4.3 dB against the locked 3 dB.
+     - Breaks model_error_db as the plan words it
+     - The model's path deck runs at reltol=1e-5, as the sfdr deck does.
+     - model bench at tt against the sfdr bench at tt, both at reltol=1e-5 (model_error_db)
+

@@ -4,7 +4,7 @@ Design failures
 Each entry gives the failure met while designing, its cause and its fix.
 
 Well junction stalls the transient
-   The first switch schematic used the kit's diode_pw2nd_05v5 for the well junction and also carried the deep n-well to substrate junction (diode_ps2dn). Each transient stopped with a time step too small, and a lone junction on a floating node failed its operating point. The kit's junction cards divide a series resistance of 900e-12 by the area, so at areas in um^2 they put about 6e-12 ohm in series, which ngspice cannot solve. pw2nd is also the n-diffusion junction, not the well junction. The switch now carries the p-well to deep n-well junction as the kit's pw2dn card with that series resistance left out, typed into the schematic as the model pw_dnw_junction. The deep n-well to substrate junction sits between VDD and VSS, carries no signal, and was left out.
+   Superseded in part by Well junction in every bench, which carries the junction outside the drawn core in a cell of its own. The first switch schematic used the kit's diode_pw2nd_05v5 for the well junction and also carried the deep n-well to substrate junction (diode_ps2dn). Each transient stopped with a time step too small, and a lone junction on a floating node failed its operating point. The kit's junction cards divide a series resistance of 900e-12 by the area, so at areas in um^2 they put about 6e-12 ohm in series, which ngspice cannot solve. pw2nd is also the n-diffusion junction, not the well junction. The switch now carries the p-well to deep n-well junction as the kit's pw2dn card with that series resistance left out, typed into the schematic as the model pw_dnw_junction. The deep n-well to substrate junction sits between VDD and VSS, carries no signal, and was left out.
 
 Switch on-resistance at the slow corner
    A 16 um switch measured 131 ohm at 0.55 V input, ss, 85 C, 1.62 V, against the 100 ohm budget, because the lvt device's mobility at that corner is lower than the hand estimate. The switch was widened to 24 um (87 ohm) and its dummy to 12 um.
@@ -69,7 +69,7 @@ Random sampling skew
    Superseded by Random skew on the drawn driver and Random skew by stage, which give the figures of the drawn driver. Twenty mismatch seeds of the edge driver bench at ss, -40 C give a sampling skew of -31 ps to +32 ps, a sigma of about 17 ps against the 10 ps budget, and the image bench's worst seed was -50.55 dBc against the -50 dBc row. The edge driver's schematic, redrawn by hand with the same devices in another order, draws other mismatch values for the same seeds, and the worst seed became -50.89 dBc, with a skew sigma of 21 ps in the whole sampled path. Four times the width in the 12 delay-chain inverters did not help (sigma 21.6 ps) and moved the nominal skew by 60 ps, so the spread comes from elsewhere in the two paths. The row was met on the schematic, with less than 1 dB to spare.
 
 First cut of the drawn core
-   The local interconnect around the well ring's n-taps overlapped each contact by 0.07 um where the rule asks 0.08 um, 32 DRC errors in core; it is now as wide as the tap diffusion. The lift lines' extension into the lift driver's region first stopped short of the array's trunks, and LVS found two orphan nets of two bottom plates each. Magic extracts the p-well to deep n-well junction as 12.6 fF of wire capacitance per switch, not as a diode, and the drawn p-well is 89 um^2 against the 144 um^2 typed into the switch schematic, so LVS of the drawn switch runs against its netlist without that diode until the schematic is made to agree.
+   The local interconnect around the well ring's n-taps overlapped each contact by 0.07 um where the rule asks 0.08 um, 32 DRC errors in core; it is now as wide as the tap diffusion. The lift lines' extension into the lift driver's region first stopped short of the array's trunks, and LVS found two orphan nets of two bottom plates each. Magic extracts the p-well to deep n-well junction as 12.6 fF of wire capacitance per switch, not as a diode, and the drawn p-well is 89 um^2 against the 144 um^2 typed into the switch schematic, so LVS of the drawn switch runs against its netlist without that diode. Well junction in every bench settles it: the junction is simulated outside core and the extraction leaves the fixed capacitance out.
 
    Drawing the lift driver, a metal3 riser of a pfet and one of the nfet beside it overlapped in the routing channel and shorted TRACKA to FEEDA; DRC stayed clean because the shapes merged, and only the match found it, so MA6 and MB6 moved 0.7 um inward. R1 was first missing, leaving SREP open, because a generated cell saved under a folder path was renamed and its placement failed with a single line in Magic's log; the cell is now saved from inside the build folder under its own name. The generator puts no first-metal contacts on a transistor's guard ring unless viagt and viagb are set, so every transistor now sets them, and the pfet wells are tied to VDD in metal.
 
@@ -144,7 +144,7 @@ Output clamp against the running mux
    The larger clamp loads each output with its drain junctions and gate overlap. The sfdr bench at tt gave 67.3 dB (image -73.6 dBc, HD3 -82.0 dBc, gain 0.412), and the same `signoff sim` deck with the 4 um clamp put back, run in ngspice, gave 67.7 dB (image -73.8 dBc, HD3 -84.1 dBc, gain 0.415), so the clamp costs 0.4 dB of SFDR and 0.8 % of gain at tt. At ff, 85 C the same pair of decks, with the tt deck's corner lines changed to the ff models, low resistors and capacitors, 1.98 V and 85 C, gave 60.4 dB with the new clamp and 60.3 dB with the old one (gain 0.396 and 0.397), so the cost does not reach the corner where the sfdr row has the least margin. The power bench at tt gave 1.718 mW and the sleep bench at ff, 85 C 0.0072 uA.
 
 Transient tolerance
-   Every transient runs at method=gear reltol=1e-4, set once in [spice] of signoff/trackhold.toml, signoff/core.toml, crossings/crossings.toml and layout/draw.toml. The command benches (image, mux) take it from the header that signoff writes for them, which was read in the header.spice of an image run. The reason is given under Path gain difference in the whole circuit.
+   Superseded in part by Converged whole-circuit figures, which moved the sfdr bench, the model's whole-circuit deck and the image deck to reltol=1e-5. Every other transient runs at method=gear reltol=1e-4, set once in [spice] of signoff/trackhold.toml, signoff/core.toml, crossings/crossings.toml and layout/draw.toml. The command benches (image, mux) take it from the header that signoff writes for them, which was read in the header.spice of an image run. The reason is given under Path gain difference in the whole circuit.
 
    Convergence was checked through `signoff sim` with scratch copies of the configurations at the tighter tolerance, on the circuit of 4fc64c8 (2026-12-24). The sfdr bench gave 73.95 dB at tt at reltol=1e-4 and 74.23 dB at reltol=1e-5, and 69.39 dB and 68.40 dB at ff, 85 C, where the image sets it, so every bench stays at reltol=1e-4. The core bench at ff, 85 C, 1.62 V gave a skew of 1.6 ps, 1.0 ps and 0.6 ps at reltol=1e-4, 1e-5 and 1e-6.
 
@@ -185,3 +185,67 @@ Model path figures from the blocks alone
    The model takes each pair's path gain, sampling instant and offset from a deck of its own. With the core, mux and bias alone, driven like the image bench's deck, the pairs at tt differed in path gain by 0.069 % at 17.5 MHz (8 and 16 samples of each pair, reads from 100 ns and from 300 ns alike), 0.064 % at 18.75 MHz and 0.071 % at 19.0625 MHz (64 samples of each pair), and the output of that deck gave an image of -68.2 dBc in its own 128-sample spectrum. The model given those figures printed 68.3 dB, against the 73.0 dB of the sfdr bench, whose record gives a gain difference of 0.027 % to 0.030 % and a skew of 2.7 ps to 2.9 ps when each pair is fitted over its last 40 or 60 samples. The output clamp added to the block deck changed nothing (0.069 %). The whole circuit (spice/trackhold.spice with the sfdr bench's sources and loads) gave 0.035 % at 17.5 MHz, 0.029 % at 18.75 MHz and 0.018 % at 19.375 MHz, with a skew of 1.1 ps to 2.2 ps, each a scratch run by ngspice through measure.model's functions on the extracted core at tt (2026-12-25). The difference between the block deck and the whole circuit comes from the wake-up controller on CLK. The same block deck at 18.75 MHz with wake_ctrl added, on CLK and an EN of its own and driving nothing, gave 0.024 % (0.070 % without it, and 0.049 % with a 14 fF capacitor on CLK in its place; scratch runs by ngspice of measure.image's deck on the extracted core of the `.ci/run` of 69ef97a at tt, 2026-12-25). The eight flops' clock inputs load CLK behind its 50 ohm source. That deck took 105 s against 42 s without the controller, about what the whole circuit costs for the same reads, so the whole circuit stays. Differences at this level moved with the time points in earlier work (see Path gain difference in the whole circuit), so they are not trusted to better than a few hundredths of a percent.
 
    The model bench therefore measures the paths on the whole circuit at 18.75 MHz, where one alias cycle fits 16 samples of a pair, and takes on-resistance, feedthrough and the mux transfer curve from block decks. With it the model gives 73.9 dB at tt (`signoff sim signoff/trackhold.toml model -j 2`, 2026-12-25). Since then the reads start at 400 ns, when READY has risen at every corner, in place of 500 ns, and the deck steps at 200 ps at most, as the sfdr bench does (see Transient tolerance): the model gives 72.3 dB at tt against the sfdr bench's 73.2 dB at the same step, and the bench took 147 s in place of about 250 s (`signoff sim signoff/trackhold.toml model --corner tt -j 1` on a scratch copy of 8b0feac with the change, 2026-12-25). Reads of 8 samples of each pair at 17.5 MHz from 400 ns, a shorter deck, gave 76.7 dB, 3.7 dB from the sfdr bench, and were not taken. The image bench keeps the block deck for its 20 mismatch seeds, whose skews of up to 50 ps set its figure, so a block-level gain difference of 0.07 % moves its worst image by well under 0.1 dB.
+
+Converged whole-circuit figures
+   On the circuit of cd9e196 the sfdr deck gave 73.2 dB at tt at reltol=1e-4 and 76.6 dB at reltol=1e-5, so the sfdr rows and the model's agreement were judged on figures that the next tolerance moved by more than 1 dB. The sfdr bench, the model's whole-circuit deck and the image deck now set reltol=1e-5 in their own control blocks. Each figure below is from `signoff sim signoff/trackhold.toml BENCH --corner CORNER` on scratch clones of b3c0117 (extracted core with the well junctions), with the bench's tolerance edited and nothing else, 2026-12-25.
+
+   ============  ==============  ==============  ==============
+   sfdr (dB)     reltol=1e-4     reltol=1e-5     reltol=1e-6
+   ============  ==============  ==============  ==============
+   tt            74.08           76.54           76.78
+   ss_cold       69.60           71.79
+   ss_hot        67.34           67.52
+   ff_hot        68.65           68.41
+   ff_hot_1v62   72.02           72.90
+   ============  ==============  ==============  ==============
+
+   The image sets the SFDR at four corners and the output's third harmonic at ff_hot_1v62 (-72.02 dBc and -72.90 dBc). reltol=1e-6 moves tt by 0.24 dB, so reltol=1e-5 is converged there. At tt the other whole-circuit benches moved by less than a tenth of their margin: feedthrough -75.81 dB and -75.82 dB, power 1.7189 mW and 1.7192 mW, wake settle 273.5 ns and READY margin 75.70 ns at both, clamp 0.506 mV and 0.510 mV, tail headroom 0.4158 V and 0.4159 V, each at reltol=1e-4 and 1e-5. They stay at reltol=1e-4.
+
+   The image bench's three worst of its 20 seeds at ss_cold gave -51.97 dBc and -52.25 dBc (seed 16), -53.28 dBc and -52.70 dBc (seed 15) and -54.35 dBc and -53.85 dBc (seed 12) at reltol=1e-4 and 1e-5 (`signoff sim signoff/trackhold.toml image --corner ss_cold --samples 20` on c266b99 and on a scratch clone of it with the deck's tolerance line removed). The new netlist draws each seed's mismatch anew, and the worst seed of cd9e196 (seed 19, -49.9997 dBc at reltol=1e-5) is no longer the worst.
+
+Body bench's hold window
+   The body bench judged each floating body from one clock edge to the next. The hold lasts from the fall of the switch gate, about 0.8 ns after the edge, to its rise after the next edge, the driver delay and the non-overlap gap, and that last part holds the lift's release and the dummy's turn-off, where the held node drops by the lift while the body is held by its capacitors. The bench now saves the switch gates (PHA, PHB) and judges each body from its gate's fall through mid-supply to its next rise. On the circuit of cd9e196 the figure moved from 0.2585 V to 0.2626 V at ff_hot and from 0.098 V to 0.1363 V at ss_cold, where the part toward the held node (0.1363 V) now sets it (`signoff sim signoff/trackhold.toml body --corner CORNER`, 2026-12-25). With the well junctions in place it is 0.2689 V at ff_hot and 0.1402 V at ss_cold against 0.3 V.
+
+Well junction in every bench
+   Magic extracts each switch's p-well to deep n-well junction as a fixed 13.5 fF to VDD, while the kit's pw2dn card gives 48.6 fF at 0 V and 33.3 fF at 1.4 V for the drawn well of 89 um^2 and 39 um of perimeter. The body's capacitance to AC ground sets how much of the input the floating body carries to the held node in hold. Scratch reruns of the body, feedthrough and switch decks of cd9e196 at ff_hot and ss_cold, with the four extracted capacitances replaced by the pw2dn card without its series resistance, gave:
+
+   ================================  ======================  ======================
+   figure                            ff_hot, without, with   ss_cold, without, with
+   ================================  ======================  ======================
+   body_forward (V), max 0.3         0.2626, 0.2689          0.1363, 0.1402
+   feedthrough (dB), max -45         -85.14, -57.72          -69.92, -51.43
+   switch_held_hd3 (dBc), max -74    -88.80, -87.54          -76.38, -76.24
+   ================================  ======================  ======================
+
+   The feedthrough row lost 68 % of its margin at ff_hot and 74 % at ss_cold, so every bench now carries the junction. The kit's own pw2dn card stalls ngspice with a time step too small even in reverse bias, and signoff takes only kit devices, resistors and capacitors in a project's own extraction, so the junction cannot sit inside the extracted core. Core therefore has four ports, BODY_AP to BODY_BN, on the body capacitors' bottom-plate risers, and a leaf cell, well_junction, carries the card without its series resistance from each body to VDD in the top level and in every deck that instantiates core. The simulated extraction of core is Magic's with the four well capacitances left out (layout/well_caps.py), so nothing counts twice. LVS and DRC of core are unchanged.
+
+   The cancellation capacitors had been sized on the extracted 13.5 fF. With the junction their best size fell from 3.1 um to 2.95 um square. Reruns of the junction's feedthrough decks with the four capacitors edited in the netlist gave, in dB:
+
+   =====  ========  ========  ========  ========  ============
+   um     tt        ss_cold   ss_hot    ff_hot    ff_hot_1v62
+   =====  ========  ========  ========  ========  ============
+   2.5    -47.20    -48.32    -48.54              -45.61
+   2.8    -57.33    -61.59    -60.76              -52.57
+   2.9    -70.29    -68.49    -65.81    -61.26    -57.58
+   2.95   -71.80    -60.53    -59.79    -69.45    -62.01
+   3.0    -61.80    -56.40    -55.94    -73.90    -71.54
+   3.1    -54.21    -51.43    -51.18    -57.72    -61.51
+   =====  ========  ========  ========  ========  ============
+
+   The slow corners null near 2.87 um and the fast ones near 3.03 um, so 2.95 um, drawn, leaves the worst corner at about -60 dB. The drawn capacitor's own wires move the figures by a few dB (-75.8 dB at tt on b3c0117 against -71.8 dB in the rerun).
+
+Model's own distortion
+   The model took each pair's gain, instant and offset from the whole circuit and these set the image, so its agreement at image-limited corners held by construction. Where the third harmonic sets the SFDR (ff_hot_1v62) it read 75.33 dB against the transistors' 72.04 dB, since it left out the held node's third harmonic from tracking, the mux's turn-on kick and the lift. The model bench now runs the switch bench's deck at the corner and fits the held differential voltage against the input at each pair's sampling instant as gain (x + c x^3 + q x^2 dx/dt / omega). Almost all of the held node's third harmonic is in quadrature: q lies 11 dB (ff_hot) to 40 dB (tt) above c, so the held node behaves as a sampling instant that moves with the square of the input. An in-phase term alone of the same size would add to the mux curve's in-phase cube in amplitude and read the third harmonic 2.6 dB high at ff_hot_1v62. The model carries both terms (held_cube_per_v2 and held_lag_s_per_v2), and its own tracking distortion with both at zero is -115 dBc to -142 dBc, which is subtracted. With them the model gives, against the sfdr bench at reltol=1e-5 of Converged whole-circuit figures (`signoff sim signoff/trackhold.toml model --corner CORNER` on the working tree of c266b99, 2026-12-25):
+
+   ============  ===========  ============  ==========
+   corner        model (dB)   sfdr (dB)     difference
+   ============  ===========  ============  ==========
+   tt            77.23        76.54         0.69
+   ss_cold       71.95        71.79         0.16
+   ss_hot        67.73        67.52         0.21
+   ff_hot        67.99        68.41         -0.42
+   ff_hot_1v62   75.17        72.90         2.27
+   ============  ===========  ============  ==========
+
+   At ff_hot_1v62 the held term moved the model by only 0.16 dB. A copy of the switch deck that also saved the outputs, at ff_hot_1v62, gave the running mux an in-phase cube of -0.0081 against -0.0067 from its DC transfer curve and the held node together, so most of the remaining 2.27 dB is the mux's own third-order term in operation, which the DC curve does not see.
+
