@@ -77,7 +77,8 @@ layout-check: layout netlists build/netlists/core_drawn.spice
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# curves and results table of doc/datasheet.md from the last signoff run; RUN names that run
+# generated tables of doc/datasheet.md and README.md, and the datasheet's curves, from the last signoff run; RUN names that run
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet RUN="the run that made build/signoff/trackhold"' >&2; exit 2; }
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { echo 'make datasheet needs matplotlib' >&2; exit 2; }
 	$(PYTHON) doc/datasheet.py build/signoff/trackhold --run-name "$(RUN)"

@@ -2,6 +2,8 @@
 
 .include macro.spice
 
+xdut vdd 0 inp inn outp outn clk en ready ibias trackhold
+
 * 28 whole periods: READY, then 20 samples of pair A for the path gain; CLK stays low from 1400 ns
 vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n 28)
 venable en 0 pwl(0 0 19.9n 0 20.1n {vdd})

@@ -1,4 +1,4 @@
-* trackhold whole-circuit fixture: supply, bias reference, source and load impedances
+* trackhold whole-circuit fixture: supply, bias reference, source and load impedances around xdut
 
 .include fixture.spice
 
@@ -17,5 +17,3 @@ rsource_clk clk_source clk 50
 * 0.5 pF per output
 cload_p outp 0 0.5p
 cload_n outn 0 0.5p
-
-xdut vdd 0 inp inn outp outn clk en ready ibias trackhold

@@ -2,6 +2,8 @@
 
 .include macro.spice
 
+xdut vdd 0 inp inn outp outn clk en ready ibias trackhold
+
 vclock clk_source 0 pulse(0 {vdd} 24.9n 200p 200p 24.8n 50n)
 venable en 0 pwl(0 0 19.9n 0 20.1n {vdd})
 vsignal_p srcp 0 sin(0.4 0.15 19.0625meg)

@@ -2,6 +2,8 @@
 
 .include macro.spice
 
+xdut vdd 0 inp inn outp outn clk en ready ibias trackhold
+
 vclock clk_source 0 0
 venable en 0 0
 vsignal_p srcp 0 0.4

@@ -2,6 +2,8 @@
 
 .include macro.spice
 
+xdut vdd 0 inp inn outp outn clk en ready ibias trackhold
+
 * EN 5 ns before a rising CLK edge, then 1 ns after one
 .param enable_at=20n
 

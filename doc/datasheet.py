@@ -1,15 +1,10 @@
-"""Draws the datasheet's curves and writes its table of results from one `signoff run` of
-signoff/trackhold.toml.
-
-usage: python3 doc/datasheet.py [RUN_FOLDER] [--commit COMMIT] [--date DATE]
-
-RUN_FOLDER is the run's folder, build/signoff/trackhold unless given; the curves against input
-frequency and input level come from what `make sweeps` wrote in build/sweeps. The curves go to
-doc/datasheet/, and the table replaces the lines between the two table markers of doc/datasheet.md.
-"""
+"""Tables and curves of doc/datasheet.md and the results table of README.md, from one `signoff run` of
+signoff/trackhold.toml and the Model sweeps record."""
 import argparse
 import csv
 import json
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,23 +15,134 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.spice import printed_values  # noqa: E402
-from measure.sweep import CYCLES  # noqa: E402
-from measure.waveform import MeasureError, read_record, sample_reads, value_at  # noqa: E402
+from measure.waveform import MeasureError, crossings, read_record, sample_reads, value_at  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_1v62"]
-LEVELS_MV = [100, 200, 300, 400, 500, 600, 700]
-RATE = 40e6
-LONG_KEEP = 4096
-BEGIN = "<!-- table begin: written by doc/datasheet.py -->"
-END = "<!-- table end -->"
+GENERATOR = "doc/datasheet.py"
+SEEDS_CORNER = "ss_cold"
+READ = 0.5e-9
+MODEL_TOLERANCE_DB = 3
+TIMING_HALF_PERIODS = 4
 
-# where each bench's figure comes from
-SOURCES = {
-    "model": "model",
-    "logic": "RTL",
-    "flow": "routed",
-}
-TRANSISTORS = "extracted core"
+# benches whose figures come from something other than transistors
+SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
+# the image bench measures each seed's pairs on the transistors and takes the spectrum from the model
+THROUGH_MODEL = {"image"}
+# benches that run once and at no corner, whatever the row's corner says
+NO_CORNERS = {"logic", "flow"}
+GROUPS = [("Circuit", None), ("Model", {"model"}), ("Logic and flow", {"logic", "flow"})]
+
+STATUS = {"pass": "met", "fail": "missed", "error": "not measured"}
+BLOCKS = [("core", "switches, hold capacitors, lift driver, edge driver"), ("mux", "mux and its tails"),
+          ("bias", "bias mirror"), ("controller", "wake_ctrl and its three inverters"),
+          ("rest", "output clamp, well junctions")]
+NOISE = [("tails_uv", "mux tail sources"), ("loads_uv", "load resistors"), ("degeneration_uv", "degeneration resistors"),
+         ("hold_uv", "hold capacitors, kT/C"), ("mux_pair_uv", "mux input pairs"), ("switches_uv", "switches")]
+CHARGE = [("sampling_cap_ff", "fF", "sampling capacitance, drawn by each pair as it starts to track"),
+          ("static_cap_ff", "fF", "static capacitance"),
+          ("input_cap_ff", "fF", "total for a slow input, both pairs and the static part"),
+          ("cm_kick_mid_fc", "fC", "common-mode kick at each sampling instant, mid-scale"),
+          ("cm_kick_full_fc", "fC", "common-mode kick at each sampling instant, 0.3 V differential"),
+          ("dm_kick_full_fc", "fC", "differential kick, 0.3 V differential, in the input's sense"),
+          ("net_charge_fc", "fC", "net charge of a half period, DC input")]
+SEEDS = [("offset_a_mv", "mV", "output offset, pair A"), ("offset_b_mv", "mV", "output offset, pair B"),
+         ("offset_difference_mv", "mV", "offset difference, B less A"), ("fs2_dbc", "dBc", "tone at fs/2"),
+         ("image_dbc", "dBc", "image at fs/2 - fin"), ("skew_ps", "ps", "sampling skew, B less A"),
+         ("gain_mismatch_pct", "%", "path gain difference, A less B")]
+
+
+def significant(value, digits=3):
+    """Three significant figures, with an exponent only below 1e-4."""
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    if abs(value) < 1e-4:
+        return f"{value:.{digits - 1}e}"
+    places = digits - 1 - math.floor(math.log10(abs(value)))
+    rounded = round(value, places)
+    if rounded != 0 and math.floor(math.log10(abs(rounded))) != math.floor(math.log10(abs(value))):
+        places -= 1
+        rounded = round(value, places)
+    return f"{rounded:.{max(places, 0)}f}"
+
+
+def spread(values, unit=""):
+    low, high = min(values), max(values)
+    text = significant(low) if significant(low) == significant(high) else f"{significant(low)} to {significant(high)}"
+    return f"{text} {unit}".strip()
+
+
+# run folder
+class Run:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        try:
+            self.report = json.load(open(self.folder / "report.json"))
+        except OSError as error:
+            raise MeasureError(f"cannot read {self.folder / 'report.json'}: {error.strerror}") from None
+        except json.JSONDecodeError as error:
+            raise MeasureError(f"{self.folder / 'report.json'} is not JSON: {error}") from None
+        if self.report.get("name") != "trackhold":
+            raise MeasureError(f"{self.folder} is not a run of signoff/trackhold.toml")
+        self.values = read_values(self.folder)
+
+    def value(self, row, where):
+        try:
+            return self.values[row][where]
+        except KeyError:
+            raise MeasureError(f"the run has no {row} at {where}") from None
+
+    def corners(self, row):
+        return {corner: self.value(row, corner) for corner in CORNERS}
+
+    def samples(self, row, corner=SEEDS_CORNER):
+        found = {where: value for where, value in self.values.get(row, {}).items()
+                 if where.startswith(corner + " sample")}
+        if not found:
+            raise MeasureError(f"the run has no samples of {row} at {corner}")
+        return found
+
+    def bench_folder(self, bench, where):
+        return self.folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
+
+    def printed(self, bench, where, names):
+        """What a bench's post script or command printed at one corner or sample."""
+        folder = self.bench_folder(bench, where)
+        for log in ("post.log", "command.log"):
+            if (folder / log).is_file():
+                return printed_values((folder / log).read_text(), names)
+        raise MeasureError(f"{folder} has neither post.log nor command.log")
+
+    def status(self, name, stretch):
+        # signoff prints a stretch row and judges it not
+        if stretch:
+            return "printed"
+        for item in self.report.get("checks", {}).get("spec", {}).get("items", []):
+            if item.get("name") == name:
+                return STATUS.get(item.get("status"), item.get("status", ""))
+        raise MeasureError(f"the run's report judges no row {name}")
+
+    def goal(self, name):
+        figures = self.report.get("figures", {})
+        if name not in figures:
+            raise MeasureError(f"the run's report has no goal figure {name}")
+        return figures[name]
+
+    def goal_status(self, name):
+        # a goal with both bounds is judged as NAME/min and NAME/max
+        found = [item.get("status") for item in self.report.get("checks", {}).get("goals", {}).get("items", [])
+                 if item.get("name") == name or item.get("name", "").startswith(name + "/")]
+        if not found:
+            raise MeasureError(f"the run's report judges no goal {name}")
+        worst = next((status for status in ("error", "fail") if status in found), found[0])
+        return STATUS.get(worst, worst)
+
+    def netlist(self, bench):
+        """extracted when the bench simulated the drawn core as extracted, otherwise schematic."""
+        folders = sorted((self.folder / "spec" / bench).glob("*/cells.spice"))
+        if not folders:
+            raise MeasureError(f"the run has no cells.spice of bench {bench}")
+        text = folders[0].read_text()
+        return "extracted" if re.search(r"(?m)^\* \w+, extracted", text) else "schematic"
 
 
 def read_values(folder):
@@ -51,82 +157,279 @@ def read_values(folder):
     for row in rows:
         try:
             values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
-        except ValueError:
+        except (TypeError, ValueError):
             raise MeasureError(f"{path}: {row['row']} at {row['where']} is not a number: {row['value']!r}") from None
     return values
 
 
-def read_rows(configuration):
-    """Every [[spec]] row of the configuration and of the file that it includes, in order."""
+def read_configuration(configuration):
+    """Every [[spec]] row and [[goal]] of the configuration and of the file that it includes, in order, the
+    included rows marked as the specification's."""
     data = tomllib.load(open(configuration, "rb"))
-    rows = []
+    rows, goals = [], []
     if "include" in data:
-        rows += tomllib.load(open(ROOT / data["include"], "rb")).get("spec", [])
-    return rows + data.get("spec", [])
+        included = tomllib.load(open(ROOT / data["include"], "rb"))
+        rows += [dict(row, locked=True) for row in included.get("spec", [])]
+        goals += [dict(goal, locked=True) for goal in included.get("goal", [])]
+    return rows + data.get("spec", []), goals + data.get("goal", [])
 
 
-def limit_text(row):
+def limit_text(row, unit=""):
     low, high = row.get("min"), row.get("max")
+    unit = f" {unit}" if unit else ""
     if low is not None and high is not None:
-        text = f"{low:g} to {high:g}"
+        text = f"{low:g} to {high:g}{unit}"
     elif low is not None:
-        text = f"{low:g} min"
+        text = f"{low:g}{unit} min"
     elif high is not None:
-        text = f"{high:g} max"
+        text = f"{high:g}{unit} max"
     else:
         text = "none"
     return text + (", stretch" if row.get("stretch") else "")
 
 
-def meets(row, value):
-    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+def goal_corner(goal):
+    """The corner that a goal's name gives, tt where it names none."""
+    for corner in sorted(CORNERS, key=len, reverse=True):
+        if f"_{corner}_" in goal["figure"]:
+            return corner
+    return "tt"
 
 
-def table(rows, values, run):
-    lines = ["| row | unit | limit | " + " | ".join(CORNERS) + " | from | status |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
-    for row in rows:
-        name = row["name"]
-        bench = row["figure"].split(".")[0]
-        found = values.get(name, {})
-        cells = []
-        for corner in CORNERS:
-            if corner in found:
-                cells.append(f"{found[corner]:.4g}")
-            elif row.get("samples") and corner in row.get("corners", CORNERS):
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+def source(run, row):
+    bench = bench_of(row)
+    if bench in THROUGH_MODEL:
+        return f"{run.netlist(bench)}, through the model"
+    return SOURCES.get(bench) or run.netlist(bench)
+
+
+def worst_sample(row, values):
+    return max(values) if row.get("max") is not None else min(values)
+
+
+def row_status(run, row):
+    status = run.status(row["name"], row.get("stretch") or (row.get("min") is None and row.get("max") is None))
+    if status == "missed" and row.get("out_of_reach"):
+        status += ", out of reach after three attempts"
+    return status
+
+
+# tables
+def results_tables(run, rows, goals):
+    header = ["| row | unit | limit | " + " | ".join(CORNERS) + " | from | status |",
+              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    parts = []
+    for title, benches in GROUPS:
+        chosen = [row for row in rows if (bench_of(row) in benches if benches else bench_of(row) not in SOURCES)]
+        lines = []
+        for row in chosen:
+            found = run.values.get(row["name"], {})
+            cells = []
+            for corner in CORNERS:
                 samples = [value for where, value in found.items() if where.startswith(corner + " sample")]
-                if samples:
-                    worst = max(samples) if row.get("max") is not None else min(samples)
-                    cells.append(f"{worst:.4g} (worst of {len(samples)})")
+                if corner in found:
+                    cells.append(significant(found[corner]))
+                elif samples:
+                    cells.append(f"{significant(worst_sample(row, samples))} (worst of {len(samples)})")
                 else:
                     cells.append("")
-            else:
-                cells.append("")
-        measured = [value for value in found.values()]
-        if not measured:
-            status = "not measured"
-        elif row.get("stretch") or (row.get("min") is None and row.get("max") is None):
-            status = "printed"
-        elif all(meets(row, value) for value in measured):
-            status = "met"
+            status = row_status(run, row) if found else "not measured"
+            lines.append(f"| {row['name']} | {row.get('unit', '')} | {limit_text(row)} | " + " | ".join(cells)
+                         + f" | {source(run, row) if found else ''} | {status} |")
+        if title == "Model":
+            for goal in goals:
+                value = run.goal(goal["figure"])
+                cells = [significant(value) if corner == goal_corner(goal) else "" for corner in CORNERS]
+                lines.append(f"| {goal['figure']} | dB | {limit_text(goal)} | " + " | ".join(cells)
+                             + f" | model against {run.netlist('sfdr')} | {run.goal_status(goal['figure'])} |")
+        if lines:
+            parts.append(f"{title}:\n\n" + "\n".join(header + lines))
+    return "\n\n".join(parts)
+
+
+def summary_table(run, rows, goals):
+    """The specification's rows, worst corner or seed of each."""
+    lines = ["| row | limit | result | from | status |", "|---|---|---|---|---|"]
+    for row in rows:
+        if not row.get("locked"):
+            continue
+        found = run.values.get(row["name"], {})
+        if not found:
+            lines.append(f"| {row['name']} | {limit_text(row, row.get('unit', ''))} | | | not measured |")
+            continue
+        samples = {where: value for where, value in found.items() if " sample " in where}
+        unit = row.get("unit", "")
+        if samples:
+            worst = worst_sample(row, samples.values())
+            result = f"{significant(worst)} {unit} (worst of {len(samples)} seeds, {next(iter(samples)).split()[0]})"
+        elif len(found) == 1:
+            where, value = next(iter(found.items()))
+            result = f"{significant(value)} {unit}".strip()
+            if bench_of(row) not in NO_CORNERS:
+                result += f" ({where})"
         else:
-            status = "missed" + (", out of reach after three attempts" if row.get("out_of_reach") else "")
-        lines.append(f"| {name} | {row.get('unit', '')} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {SOURCES.get(bench, TRANSISTORS)} | {status} |")
+            result = f"{spread(found.values(), unit)} over {len(found)} corners"
+        lines.append(f"| {row['name']} | {limit_text(row, unit)} | {result.strip()} | {source(run, row)} | "
+                     f"{row_status(run, row)} |")
+    for goal in [goal for goal in goals if goal.get("locked")]:
+        lines.append(f"| {goal['figure']} | {limit_text(goal, 'dB')} | {significant(run.goal(goal['figure']))} dB "
+                     f"({goal_corner(goal)}) | "
+                     f"model against {run.netlist('sfdr')} | {run.goal_status(goal['figure'])} |")
+    if "verdict" not in run.report:
+        raise MeasureError("the run's report has no verdict")
+    return "\n".join(lines) + f"\n\nThe run ended with SIGNOFF {run.report['verdict']}."
+
+
+def seed_figures(run):
+    found = {}
+    for where in sorted(run.samples("image"), key=lambda text: int(text.split()[-1])):
+        printed = run.printed("image", where, [name for name, _, _ in SEEDS if name != "offset_difference_mv"])
+        printed["offset_difference_mv"] = printed["offset_b_mv"] - printed["offset_a_mv"]
+        found[int(where.split()[-1])] = printed
+    return found
+
+
+def key_table(run):
+    sfdr = run.corners("sfdr")
+    worst = min(CORNERS, key=sfdr.get)
+    seeds = seed_figures(run)
+    tones = [figures["fs2_dbc"] for figures in seeds.values()]
+    images = run.samples("image")
+    feedthrough = run.corners("feedthrough")
+    gains = list(run.corners("mux_gain_a").values()) + list(run.corners("mux_gain_b").values())
+    noise = run.printed("noise", "tt", ["output_uv", "input_uv"])
+    charge = {corner: run.printed("input_charge", corner, ["input_cap_ff"])["input_cap_ff"] for corner in CORNERS}
+    settle, ready = run.corners("wake_settle"), run.corners("wake_ready")
+    model, transistors = run.value("model_sfdr", "tt"), run.value("sfdr_typical", "tt")
+    rows = [
+        ("sample rate", "40 MS/s", "20 MHz clock, both edges"),
+        ("SFDR without mismatch", f"{significant(sfdr['tt'])} dB typical, {significant(sfdr[worst])} dB worst "
+         f"corner ({worst}), with an fs/2 tone before trim of {spread(tones, 'dBc')} over {len(tones)} mismatch "
+         "seeds", f"0.6 Vpp differential at 19.0625 MHz, the seeds at {SEEDS_CORNER}"),
+        ("image at fs/2 - fin before trim", f"{significant(max(images.values()))} dBc worst of {len(images)} "
+         f"mismatch seeds", f"{SEEDS_CORNER}, 19.0625 MHz"),
+        ("hold feedthrough", f"{significant(max(feedthrough.values()))} dB worst corner", "19.0625 MHz"),
+        ("path gain", spread(gains), "over the five corners"),
+        ("output noise", f"{significant(noise['output_uv'])} uV rms ({significant(noise['input_uv'] / 1e3)} mV "
+         "referred to the input), an estimate", "tt"),
+        ("power", f"{significant(run.value('power', 'tt'))} mW", "1.8 V, 27 C, 40 MS/s"),
+        ("sleep current", f"{significant(run.value('sleep_current', 'ff_hot') * 1e3)} nA",
+         "EN low, CLK low, 1.98 V, ff, 85 C"),
+        ("wake-up", f"output settled {spread(settle.values(), 'ns')} after EN, READY {spread(ready.values(), 'ns')} "
+         "later", "every corner"),
+        ("input capacitance", f"{spread([value / 1e3 for value in charge.values()], 'pF')} per side",
+         "slow input, over the five corners"),
+        ("model agreement", f"{significant(model)} dB against {significant(transistors)} dB, "
+         f"{significant(abs(model - transistors))} dB apart", "tt, same 128-sample record"),
+    ]
+    return "\n".join(["| figure | value | conditions |", "|---|---|---|"]
+                     + [f"| {name} | {value} | {conditions} |" for name, value, conditions in rows])
+
+
+def model_table(run):
+    transistors, model = run.corners("sfdr"), run.corners("model_sfdr_min")
+    lines = ["| corner | transistors (dB) | model (dB) | model less transistors (dB) |", "|---|---|---|---|"]
+    apart = []
+    for corner in CORNERS:
+        difference = model[corner] - transistors[corner]
+        lines.append(f"| {corner} | {significant(transistors[corner])} | {significant(model[corner])} | "
+                     f"{significant(difference)} |")
+        if abs(difference) > MODEL_TOLERANCE_DB:
+            apart.append(f"{corner} ({'+' if difference > 0 else ''}{significant(difference)} dB)")
     lines.append("")
-    lines.append(f"Figures from {run}.")
+    if apart:
+        listed = apart[0] if len(apart) == 1 else ", ".join(apart[:-1]) + " and " + apart[-1]
+        lines.append(f"The model and the transistors are more than {MODEL_TOLERANCE_DB} dB apart at {listed}.")
+    else:
+        lines.append(f"The model is within {MODEL_TOLERANCE_DB} dB of the transistors at every corner.")
     return "\n".join(lines)
 
 
-def write_table(datasheet, text):
-    page = Path(datasheet).read_text()
-    if page.count(BEGIN) != 1 or page.count(END) != 1 or page.index(BEGIN) > page.index(END):
-        raise MeasureError(f"{datasheet}: the table markers are missing or out of order")
-    head, rest = page.split(BEGIN)
-    _, tail = rest.split(END)
-    Path(datasheet).write_text(head + BEGIN + "\n" + text + "\n" + END + tail)
+def corner_table(header, rows):
+    lines = [f"| {header} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, values in rows:
+        lines.append(f"| {name} | " + " | ".join(values[corner] for corner in CORNERS) + " |")
+    return "\n".join(lines)
 
 
+def timing_table(run):
+    def cells(row, scale=1.0):
+        return {corner: significant(value * scale) for corner, value in run.corners(row).items()}
+
+    valid = {corner: significant(run.printed("input_charge", corner, ["valid_ns"])["valid_ns"]) for corner in CORNERS}
+    gaps = {corner: f"{significant(run.value('driver_gap', corner))} to {significant(run.value('driver_gap_max', corner))}"
+            for corner in CORNERS}
+    return corner_table("parameter", [
+        ("aperture, effective sampling instant after the edge (ns)", cells("aperture")),
+        ("sampling skew between the pairs (ps)", cells("driver_skew")),
+        ("gap between the pairs' switch gates (ns)", gaps),
+        ("output within 1 mV of its read value, after the edge (ns)", valid),
+        ("output settled after EN (ns)", cells("wake_settle")),
+        ("READY after the output has settled (ns)", cells("wake_ready")),
+    ])
+
+
+def charge_table(run):
+    names = [name for name, _, _ in CHARGE]
+    figures = {corner: run.printed("input_charge", corner, names) for corner in CORNERS}
+    return corner_table("figure, per side", [
+        (f"{text} ({unit})", {corner: significant(figures[corner][name]) for corner in CORNERS})
+        for name, unit, text in CHARGE])
+
+
+def milliwatts(value):
+    return "< 0.001" if abs(value) < 1e-3 else significant(value)
+
+
+def power_table(run):
+    vdd = corner_vdd("tt")
+    names = [f"{block}_ua" for block, _ in BLOCKS] + ["power_mw", "idd_ma", "ibias_ua"]
+    figures = run.printed("power", "tt", names)
+    lines = ["| block | contains | VDD current (uA) | power (mW) |", "|---|---|---|---|"]
+    total = 0.0
+    for block, contents in BLOCKS:
+        current = figures[f"{block}_ua"]
+        total += vdd * current * 1e-3
+        lines.append(f"| {block} | {contents} | {significant(current)} | {milliwatts(vdd * current * 1e-3)} |")
+    bias_pin = vdd * figures["ibias_ua"] * 1e-3
+    total += bias_pin
+    lines.append(f"| IBIAS pin | reference current at the VDD level | {significant(figures['ibias_ua'])} | "
+                 f"{significant(bias_pin)} |")
+    if not math.isclose(total, figures["power_mw"], rel_tol=1e-3):
+        raise MeasureError(f"the blocks add up to {total:.4g} mW and the bench printed {figures['power_mw']:.4g} mW")
+    lines.append(f"| total | | {significant(figures['idd_ma'] * 1e3 + figures['ibias_ua'])} | "
+                 f"{significant(figures['power_mw'])} |")
+    return "\n".join(lines)
+
+
+def noise_table(run):
+    figures = run.printed("noise", "tt", [name for name, _ in NOISE] + ["output_uv"])
+    lines = ["| contribution at tt | output (uV rms) |", "|---|---|"]
+    lines += [f"| {text} | {significant(figures[name])} |" for name, text in NOISE]
+    lines.append(f"| total | {significant(figures['output_uv'])} |")
+    return "\n".join(lines)
+
+
+def mismatch_tables(run):
+    memory = {corner: run.printed("sfdr", corner, ["memory_a_pct", "memory_b_pct"]) for corner in CORNERS}
+    first = corner_table("share of the previous sample (%)", [
+        (f"pair {pair.upper()}", {corner: significant(memory[corner][f"memory_{pair}_pct"]) for corner in CORNERS})
+        for pair in ("a", "b")])
+    seeds = seed_figures(run)
+    lines = ["| figure | unit | least | greatest | seed of the largest size |", "|---|---|---|---|---|"]
+    for name, unit, text in SEEDS:
+        values = {seed: figures[name] for seed, figures in seeds.items()}
+        largest = max(values, key=lambda seed: abs(values[seed]))
+        lines.append(f"| {text} | {unit} | {significant(min(values.values()))} | {significant(max(values.values()))} "
+                     f"| {largest} |")
+    return first, "\n".join(lines), len(seeds)
+
+
+# curves
 def corner_vdd(name):
     limits = tomllib.load(open(ROOT / "signoff" / "trackhold.limits.toml", "rb"))
     for corner in limits["corner"]:
@@ -135,7 +438,7 @@ def corner_vdd(name):
     raise MeasureError(f"no corner {name}")
 
 
-def output_spectrum(path, vdd, discard=16, keep=128, read=0.5e-9):
+def output_spectrum(path, vdd, discard=16, keep=128, read=READ):
     record = read_record(path, ["v(outp)", "v(outn)", "v(clk)"])
     _, _, reads, _, spacing = sample_reads(record.time, record["v(clk)"], vdd / 2, discard, keep, read)
     samples = value_at(record.time, record["v(outp)"] - record["v(outn)"], reads)
@@ -144,30 +447,29 @@ def output_spectrum(path, vdd, discard=16, keep=128, read=0.5e-9):
     return frequency, 20 * np.log10(np.maximum(spectrum, 1e-15) / spectrum.max())
 
 
-def plot_spectra(pyplot, folder, values, target):
-    worst = min(CORNERS, key=lambda corner: values["sfdr"][corner])
+def plot_spectra(pyplot, run, target):
+    sfdr = run.corners("sfdr")
+    worst = min(CORNERS[1:], key=sfdr.get)
     figure, axes = pyplot.subplots(1, 2, figsize=(8, 3), sharey=True)
     for axis, corner in zip(axes, ["tt", worst]):
-        frequency, level = output_spectrum(Path(folder) / "spec" / "sfdr" / corner / "sfdr.dat", corner_vdd(corner))
+        frequency, level = output_spectrum(run.bench_folder("sfdr", corner) / "sfdr.dat", corner_vdd(corner))
         axis.stem(frequency / 1e6, level, bottom=-120, markerfmt=" ", basefmt=" ")
-        axis.set_title(f"{corner}, SFDR {values['sfdr'][corner]:.1f} dB")
+        axis.set_title(f"{corner}, SFDR {sfdr[corner]:.1f} dB")
         axis.set_xlabel("frequency (MHz)")
         axis.set_ylim(-120, 5)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("output (dBc)")
     figure.tight_layout()
     figure.savefig(target / "spectrum.png", dpi=80)
+    return worst
 
 
-def plot_sfdr_corners(pyplot, values, target):
+def plot_sfdr_corners(pyplot, run, target):
     figure, axis = pyplot.subplots(figsize=(5, 3))
     positions = np.arange(len(CORNERS))
-    axis.plot(positions, [values["sfdr"][corner] for corner in CORNERS], "o", label="extracted core")
-    if "model_sfdr_min" in values:
-        model = values["model_sfdr_min"]
-        shown = [corner for corner in CORNERS if corner in model]
-        axis.plot([CORNERS.index(corner) for corner in shown], [model[corner] for corner in shown], "x",
-                  label="model")
+    sfdr, model = run.corners("sfdr"), run.corners("model_sfdr_min")
+    axis.plot(positions, [sfdr[corner] for corner in CORNERS], "o", label="transistors")
+    axis.plot(positions, [model[corner] for corner in CORNERS], "x", label="model")
     axis.axhline(60, color="red", linewidth=1, label="60 dB, every corner")
     axis.axhline(64, color="orange", linewidth=1, linestyle="--", label="64 dB, tt")
     axis.set_xticks(positions, CORNERS, rotation=20)
@@ -178,10 +480,10 @@ def plot_sfdr_corners(pyplot, values, target):
     figure.savefig(target / "sfdr_corners.png", dpi=80)
 
 
-def plot_wake(pyplot, folder, target):
+def plot_wake(pyplot, run, target):
     corner = "tt"
     vdd = corner_vdd(corner)
-    record = read_record(Path(folder) / "spec" / "wake" / corner / "wake_early.dat",
+    record = read_record(run.bench_folder("wake", corner) / "wake_early.dat",
                          ["v(outp)", "v(outn)", "v(en)", "v(ready)", "v(xdut.clamp)"])
     shown = record.time <= 600e-9
     time = record.time[shown] * 1e9
@@ -194,83 +496,197 @@ def plot_wake(pyplot, folder, target):
         lower.plot(time, record[name][shown] / vdd + offset, linewidth=0.8)
     lower.set_yticks([0.5, 1.7, 2.9], ["EN", "CLAMP", "READY"])
     lower.set_xlabel("time (ns)")
-    upper.set_title("wake-up at tt, 0.3 V differential DC input, EN 5 ns before a rising CLK edge")
-    upper.title.set_fontsize(8)
     figure.tight_layout()
     figure.savefig(target / "wake.png", dpi=80)
 
 
-def sweep_figures(sweeps, bench, log, names):
-    """The figures that make sweeps printed for one bench, at every corner."""
-    figures = {}
-    for corner in CORNERS:
-        path = Path(sweeps) / bench / corner / "spec" / bench / corner / log
+TIMING_COLUMNS = ["v(clk)", "v(xdut.xcore.pha)", "v(xdut.xcore.phb)", "v(xdut.sela)", "v(xdut.selb)", "v(outp)",
+                  "v(outn)"]
+
+
+def timing_window(path, vdd, half_periods=TIMING_HALF_PERIODS):
+    """The last whole half periods of the record, with their edges and read instants."""
+    record = read_record(path, TIMING_COLUMNS)
+    edges = crossings(record.time, record["v(clk)"], vdd / 2)
+    if edges.size < half_periods + 2:
+        raise MeasureError(f"{path}: {edges.size} clock edges, {half_periods + 2} needed")
+    shown = edges[-half_periods - 2:]
+    return record, shown, shown[1:] - READ
+
+
+def plot_timing(pyplot, run, target):
+    corner = "tt"
+    vdd = corner_vdd(corner)
+    valid = run.printed("input_charge", corner, ["valid_ns"])["valid_ns"] * 1e-9
+    record, edges, reads = timing_window(run.bench_folder("input_charge", corner) / "input_charge.dat", vdd)
+    begin, end = edges[0] - 2e-9, edges[-1] + 1e-9
+    shown = (record.time >= begin) & (record.time <= end)
+    time = record.time[shown] * 1e9
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(7, 4.5), sharex=True,
+                                             gridspec_kw={"height_ratios": [1, 1.4]})
+    upper.plot(time, (record["v(outp)"] - record["v(outn)"])[shown] * 1e3, linewidth=0.8, color="black")
+    for edge, following in zip(edges[:-1], edges[1:]):
+        upper.axvspan((edge + valid) * 1e9, (following - READ) * 1e9, color="green", alpha=0.15, linewidth=0)
+    for axis in (upper, lower):
+        for instant in reads:
+            axis.axvline(instant * 1e9, color="red", linewidth=0.7, linestyle="--")
+        axis.grid(alpha=0.3)
+    upper.set_ylabel("OUTP - OUTN (mV)")
+
+    traces = [("v(clk)", "CLK"), ("v(xdut.xcore.pha)", "PHA"), ("v(xdut.xcore.phb)", "PHB"),
+              ("v(xdut.sela)", "SELA"), ("v(xdut.selb)", "SELB")]
+    for position, (name, label) in enumerate(reversed(traces)):
+        lower.plot(time, record[name][shown] / vdd * 0.8 + 1.2 * position, linewidth=0.8)
+    lower.set_yticks([1.2 * position + 0.4 for position in range(len(traces))], [label for _, label in reversed(traces)])
+    lower.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(target / "timing.png", dpi=80)
+    return valid
+
+
+def read_list_tables(text):
+    """Every list-table of an RST text as rows of cells."""
+    tables, rows = [], None
+    for line in text.splitlines():
+        if line.strip().startswith(".. list-table::"):
+            rows = []
+            tables.append(rows)
+        elif rows is not None and re.match(r"^\s+\* - ", line):
+            rows.append([line.split("* - ", 1)[1].strip()])
+        elif rows is not None and re.match(r"^\s+- ", line) and rows:
+            rows[-1].append(line.split("- ", 1)[1].strip())
+        elif rows is not None and line.strip() and not line.strip().startswith(":") and not line.startswith(" "):
+            rows = None
+    return tables
+
+
+def sweep_record(path):
+    """The sweeps record's SFDR against input frequency and on-resistance against input level, and its run."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    match = re.search(r"run once on (\d{4}-\d{2}-\d{2}).*?on commit (\w+)", text, re.DOTALL)
+    if not match:
+        raise MeasureError(f"{path} does not say on which commit and date the sweeps ran")
+    curves = {}
+    for table in read_list_tables(text):
+        if not table or table[0][1:] != CORNERS:
+            continue
         try:
-            text = path.read_text()
-        except OSError as error:
-            raise MeasureError(f"cannot read {path}: {error.strerror} (run make sweeps first)") from None
-        figures[corner] = printed_values(text, names)
-    return figures
+            curves[table[0][0]] = (np.array([float(row[0]) for row in table[1:]]),
+                                   {corner: np.array([float(row[1 + index]) for row in table[1:]])
+                                    for index, corner in enumerate(CORNERS)})
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: the table {table[0][0]!r} has a cell that is not a number") from None
+    for name in ("Input (MHz)", "Input (V)"):
+        if name not in curves:
+            raise MeasureError(f"{path} has no table headed {name!r} with the five corners")
+    return curves, f"{match.group(2)} ({match.group(1)})"
 
 
-def plot_per_corner(pyplot, abscissa, figures, names, labels, target):
-    xlabel, ylabel, title, name = labels
+def plot_per_corner(pyplot, curve, labels, target):
+    abscissa, figures = curve
+    xlabel, ylabel, name = labels
     figure, axis = pyplot.subplots(figsize=(5, 3))
     for corner in CORNERS:
-        axis.plot(abscissa, [figures[corner][key] for key in names], "o-", markersize=3, label=corner)
+        axis.plot(abscissa, figures[corner], "o-", markersize=3, label=corner)
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
-    axis.set_title(title, fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target / name, dpi=80)
-    return axis
 
 
-def plot_sfdr_frequency(pyplot, sweeps, target):
-    names = [f"sfdr_{count}_cycles_db" for count in CYCLES]
-    figures = sweep_figures(sweeps, "sweep", "command.log", names)
-    labels = ("input frequency (MHz)", "SFDR (dB)", "model, 0.6 Vpp differential, 4096 samples at 40 MS/s",
-              "sfdr_frequency.png")
-    plot_per_corner(pyplot, np.array(CYCLES) * RATE / LONG_KEEP / 1e6, figures, names, labels, target)
+# documents
+def marks(name):
+    return f"<!-- {name} begin: written by {GENERATOR} -->", f"<!-- {name} end -->"
 
 
-def plot_on_resistance(pyplot, sweeps, target):
-    names = [f"ron_ohm_{level}" for level in LEVELS_MV]
-    figures = sweep_figures(sweeps, "ron_sweep", "run.log", names)
-    labels = ("input (V)", "on-resistance (ohm)", "one tracking switch, 1 mV across it", "on_resistance.png")
-    plot_per_corner(pyplot, np.array(LEVELS_MV) / 1e3, figures, names, labels, target)
+def write_blocks(path, blocks):
+    page = Path(path).read_text()
+    for name, text in blocks.items():
+        begin, end = marks(name)
+        if page.count(begin) != 1 or page.count(end) != 1 or page.index(begin) > page.index(end):
+            raise MeasureError(f"{path}: the markers of {name} are missing or out of order")
+        head, rest = page.split(begin)
+        _, tail = rest.split(end)
+        page = head + begin + "\n" + text + "\n" + end + tail
+    Path(path).write_text(page)
+
+
+def signed(text, run_name):
+    return f"{text}\n\nWritten by {GENERATOR} from {run_name}."
+
+
+def curves_text(run_name, worst, valid, sweeps_name):
+    curve = f"from {run_name}"
+    return "\n\n".join([
+        f"Output spectrum at tt and at {worst}, the other corner with the lowest SFDR, 128 samples without a window, "
+        f"{curve}:", "![output spectrum](datasheet/spectrum.png)",
+        f"SFDR against corner, transistors and model, {curve}:", "![SFDR against corner](datasheet/sfdr_corners.png)",
+        f"Wake-up at tt with a 0.3 V differential DC input, EN 5 ns before a rising CLK edge, {curve}:",
+        "![wake-up](datasheet/wake.png)",
+        f"SFDR against input frequency from the model at each corner, 0.6 Vpp differential, 4096 samples at "
+        f"40 MS/s, from the Model sweeps record of {sweeps_name}:", "![SFDR against input frequency](datasheet/sfdr_frequency.png)",
+        f"On-resistance of one tracking switch against its input level, 1 mV across it, from the on-resistance deck "
+        f"of the Model sweeps record of {sweeps_name}:", "![on-resistance](datasheet/on_resistance.png)",
+    ])
+
+
+def timing_caption(run_name, valid):
+    return (f"Timing at tt with full scale at 19.0625 MHz, from {run_name}. The dashed lines are the read instants, "
+            f"0.5 ns before each edge, and the shaded spans are where the output is within 1 mV of its read value, "
+            f"from {significant(valid * 1e9)} ns after the edge:\n\n![timing](datasheet/timing.png)")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/datasheet.py")
     parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "trackhold"))
-    parser.add_argument("--run-name", required=True, help="the run named under the table, e.g. the commit and date")
+    parser.add_argument("--run-name", required=True, help="the run as the documents name it, e.g. its commit and date")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--curves", default=str(ROOT / "doc" / "datasheet"))
-    parser.add_argument("--sweeps", default=str(ROOT / "build" / "sweeps"), help="the folder that make sweeps wrote")
+    parser.add_argument("--sweeps", default=str(ROOT / "doc" / "sweeps.rst"), help="the Model sweeps record")
     args = parser.parse_args(argv)
 
     try:
-        report = json.load(open(Path(args.run) / "report.json"))
-        if report.get("name") != "trackhold":
-            raise MeasureError(f"{args.run} is not a run of signoff/trackhold.toml")
-        values = read_values(args.run)
-        if set(CORNERS) - set(values.get("sfdr", {})):
-            raise MeasureError("the run has no sfdr figure at every corner")
-        write_table(args.datasheet, table(read_rows(ROOT / "signoff" / "trackhold.toml"), values, args.run_name))
+        run = Run(args.run)
+        rows, goals = read_configuration(ROOT / "signoff" / "trackhold.toml")
+        curves, sweeps_name = sweep_record(args.sweeps)
+        memory, seeds, count = mismatch_tables(run)
+        sheet = {
+            "key": signed(key_table(run), args.run_name),
+            "timing": signed(timing_table(run), args.run_name),
+            "input": signed(charge_table(run), args.run_name),
+            "results": signed(results_tables(run, rows, goals), args.run_name),
+            "model": signed(model_table(run), args.run_name),
+            "power": signed(power_table(run), args.run_name),
+            "noise": signed(noise_table(run), args.run_name),
+            "memory": signed(memory, args.run_name),
+            "seeds": signed(seeds, f"{args.run_name}, {count} mismatch seeds at {SEEDS_CORNER}"),
+        }
+        readme = {"results": signed(summary_table(run, rows, goals), args.run_name)}
 
         import matplotlib
         matplotlib.use("Agg")
         from matplotlib import pyplot
         target = Path(args.curves)
         target.mkdir(parents=True, exist_ok=True)
-        plot_spectra(pyplot, args.run, values, target)
-        plot_sfdr_corners(pyplot, values, target)
-        plot_wake(pyplot, args.run, target)
-        plot_sfdr_frequency(pyplot, args.sweeps, target)
-        plot_on_resistance(pyplot, args.sweeps, target)
+        worst = plot_spectra(pyplot, run, target)
+        plot_sfdr_corners(pyplot, run, target)
+        plot_wake(pyplot, run, target)
+        valid = plot_timing(pyplot, run, target)
+        plot_per_corner(pyplot, curves["Input (MHz)"], ("input frequency (MHz)", "SFDR (dB)", "sfdr_frequency.png"),
+                        target)
+        plot_per_corner(pyplot, curves["Input (V)"], ("input (V)", "on-resistance (ohm)", "on_resistance.png"), target)
+        sheet["curves"] = curves_text(args.run_name, worst, valid, sweeps_name)
+        sheet["timing_curve"] = timing_caption(args.run_name, valid)
+
+        write_blocks(args.datasheet, sheet)
+        write_blocks(args.readme, readme)
     except (MeasureError, OSError, KeyError) as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1

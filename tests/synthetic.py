@@ -170,10 +170,13 @@ def power_record(path, ready_at=330e-9, vdd=VDD):
     ready = step_points(ready_at, high=vdd)
     time = np.unique(np.concatenate((corners, dense, sparse, ready[0])))
     bias = np.where(time < 400e-9, 50e-6, 10e-6)
-    return write_record(path, time, {
-        "i(vddpin)": np.interp(time, corners, supply), "i(vibiaspin)": bias,
-        "v(ready)": np.interp(time, *ready),
-    })
+    pin = np.interp(time, corners, supply)
+    columns = {"i(vddpin)": pin, "i(vibiaspin)": bias, "v(ready)": np.interp(time, *ready)}
+
+    # the power bench's block branches, which add up to the VDD pin
+    for block, share in (("core", 0.12), ("mux", 0.61), ("bias", 0.05), ("controller", 0.19), ("rest", 0.03)):
+        columns[f"i(v{block}_supply)"] = share * pin
+    return write_record(path, time, columns)
 
 
 def sleep_record(path, stop=2e-6):

@@ -1,24 +1,28 @@
 # trackhold datasheet
 
-trackhold is a differential dual-edge track-and-hold for the 10-bit SAR ADC of a SKY130 microcontroller, delivered as a hard macro. It samples at 40 MS/s from a 20 MHz clock, one sample on each clock edge, from 1.62 V to 1.98 V and -40 C to 85 C. Two pairs of dynamic body bias switches (nfet_01v8_lvt in deep n-well, each with a half-width dummy and a body transistor that ties the body to the input while tracking and floats it in hold) take turns onto cap_mim_m3_1 hold capacitors, and a 2:1 PMOS mux passes the pair that is holding to resistive loads. A matched edge driver makes both sampling edges, a bias mirror with power-down feeds the mux tails, and a wake-up controller sequences enable.
+trackhold is a differential dual-edge track-and-hold for the 10-bit SAR ADC of a SKY130 microcontroller, delivered as a hard macro. It samples at 40 MS/s from a 20 MHz clock, one sample on each clock edge, from 1.62 V to 1.98 V and -40 C to 85 C. Two pairs of dynamic body bias switches (nfet_01v8_lvt in deep n-well, each with a half-width dummy and a body transistor that ties the body to the input while tracking and floats it in hold) take turns onto cap_mim_m3_1 hold capacitors, and a 2:1 PMOS mux passes the pair that is holding to resistive loads. After each sampling instant a lift driver raises the bottom plates of the pair's hold capacitors, so that the selected mux tail keeps its headroom at the input peak. A matched edge driver makes both sampling edges, a bias mirror with power-down feeds the mux tails, and a wake-up controller sequences enable.
 
 ## Key figures
 
-Every figure on this page comes from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, with the core extracted and the mux, bias, output clamp and controller from their schematics, unless it says model or names the sweeps record. The model figures come from the model bench of the same run.
+The figures are those of the transistor-level circuit, with the core as Magic extracts it (wire capacitance, no wire resistance) and the mux, bias, output clamp and controller from their schematics, unless a row says model. The SFDR is that of a circuit without mismatch. Mismatch adds a tone at fs/2 from the offset difference between the pairs, which the converter's trim must remove.
 
+<!-- key begin: written by doc/datasheet.py -->
 | figure | value | conditions |
 |---|---|---|
 | sample rate | 40 MS/s | 20 MHz clock, both edges |
-| SFDR | 73.2 dB typical, 67.3 dB worst corner | 0.6 Vpp differential at 19.0625 MHz, extracted core |
-| image at fs/2 - fin before trim | -50.1 dBc worst of 20 mismatch seeds | 1.62 V, ss, -40 C |
+| SFDR without mismatch | 73.2 dB typical, 67.3 dB worst corner (ss_hot), with an fs/2 tone before trim of -53.9 to -21.1 dBc over 20 mismatch seeds | 0.6 Vpp differential at 19.0625 MHz, the seeds at ss_cold |
+| image at fs/2 - fin before trim | -50.1 dBc worst of 20 mismatch seeds | ss_cold, 19.0625 MHz |
 | hold feedthrough | -63.2 dB worst corner | 19.0625 MHz |
-| path gain | 0.36 to 0.40 | over the five corners |
-| output noise | 153 uV rms at tt (0.41 mV input-referred), an estimate | see Noise |
+| path gain | 0.356 to 0.397 | over the five corners |
+| output noise | 153 uV rms (0.41 mV referred to the input), an estimate | tt |
 | power | 1.72 mW | 1.8 V, 27 C, 40 MS/s |
-| sleep current | 7 nA | EN low, CLK low, 1.98 V, ff, 85 C |
-| wake-up | output settled 273.5 ns after EN, READY about 76 ns later | every corner |
-| model agreement | 72.34 dB against 73.23 dB at tt, 0.89 dB apart | same 128-sample record |
-| drawn core | 116.8 um x 230.0 um | switches, hold capacitors, lift driver and edge driver |
+| sleep current | 7.22 nA | EN low, CLK low, 1.98 V, ff, 85 C |
+| wake-up | output settled 274 ns after EN, READY 75.6 to 75.8 ns later | every corner |
+| input capacitance | 2.16 to 2.73 pF per side | slow input, over the five corners |
+| model agreement | 72.3 dB against 73.2 dB, 0.890 dB apart | tt, same 128-sample record |
+
+Carried over from the previous datasheet until doc/datasheet.py writes it from one whole run. Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, the input capacitance from the `signoff sim` runs of the input charge bench on 2026-12-25, 09:45 to 10:10 UTC, on the shared working tree after 18f41f4.
+<!-- key end -->
 
 ## Pins
 
@@ -27,8 +31,8 @@ Every figure on this page comes from the `signoff run` of `.ci/run` on a clean c
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | INP, INN | input | differential input, 0.4 V common mode, 0.6 Vpp differential full scale, driven through up to 200 ohm per side |
 | OUTP, OUTN | output | held differential output, 0.23 V to 0.36 V common mode over the corners, for a 0.5 pF load per side |
-| CLK | input | 20 MHz, 50 % duty; a sample is taken on each edge |
-| EN | input | high to run, low to sleep; clears the controller asynchronously |
+| CLK | input | 20 MHz, 50 % duty, a sample is taken on each edge |
+| EN | input | high to run, low to sleep, clears the controller asynchronously |
 | READY | output | high from the seventh rising CLK edge after EN |
 | IBIAS | input | 10 uA sourced into the pin |
 
@@ -50,126 +54,261 @@ Every figure on this page comes from the `signoff run` of `.ci/run` on a clean c
 
 ## Timing
 
-Pair A tracks while CLK is high and samples on its falling edge; pair B tracks while CLK is low and samples on its rising edge. While one pair holds, the mux passes it to the output, so the output carries pair A's sample while CLK is low and pair B's while CLK is high. The converter should take each sample at the end of its half period; the figures here read it 0.5 ns before the next clock edge.
+Pair A tracks while CLK is high and samples on its falling edge. Pair B tracks while CLK is low and samples on its rising edge. While one pair holds, the mux passes it to the output, so the output carries pair A's sample while CLK is low and pair B's while CLK is high. Each select edge disturbs the output common mode, and the differential output settles back within the half period. The converter should take each sample at the end of its half period. The figures here read it 0.5 ns before the next clock edge, and the output is valid from the time in the table until that read instant.
 
-| parameter | value |
-|---|---|
-| aperture, effective sampling instant after the clock edge that opens the half period | 0.53 ns (ff_hot) to 1.05 ns (ss_cold) |
-| sampling skew between the pairs, edge driver | -6.1 ps to +7.2 ps over the five corners |
-| non-overlap gap between the pairs' switch gates | 0.57 ns to 1.52 ns, no overlap |
-| output settled to 1 mV after EN, 0.3 V differential DC input | 273.5 ns |
-| READY after EN | seventh rising CLK edge, 75.6 ns to 75.8 ns after the output has settled |
+<!-- timing begin: written by doc/datasheet.py -->
+| parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
+|---|---|---|---|---|---|
+| aperture, effective sampling instant after the edge (ns) | 0.687 | 1.05 | 0.988 | 0.530 | 0.773 |
+| sampling skew between the pairs (ps) | 2.62 | 4.62 | 7.23 | -6.12 | 0.880 |
+| gap between the pairs' switch gates (ns) | 0.838 to 0.874 | 1.47 to 1.52 | 1.20 to 1.25 | 0.572 to 0.597 | 0.855 to 0.893 |
+| output within 1 mV of its read value, after the edge (ns) | 20.6 | 22.5 | 22.9 | 18.8 | 20.4 |
+| output settled after EN (ns) | 274 | 274 | 274 | 274 | 274 |
+| READY after the output has settled (ns) | 75.7 | 75.8 | 75.8 | 75.6 | 75.7 |
+
+Carried over from the previous datasheet until doc/datasheet.py writes it from one whole run. Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, the output's valid time from the `signoff sim` runs of the input charge bench on 2026-12-25, 09:45 to 10:10 UTC, on the shared working tree after 18f41f4.
+<!-- timing end -->
+
+<!-- timing_curve begin: written by doc/datasheet.py -->
+Timing at tt with full scale at 19.0625 MHz, from the `signoff sim` run of the input charge bench at tt on 2026-12-25, 09:45 UTC, on the shared working tree after 18f41f4, with the core extracted. The dashed lines are the read instants, 0.5 ns before each edge, and the shaded spans are where the output is within 1 mV of its read value, from 20.6 ns after the edge:
+
+![timing](datasheet/timing.png)
+<!-- timing_curve end -->
 
 After EN rises, the controller powers the bias and the clock receiver at once, clamps OUTP to OUTN, starts the edge driver on a falling CLK edge once a two-flop synchroniser has let EN through, releases the clamp and raises READY on fixed counts of rising edges. EN low clears every output of the controller at once.
 
 ## Clock
 
-Both clock edges sample, so any departure of CLK from 50 % duty moves pair B's sampling instant against pair A's one for one: 1 % of duty at 20 MHz is 500 ps of skew. A skew dt between the pairs puts an image at fs/2 - fin of about pi x fin x dt relative to the signal. For an image under -60 dBc at 19.0625 MHz with everything else ideal, dt must stay within 16.7 ps, a duty cycle of 50 % +/- 0.033 %, and the core's own skew and the pairs' gain difference use part of that. CLK must therefore come from a divide-by-two of a 40 MHz clock or through a duty-cycle corrector. The benches use an ideal 50 % clock with 200 ps edges.
+Both clock edges sample, so any departure of CLK from 50 % duty moves pair B's sampling instant against pair A's one for one. 1 % of duty at 20 MHz is 500 ps of skew. A skew dt between the pairs puts an image at fs/2 - fin of about pi x fin x dt relative to the signal. For an image under -60 dBc at 19.0625 MHz with everything else ideal, dt must stay within 16.7 ps, which is a duty cycle of 50 % +/- 0.033 %. The core's own skew and the pairs' gain difference use part of that. CLK must therefore come from a divide-by-two of a 40 MHz clock or through a duty-cycle corrector, because no pin or pad clock holds that duty cycle. A clock whose duty cycle drifts shows up as the image, which the path-gain trim that follows does not remove. The benches use an ideal 50 % clock with 200 ps edges.
+
+## Input
+
+Each input sees a static capacitance and, at the start of each track, the sampling capacitance of the pair that starts to track. That pair draws the charge to move its hold capacitors from its previous sample to the present input, so for a slow input the two pairs and the static part add up to the total in the table. Around each sampling instant a burst of common-mode charge is drawn from both sources alike and returns when the other pair's switches close, about 1 ns later. The net charge of a half period at a DC input is the difference that remains.
+
+The input charge bench drives the whole circuit through 200 ohm per side with the input at mid-scale, then steps it to 0.3 V differential in the middle of a half period and back, and ends with full scale at 19.0625 MHz. The charge through each source resistor is integrated over each half period, from one read instant to the next. The charge of the half period with the step less that of the next, over the step, is the static capacitance, and the charge of the next half period over the step is the sampling capacitance. Kicks are the largest excursion of the integrated charge within a half period, positive when drawn from the source. They are split into the common-mode part (the mean of the two sides) and the differential part (half their difference).
+
+<!-- input begin: written by doc/datasheet.py -->
+| figure, per side | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
+|---|---|---|---|---|---|
+| sampling capacitance, drawn by each pair as it starts to track (fF) | 1140 | 1280 | 1280 | 1020 | 1020 |
+| static capacitance (fF) | 149 | 164 | 168 | 132 | 134 |
+| total for a slow input, both pairs and the static part (fF) | 2440 | 2720 | 2730 | 2160 | 2170 |
+| common-mode kick at each sampling instant, mid-scale (fC) | 39.2 | 26.5 | 32.8 | 51.7 | 38.6 |
+| common-mode kick at each sampling instant, 0.3 V differential (fC) | 39.3 | 26.5 | 32.8 | 51.7 | 38.7 |
+| differential kick, 0.3 V differential, in the input's sense (fC) | -1.80 | -1.61 | -1.28 | -1.89 | -1.52 |
+| net charge of a half period, DC input (fC) | -0.0501 | -0.0440 | -0.0962 | 0.121 | -0.0257 |
+
+Written by doc/datasheet.py from the `signoff sim` runs of the input charge bench at each corner on 2026-12-25, 09:45 to 10:10 UTC, on the shared working tree after 18f41f4, with the core extracted.
+<!-- input end -->
 
 ## Results
 
-Each row below is a row of the sign-off configuration at each of the five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). "extracted core" means that the bench simulated the core as Magic extracts it (wire capacitance, no wire resistance) with the mux, bias, output clamp and controller from their schematics, the controller as the kit's standard-cell transistor netlists. The table and the curves are written by doc/datasheet.py (`make datasheet`) from the run that the line under the table names.
+Each row below is a row of the sign-off configuration at each of the five corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). "extracted" means that the bench simulated the core as Magic extracts it, with the mux, bias, output clamp and controller from their schematics and the controller as the kit's standard-cell transistor netlists. The model rows come from the real-number model with its parameters measured at each corner, the logic rows from the RTL and the flow rows from the routed controller.
 
-<!-- table begin: written by doc/datasheet.py -->
+<!-- results begin: written by doc/datasheet.py -->
+Circuit:
+
 | row | unit | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| aperture_typical | ns | -2.5 to 2.5 | 0.687 |  |  |  |  | extracted core | met |
-| aperture | ns | -2.5 to 2.5 | 0.687 | 1.052 | 0.9876 | 0.5305 | 0.7729 | extracted core | met |
-| sfdr_typical | dB | 64 min | 73.23 |  |  |  |  | extracted core | met |
-| sfdr | dB | 60 min | 73.23 | 69.13 | 67.34 | 68.77 | 72.04 | extracted core | met |
-| sfdr_stretch | dB | 66 min, stretch | 73.23 | 69.13 | 67.34 | 68.77 | 72.04 | extracted core | printed |
-| feedthrough | dB | -45 max | -78.6 | -69.92 | -65.81 | -85.14 | -63.21 | extracted core | met |
-| image | dBc | -50 max |  | -50.11 (worst of 20) |  |  |  | extracted core | met |
-| power | mW | 1.8 max | 1.719 |  |  |  |  | extracted core | met |
-| sleep_current | uA | 2 max |  |  |  | 0.007225 |  | extracted core | met |
-| wake_settle | ns | 400 max | 273.5 | 273.5 | 273.5 | 273.5 | 273.5 | extracted core | met |
-| wake_ready | ns | 0 min | 75.7 | 75.82 | 75.81 | 75.64 | 75.69 | extracted core | met |
-| tail_headroom | V | 0.2 min |  | 0.3328 |  |  |  | extracted core | met |
-| model_sfdr | dB | none, stretch | 72.34 |  |  |  |  | model | printed |
-| noise | uV | none, stretch | 152.8 | 142.9 | 161.6 | 159.8 | 155.1 | extracted core | printed |
+| aperture_typical | ns | -2.5 to 2.5 | 0.687 |  |  |  |  | extracted | met |
+| aperture | ns | -2.5 to 2.5 | 0.687 | 1.05 | 0.988 | 0.530 | 0.773 | extracted | met |
+| sfdr_typical | dB | 64 min | 73.2 |  |  |  |  | extracted | met |
+| sfdr | dB | 60 min | 73.2 | 69.1 | 67.3 | 68.8 | 72.0 | extracted | met |
+| sfdr_stretch | dB | 66 min, stretch | 73.2 | 69.1 | 67.3 | 68.8 | 72.0 | extracted | printed |
+| feedthrough | dB | -45 max | -78.6 | -69.9 | -65.8 | -85.1 | -63.2 | extracted | met |
+| image | dBc | -50 max |  | -50.1 (worst of 20) |  |  |  | extracted, through the model | met |
+| power | mW | 1.8 max | 1.72 |  |  |  |  | extracted | met |
+| sleep_current | uA | 2 max |  |  |  | 0.00722 |  | extracted | met |
+| wake_settle | ns | 400 max | 274 | 274 | 274 | 274 | 274 | extracted | met |
+| wake_ready | ns | 0 min | 75.7 | 75.8 | 75.8 | 75.6 | 75.7 | extracted | met |
+| tail_headroom | V | 0.2 min |  | 0.333 |  |  |  | extracted | met |
+| noise | uV | none, stretch | 153 | 143 | 162 | 160 | 155 | extracted | printed |
+| wake_clamp | mV | 1 max | 0.502 | 0.433 | 0.616 | 0.276 | 0.318 | extracted | met |
+| switch_held_hd3 | dBc | -74 max | -85.9 | -76.4 | -76.0 | -88.8 | -80.9 | extracted | met |
+| body_forward | V | 0.3 max | 0.183 | 0.0984 | 0.151 | 0.259 | 0.207 | extracted | met |
+| mux_gain_a |  | 0.35 to 0.45 | 0.379 | 0.397 | 0.380 | 0.363 | 0.356 | extracted | met |
+| mux_gain_b |  | 0.35 to 0.45 | 0.379 | 0.397 | 0.380 | 0.363 | 0.356 | extracted | met |
+| mux_hd3 | dBc | -72 max | -74.8 | -74.7 | -73.1 | -74.4 | -74.0 | extracted | met |
+| mux_vbp_settling | mV | 1 max | 0.0469 | 0.000100 | 0.252 | 0.0960 | 0.294 | extracted | met |
+| mux_idle_pair | nA | 70 max | 0.00359 | 1.29e-06 | 0.0495 | 0.352 | 0.311 | extracted | met |
+| driver_skew | ps | -8 to 8 | 2.62 | 4.62 | 7.23 | -6.12 | 0.880 | extracted | met |
+| driver_overlap | ps | 0 max | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| driver_gap | ns | 0.2 min | 0.838 | 1.47 | 1.20 | 0.572 | 0.855 | extracted | met |
+| driver_gap_max | ns | 0.3 max | 0.874 | 1.52 | 1.25 | 0.597 | 0.893 | extracted | missed, out of reach after three attempts |
+| driver_delay_a | ns | 0.45 min |  |  |  | 0.804 |  | extracted | met |
+| driver_delay_b | ns | 0.45 min |  |  |  | 0.798 |  | extracted | met |
+| switch_ron_ratio |  | 1.55 max |  |  | 1.54 |  |  | extracted | met |
+
+Model:
+
+| row | unit | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | from | status |
+|---|---|---|---|---|---|---|---|---|---|
+| model_sfdr | dB | none, stretch | 72.3 |  |  |  |  | model | printed |
+| model_sfdr_4096 | dB | none, stretch | 72.3 | 69.0 | 67.4 | 69.3 | 75.3 | model | printed |
+| model_sfdr_min | dB | 60 min | 72.3 | 69.0 | 67.4 | 69.3 | 75.3 | model | met |
+| model_sfdr_typical | dB | 64 min | 72.3 |  |  |  |  | model | met |
+| model_error_db | dB | 3 max | 0.890 |  |  |  |  | model against extracted | met |
+
+Logic and flow:
+
+| row | unit | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | from | status |
+|---|---|---|---|---|---|---|---|---|---|
 | logic_bench |  | 0 max | 0 |  |  |  |  | RTL | met |
 | logic_reset |  | 0 max | 0 |  |  |  |  | RTL | met |
 | flow_routing |  | 0 max | 0 |  |  |  |  | routed | met |
-| flow_slack_slow | ns | 0 min | 0.3911 |  |  |  |  | routed | met |
-| flow_slack_fast | ns | 0 min | 0.2039 |  |  |  |  | routed | met |
-| wake_clamp | mV | 1 max | 0.5017 | 0.4332 | 0.6161 | 0.2763 | 0.3177 | extracted core | met |
-| model_sfdr_4096 | dB | none, stretch | 72.34 | 69.04 | 67.39 | 69.3 | 75.33 | model | printed |
-| model_sfdr_min | dB | 60 min | 72.34 | 69.04 | 67.38 | 69.3 | 75.33 | model | met |
-| model_sfdr_typical | dB | 64 min | 72.34 |  |  |  |  | model | met |
-| switch_held_hd3 | dBc | -74 max | -85.86 | -76.38 | -75.95 | -88.8 | -80.86 | extracted core | met |
-| body_forward | V | 0.3 max | 0.1828 | 0.09842 | 0.1514 | 0.2585 | 0.207 | extracted core | met |
-| mux_gain_a |  | 0.35 to 0.45 | 0.3793 | 0.3974 | 0.3796 | 0.3629 | 0.3565 | extracted core | met |
-| mux_gain_b |  | 0.35 to 0.45 | 0.3793 | 0.3974 | 0.3796 | 0.3629 | 0.3565 | extracted core | met |
-| mux_hd3 | dBc | -72 max | -74.85 | -74.68 | -73.14 | -74.44 | -74.02 | extracted core | met |
-| mux_vbp_settling | mV | 1 max | 0.0469 | 0.0001 | 0.2518 | 0.096 | 0.2936 | extracted core | met |
-| mux_idle_pair | nA | 70 max | 0.003594 | 1.29e-06 | 0.04946 | 0.3525 | 0.3106 | extracted core | met |
-| driver_skew | ps | -8 to 8 | 2.621 | 4.615 | 7.231 | -6.125 | 0.8802 | extracted core | met |
-| driver_overlap | ps | 0 max | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| driver_gap | ns | 0.2 min | 0.8381 | 1.47 | 1.197 | 0.5721 | 0.8554 | extracted core | met |
-| driver_gap_max | ns | 0.3 max | 0.8741 | 1.524 | 1.249 | 0.5967 | 0.8926 | extracted core | missed, out of reach after three attempts |
-| driver_delay_a | ns | 0.45 min |  |  |  | 0.8044 |  | extracted core | met |
-| driver_delay_b | ns | 0.45 min |  |  |  | 0.7983 |  | extracted core | met |
-| switch_ron_ratio |  | 1.55 max |  |  | 1.541 |  |  | extracted core | met |
+| flow_slack_slow | ns | 0 min | 0.391 |  |  |  |  | routed | met |
+| flow_slack_fast | ns | 0 min | 0.204 |  |  |  |  | routed | met |
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25 (curves of the spectra, SFDR against corner and wake-up from the same run; SFDR against input frequency and on-resistance from the sweeps record of 2026-12-25).
-<!-- table end -->
+Written by doc/datasheet.py from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+<!-- results end -->
+
+## Model and transistors
+
+The model bench runs the sfdr bench's 128-sample record through the model with the parameters of each corner. Its SFDR stands beside the transistors' from the same run below.
+
+<!-- model begin: written by doc/datasheet.py -->
+| corner | transistors (dB) | model (dB) | model less transistors (dB) |
+|---|---|---|---|
+| tt | 73.2 | 72.3 | -0.890 |
+| ss_cold | 69.1 | 69.0 | -0.0900 |
+| ss_hot | 67.3 | 67.4 | 0.0400 |
+| ff_hot | 68.8 | 69.3 | 0.530 |
+| ff_hot_1v62 | 72.0 | 75.3 | 3.29 |
+
+The model and the transistors are more than 3 dB apart at ff_hot_1v62 (+3.29 dB).
+
+Written by doc/datasheet.py from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+<!-- model end -->
+
+## Power
+
+The power bench runs the whole circuit at 40 MS/s with the 19.0625 MHz tone and averages the supply currents from 400 ns, after READY, to 1.4 us. It places the blocks of the top level itself, each on a VDD branch of its own, so that their currents add up to the VDD pin's. The IBIAS pin's 10 uA is counted at the VDD level.
+
+<!-- power begin: written by doc/datasheet.py -->
+| block | contains | VDD current (uA) | power (mW) |
+|---|---|---|---|
+| core | switches, hold capacitors, lift driver, edge driver | 109 | 0.197 |
+| mux | mux and its tails | 669 | 1.20 |
+| bias | bias mirror | 165 | 0.297 |
+| controller | wake_ctrl and its three inverters | 1.45 | 0.00262 |
+| rest | output clamp, well junctions | -0.00199 | < 0.001 |
+| IBIAS pin | reference current at the VDD level | 9.96 | 0.0179 |
+| total | | 955 | 1.72 |
+
+Written by doc/datasheet.py from the `signoff sim` run of the power bench at tt on 2026-12-25, 09:07 UTC, on the shared working tree after cd9e196, with the core extracted.
+<!-- power end -->
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise is an estimate, not a measurement. It is .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand (the kit's resistor models are silent), plus the hold capacitors' kT/C. At tt the estimate is 153 uV rms at the differential output, 0.41 mV referred to the input through the path gain of 0.374, against the 0.3 mV of the noise budget.
+ngspice has no periodic noise analysis, so the noise is an estimate, not a measurement. It is .noise of the tracking path and of the mux with the poly resistors' 4kTR added by hand (the kit's resistor models are silent), plus the hold capacitors' kT/C. The noise budget allows 0.3 mV rms referred to the input.
 
+<!-- noise begin: written by doc/datasheet.py -->
 | contribution at tt | output (uV rms) |
 |---|---|
-| mux tail sources | 125.1 |
+| mux tail sources | 125 |
 | load resistors | 66.2 |
 | degeneration resistors | 40.1 |
 | hold capacitors, kT/C | 31.2 |
 | mux input pairs | 24.5 |
 | switches | 11.6 |
-| total | 152.8 |
+| total | 153 |
 
-## Mismatch, the fs/2 tone and the trim
+Written by doc/datasheet.py from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+<!-- noise end -->
 
-Over 20 fixed mismatch seeds at ss_cold the sampling skew between the pairs is -50.5 ps to +50.5 ps and their path gain difference -0.16 % to +0.30 %. The worst image at fs/2 - fin is -50.11 dBc (seed 19), 0.1 dB inside the specification's -50 dBc before trim. The two pairs' output offsets lie between -8.5 mV and +7.6 mV, and their difference, up to 10.5 mV, appears as a tone at fs/2 of -21.1 dBc at worst and -53.9 dBc at best. No row judges it. The path-gain trim that follows must cover the offset difference (about +/-11 mV at the output) as well as the gain difference (+/-0.3 %) and the image of about 50 ps of skew.
+## Memory, offsets and the fs/2 tone
 
-Each output sample keeps a small part of the previous one while the output settles: 0.15 % at tt, 0.42 % at ss_cold, 0.59 % at ss_hot, 0.04 % at ff_hot and -0.05 % at ff_hot_1v62, alike for both pairs. A scanning converter that changes channel between samples carries that part of the previous channel into the next.
+Each output sample keeps a small part of the previous one while the output settles. The sfdr bench regresses each pair's output sample on its held value and on the previous output sample. A scanning converter that changes channel between samples carries that part of the previous channel into the next.
+
+<!-- memory begin: written by doc/datasheet.py -->
+| share of the previous sample (%) | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
+|---|---|---|---|---|---|
+| both pairs, alike within 0.002 % | 0.15 | 0.42 | 0.59 | 0.04 | -0.05 |
+
+Carried over from the previous datasheet until doc/datasheet.py writes it from one whole run. Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+<!-- memory end -->
+
+The image bench draws 20 fixed mismatch seeds at ss_cold and measures each pair's path gain, offset and sampling instant, then takes the image and the fs/2 tone from the model's spectrum with those parameters. No row judges the offsets. Their difference between the pairs appears as a tone at fs/2, which the path-gain trim that follows must remove together with the gain difference and the image of the skew.
+
+<!-- seeds begin: written by doc/datasheet.py -->
+| figure | unit | least | greatest | seed of the largest size |
+|---|---|---|---|---|
+| output offset, either pair | mV | -8.5 | 7.6 | |
+| offset difference between the pairs | mV | | 10.5 | 20 |
+| tone at fs/2 | dBc | -53.9 | -21.1 | |
+| image at fs/2 - fin | dBc | | -50.1 | 19 |
+| sampling skew, B less A | ps | -50.5 | 50.5 | |
+| path gain difference | % | -0.16 | 0.30 | |
+
+Carried over from the previous datasheet until doc/datasheet.py writes it from one whole run. Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, 20 mismatch seeds at ss_cold.
+<!-- seeds end -->
 
 ## Curves
 
-Output spectrum at tt and at the corner with the lowest SFDR, 128 samples without a window:
+<!-- curves begin: written by doc/datasheet.py -->
+Output spectrum at tt and at ss_hot, the other corner with the lowest SFDR, 128 samples without a window, from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25:
 
 ![output spectrum](datasheet/spectrum.png)
 
-SFDR against corner:
+SFDR against corner, transistors and model, from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25:
 
 ![SFDR against corner](datasheet/sfdr_corners.png)
 
-SFDR against input frequency, from the real-number model at each corner (the sweeps record):
-
-![SFDR against input frequency](datasheet/sfdr_frequency.png)
-
-On-resistance of one tracking switch against its input level, from the on-resistance deck of the sweeps record (extracted core):
-
-![on-resistance](datasheet/on_resistance.png)
-
-Wake-up at tt:
+Wake-up at tt with a 0.3 V differential DC input, EN 5 ns before a rising CLK edge, from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25:
 
 ![wake-up](datasheet/wake.png)
 
-The drawn core:
+SFDR against input frequency from the model at each corner, 0.6 Vpp differential, 4096 samples at 40 MS/s, from the Model sweeps record of 9da95a1 (2026-12-25):
+
+![SFDR against input frequency](datasheet/sfdr_frequency.png)
+
+On-resistance of one tracking switch against its input level, 1 mV across it, from the on-resistance deck of the Model sweeps record of 9da95a1 (2026-12-25):
+
+![on-resistance](datasheet/on_resistance.png)
+
+The spectrum, SFDR against corner and wake-up curves are carried over from the previous datasheet until doc/datasheet.py draws them from one whole run.
+<!-- curves end -->
+
+## Testbenches
+
+Each bench is a plain ngspice deck run by `signoff`, with a post script where it writes a record, or a command that writes and runs its own decks. The whole-circuit benches drive INP and INN through 200 ohm at 0.4 V common mode, load each output with 0.5 pF, feed 10 uA into IBIAS from a mirror on a supply of its own, start with EN low and use nothing from before READY. Every transient runs at `method=gear reltol=1e-4` unless a bench sets a tighter tolerance in its own control block.
+
+| bench | circuit | figures |
+|---|---|---|
+| sfdr | whole circuit, 0.6 Vpp at 19.0625 MHz, 128 samples | sfdr_db, aperture_ns, gain, hd2_dbc, hd3_dbc, image_dbc, held_hd3_dbc, memory_pct (each pair's output sample regressed on its held value and the previous output sample) |
+| feedthrough | whole circuit, CLK stopped low after READY so that pair A holds | feedthrough_db (the worse of held_db and out_db), held_db, out_db, path_gain |
+| power | whole circuit with its blocks placed in the deck, each on a VDD branch of its own | power_mw, idd_ma, ibias_ua, core_ua, mux_ua, bias_ua, controller_ua, rest_ua |
+| sleep, wake | whole circuit | idd_ua, settle_ns and ready_margin_ns (EN early and late in the clock period), clamp_mv and clamp_cm_v (largest differential output and mean common mode while CLAMP is high, from 150 ns after EN) |
+| input_charge | whole circuit at reltol=1e-5, mid-scale, a 0.3 V differential step and back, then full scale at 19.0625 MHz | sampling_cap_ff, static_cap_ff, input_cap_ff, cm_kick_mid_fc, cm_kick_full_fc, dm_kick_full_fc, net_charge_fc, valid_ns |
+| headroom | whole circuit, 0.3 V differential DC of each polarity | tail_vsd_v, held_cm_min_v, held_cm_max_v, margin_v |
+| switch | core with the real mux and bias, both pairs, so that its record is the same 40 MS/s record as the sfdr bench | held_hd3_dbc, held_gain, lift_mv |
+| ron | core with the bias cell, its clock held high so that pair A tracks, 1 mV across each switch | ron_ohm_025, ron_ohm_055, ron_ratio |
+| mux (command) | first a clocked core with the bias and mux at full scale near Nyquist, which gives the held common mode of the pair being read 0.5 ns before each edge; then the mux and bias with ideal held inputs at that level and 30 mV either side, full scale and 1.1 times full scale | gain_a, gain_b, hd3_dbc and hd3_over_dbc (worst of the three levels), held_cm_v, vbp_error_mv, off_na |
+| edge_driver | core with the bias cell, inputs at mid-scale, the mux's select and input loads; read at the switch gates | skew_ps, overlap_ps, gap_ns, gap_max_ns, delay_a_ns, delay_b_ns |
+| noise | .noise of the tracking path and of the mux | output_uv, input_uv and each contribution, as an estimate |
+| image (command) | core, mux and bias per mismatch seed at ss_cold | image_dbc, fs2_dbc, gain_mismatch_pct, skew_ps, offset_a_mv, offset_b_mv |
+| body | core with the real mux and bias, clocked, full scale at 19.0625 MHz, the four floating bodies saved (a deck of its own, since the grounded-body fault leaves no body nets) | body_forward_v (largest forward bias of a body junction in hold), body_input_v, body_held_v |
+| model (command) | block decks for on-resistance, feedthrough and each mux pair's transfer curve, and the whole circuit at 18.75 MHz for each pair's gain, sampling instant and offset; then the model over the sfdr bench's record and over 4096 points | sfdr_db, sfdr_4096_db, hd3_dbc, image_dbc and the model's parameters |
+| logic (command, no corner) | a self-checking Verilator bench of wake_ctrl around the model, EN at 18 phases of CLK, and an Icarus reset test from unknown inputs | failures, unknowns, model_ready_margin_ns |
+| flow (command, no corner) | wake_ctrl through the kit's stock OpenROAD flow for sky130hd, then OpenSTA at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate | route_violations, slack_slow_ns, slack_fast_ns |
+| core (signoff/core.toml) | core alone, VBP from a diode at the bias cell's current density, 17.5 MHz read on the held nodes | skew_ps, delay_a_ps, delay_b_ps, gain_a, gain_b, offset_a_mv, offset_b_mv, offset_difference_mv |
+
+## Layout
+
+The drawn block is core, placed by one Magic script through Magic's own sky130 device generators, with its wires drawn by the script. Core holds the four switches, each in a p-well of its own over deep n-well, placed A P, A N, B N, B P so that pair B is the mirror image of pair A, the 16 hold capacitor units as one common-centroid array with a ring of 20 dummy units, a feedthrough cancellation capacitor beside each held node's riser below the input rails, the lift driver below the array and the edge driver above the phase lines, each with its pair B half the mirror image of its pair A half. In each gap between rows of the array the four plate tracks lie between two VSS shield lines, so that no held node runs beside a bottom plate. Each pair's lift trunk runs outside both of its plate trunks, so that every lift line crosses the two alike. Extracted, each held node couples less than 0.05 fF to the other pair's lift line, and the P and N nodes of a pair couple to their own lift line through 43.0 fF of wire within 0.01 fF of each other. The phase wires to both pairs are drawn alike, on the same layers and with the same lengths (28.7 um from each switch driver to its phase bus). The core is 116.8 um by 230.0 um.
 
 ![core layout](core_layout.png)
 
 ## Model
 
-model/trackhold.sv is a real-number SystemVerilog model of the whole circuit, run under Verilator, with the same pins as the macro. Each switch node tracks its input through dV/dt = (Vin - V) / (Ron(Vin) C) while its phase is high, and freezes at its pair's own sampling instant. The held node adds the feedthrough times the input's change since that instant, and the lift. The mux applies each pair's own cubic transfer curve, path gain and offset, followed by the output pole. The bias settles after BIAS_EN, DRIVE_EN starts and stops the sampling, and CLAMP shorts the outputs at their common mode. The model bench measures the parameters at each corner: on-resistance, feedthrough and the mux transfer curves from block decks, and each pair's gain, sampling instant and offset from the whole circuit at 18.75 MHz, read from 400 ns, when READY has risen. It then runs the sfdr bench's 128-sample record and a 4096-point record through the model and measures both with the transistor benches' spectrum code. In the run of the table the model gives 72.34 dB at tt against the extracted circuit's 73.23 dB, so model_error_db is 0.89 dB, within the 3 dB that the specification allows, and 67.4 dB to 75.3 dB over the five corners against 67.3 dB to 73.2 dB. The sweeps record gives its SFDR against input frequency and amplitude at 4096 points. The model leaves out the third harmonic that the mux's turn-on kick puts on the held node, so it reads high where that harmonic leads: 3.3 dB at ff_hot_1v62, where the output's third harmonic sets the SFDR. The output pole and the bias time constant are estimates.
+model/trackhold.sv is a real-number SystemVerilog model of the whole circuit, run under Verilator, with the same pins as the macro. Each switch node tracks its input through dV/dt = (Vin - V) / (Ron(Vin) C) while its phase is high, and freezes at its pair's own sampling instant. The held node adds the feedthrough times the input's change since that instant, and the lift. The mux applies each pair's own cubic transfer curve, path gain and offset, followed by the output pole. The bias settles after BIAS_EN, DRIVE_EN starts and stops the sampling, and CLAMP shorts the outputs at their common mode. The model bench measures the parameters at each corner: on-resistance, feedthrough and the mux transfer curves from block decks, and each pair's gain, sampling instant and offset from the whole circuit at 18.75 MHz, read from 400 ns, when READY has risen. It then runs the sfdr bench's 128-sample record and a 4096-point record through the model and measures both with the transistor benches' spectrum code. The output pole and the bias time constant are estimates.
 
 ## Logic
 
-wake_ctrl is synthesisable SystemVerilog. It is checked by a self-checking Verilator bench around the model, which raises and lowers EN at 18 phases of CLK and checks every output against its expected count, DRIVE_EN changing only while CLK is low and READY never before the model's output has settled, and by an Icarus reset test that counts every unknown output from EN low onwards. It goes through the kit's stock OpenROAD flow for sky130hd, and OpenSTA times the routed block at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. The rows logic_bench, logic_reset, flow_routing, flow_slack_slow and flow_slack_fast in the table give the figures.
+wake_ctrl is synthesisable SystemVerilog. It is checked by a self-checking Verilator bench around the model, which raises and lowers EN at 18 phases of CLK and checks every output against its expected count, DRIVE_EN changing only while CLK is low and READY never before the model's output has settled, and by an Icarus reset test that counts every unknown output from EN low onwards. It goes through the kit's stock OpenROAD flow for sky130hd, and OpenSTA times the routed block at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. The rows logic_bench, logic_reset, flow_routing, flow_slack_slow and flow_slack_fast give the figures.
 
 ## Limitations
 
 - At the process corners sf and fs, outside the five sign-off corners, the edge driver's receiver moves the sampling skew to -109 ps to +47 ps and the SFDR falls to 43.6 dB to 58.9 dB (the crossings record). A receiver whose switching point does not follow the n/p skew is needed there.
-- The non-overlap gap between the pairs' switch gates is 0.57 ns to 1.52 ns against the 0.3 ns largest gap of the driver_gap_max row, which three recorded attempts did not reach. No overlap was found at any corner.
+- The non-overlap gap between the pairs' switch gates is larger than the 0.3 ns of the driver_gap_max row at every corner, and three recorded attempts did not reach it. No overlap was found at any corner.
 - The mux, bias, output clamp and controller are not drawn. Their wire loads are estimates.
