@@ -1,7 +1,7 @@
 Model sweeps
 ============
 
-`make sweeps` runs the real-number model at the five sign-off corners, and the on-resistance deck of the datasheet (sweeps/sweeps.toml, `JOBS` runs at a time, two unless set). At each corner the command first measures the model's parameters with the model bench's decks, then runs the model for 4096 samples at 40 MS/s, read 0.5 ns before each edge after 16 discarded samples, and prints the SFDR of each record. The frequency sweep is at 0.6 Vpp differential with a prime number of cycles in the record. The amplitude sweep is at 1951 cycles (19.053 MHz). It was run once on 2026-12-25 (starting 02:12 UTC, 29.4 minutes with `JOBS=1`) on commit 9da95a1, and every transient of the decks ran at `method=gear reltol=1e-4`. The tables give what it printed.
+`make sweeps` runs the real-number model at the five sign-off corners, and the on-resistance deck of the datasheet (sweeps/sweeps.toml, `JOBS` runs at a time, two unless set). At each corner the command first measures the model's parameters with the model bench's decks, then runs the model for 4096 samples at 40 MS/s, read 0.5 ns before each edge after 16 discarded samples, and prints the SFDR of each record. The frequency sweep is at 0.6 Vpp differential with a prime number of cycles in the record. The amplitude sweep is at 1951 cycles (19.053 MHz). It was run once on 2026-12-25 (starting 10:08 UTC, 9.8 minutes with `JOBS=5`) on commit 6fc1026, whose circuit is that of b3c0117 (extracted core with the well junctions) and whose model is that of c266b99; the working tree then held uncommitted changes to the power bench and the datasheet only. The model's whole-circuit path deck and the switch bench's deck ran at `method=gear reltol=1e-5`, every other deck at reltol=1e-4. The tables give what it printed.
 
 SFDR (dB) against input frequency, 0.6 Vpp differential:
 
@@ -15,65 +15,65 @@ SFDR (dB) against input frequency, 0.6 Vpp differential:
      - ff_hot
      - ff_hot_1v62
    * - 0.986
-     - 78.0
-     - 82.2
-     - 86.9
-     - 75.7
-     - 75.7
-   * - 2.998
-     - 77.9
-     - 82.2
-     - 82.1
-     - 75.7
-     - 75.7
-   * - 4.912
-     - 77.6
-     - 80.5
      - 78.6
-     - 75.7
-     - 75.6
-   * - 6.924
-     - 77.2
-     - 78.4
-     - 75.9
-     - 75.7
-     - 75.6
-   * - 9.854
-     - 76.5
-     - 75.9
-     - 72.9
-     - 73.3
-     - 75.4
-   * - 11.729
-     - 76.0
-     - 74.6
-     - 71.4
-     - 72.0
-     - 75.3
-   * - 13.760
-     - 75.4
-     - 73.3
-     - 70.1
-     - 70.8
+     - 84.0
+     - 85.2
+     - 75.2
+     - 76.6
+   * - 2.998
+     - 78.5
+     - 83.4
+     - 82.1
      - 75.1
-   * - 15.635
-     - 74.9
-     - 72.3
-     - 69.0
-     - 69.7
-     - 75.0
-   * - 17.588
-     - 74.4
-     - 71.3
-     - 68.0
-     - 68.8
-     - 74.8
-   * - 19.053
-     - 74.0
-     - 70.6
-     - 67.3
-     - 68.1
+     - 76.5
+   * - 4.912
+     - 78.5
+     - 82.6
+     - 78.8
+     - 75.1
+     - 76.5
+   * - 6.924
+     - 78.5
+     - 80.3
+     - 76.2
+     - 75.1
+     - 76.4
+   * - 9.854
+     - 78.3
+     - 77.5
+     - 73.3
+     - 73.7
+     - 76.1
+   * - 11.729
+     - 78.2
+     - 76.0
+     - 71.9
+     - 72.2
+     - 76.0
+   * - 13.760
+     - 78.1
      - 74.7
+     - 70.5
+     - 70.8
+     - 75.8
+   * - 15.635
+     - 78.0
+     - 73.6
+     - 69.4
+     - 69.7
+     - 75.6
+   * - 17.588
+     - 77.8
+     - 72.6
+     - 68.4
+     - 68.7
+     - 75.4
+   * - 19.053
+     - 77.2
+     - 72.0
+     - 67.7
+     - 68.0
+     - 75.2
 
 SFDR (dB) against differential amplitude at 19.053 MHz:
 
@@ -87,45 +87,45 @@ SFDR (dB) against differential amplitude at 19.053 MHz:
      - ff_hot
      - ff_hot_1v62
    * - 60
-     - 74.0
-     - 62.2
-     - 67.3
-     - 61.2
-     - 74.7
+     - 77.2
+     - 72.0
+     - 67.7
+     - 68.0
+     - 79.2
    * - 150
-     - 74.0
-     - 70.2
-     - 67.3
-     - 68.1
-     - 74.7
+     - 77.2
+     - 72.0
+     - 67.7
+     - 68.0
+     - 81.9
    * - 300
-     - 74.0
-     - 70.6
-     - 67.3
-     - 68.1
-     - 74.7
+     - 77.2
+     - 72.0
+     - 67.7
+     - 68.0
+     - 81.9
    * - 450
-     - 74.0
-     - 70.6
-     - 67.3
-     - 68.1
-     - 74.7
+     - 77.2
+     - 72.0
+     - 67.7
+     - 68.0
+     - 80.2
    * - 600
-     - 74.0
-     - 70.6
-     - 67.3
-     - 68.1
-     - 74.7
+     - 77.2
+     - 72.0
+     - 67.7
+     - 68.0
+     - 75.2
    * - 660
-     - 74.0
-     - 70.6
-     - 67.3
-     - 68.1
-     - 74.7
+     - 76.1
+     - 72.0
+     - 67.7
+     - 68.0
+     - 73.5
 
-Near Nyquist the image at fs/2 - fin sets the figure at every corner, and it grows with the input frequency from the pairs' skew (2.6 ps at tt, 4.8 ps at ss, -40 C, 7.2 ps at ss, 85 C, -6.4 ps at ff, 85 C and 1.4 ps at ff, 85 C, 1.62 V in the model bench's run). Because the image scales with the signal, the SFDR at 19.053 MHz does not change with amplitude, except at 60 mVpp at ss, -40 C and ff, 85 C, where the fixed fs/2 tone of the pairs' offset difference sets it. At the low frequencies the mux curve's third harmonic sets the figure at ff, 85 C (75.7 dB) and ff, 85 C, 1.62 V. The model carries no third harmonic of the held node from the mux turn-on kick, which the switch bench measures at -76.5 dBc at ss, -40 C, so its figures at the slow corners are optimistic where that harmonic would lead.
+Near Nyquist the image at fs/2 - fin sets the figure at four corners, and it grows with the input frequency from the pairs' skew. Because the image scales with the signal, the SFDR at 19.053 MHz does not change with amplitude at those corners up to full scale. At ff, 85 C, 1.62 V the third harmonic sets it: the held node's term and the mux curve together give 75.2 dB at full scale and 73.5 dB at 1.1 times full scale, while below 0.45 Vpp the fixed fs/2 tone of the pairs' offset difference leads. At the low frequencies the mux curve's third harmonic sets the figure at ff, 85 C (75.2 dB) and at ff, 85 C, 1.62 V (76.6 dB).
 
-On-resistance (ohm) of one tracking switch against its input level, 1 mV across it, from the ron_sweep deck that `sweeps/run ron_sweep` ran on 2026-12-25 (`JOBS=2`) on the circuit of 058d68f, which is that of 9da95a1:
+On-resistance (ohm) of one tracking switch against its input level, 1 mV across it, from the ron_sweep deck of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ On-resistance (ohm) of one tracking switch against its input level, 1 mV across 
      - 30.7
      - 46.3
      - 31.1
-     - 36.5
+     - 36.6
    * - 0.2
      - 33.1
      - 33.2
