@@ -280,13 +280,18 @@ def image_record(path, gains=(0.6, 0.6), delays=(0.6e-9, 0.6e-9), offsets=(0.0, 
                                      "v(clk)": np.interp(time, *clock)})
 
 
+def edge_grid(edge_count, vdd=VDD):
+    """Clock edges, the clock's points and a time grid that holds each edge and 1 ns after it."""
+    edges = clock_edges(edge_count)
+    clock = clock_points(edges, vdd)
+    time = grid(edges[-1] + 10e-9, np.concatenate((clock[0], edges + 1e-9)))
+    return edges, clock, time
+
+
 def switch_record(path, gain=1.04, amplitude=0.3, hd3=1e-6, lift_a=0.09, lift_b=0.09, delay=0.4e-9,
                   swap_a=False, swap_b=False, edge_count=150, phase=0.3, vdd=VDD):
     omega = 2 * np.pi * FIN
-    edges = clock_edges(edge_count)
-    stop = edges[-1] + 10e-9
-    clock = clock_points(edges, vdd)
-    time = grid(stop, np.concatenate((clock[0], edges + 1e-9)))
+    edges, clock, time = edge_grid(edge_count, vdd)
     source = amplitude * np.sin(omega * time + phase)
 
     # pair A samples on falling edges and holds while CLK is low, pair B the other way round
@@ -316,10 +321,7 @@ def core_record(path, gains=(0.996, 0.996), delays=(0.45e-9, 0.45e-9), tone=17.5
                 edge_count=24, vdd=VDD):
     # each pair's held nodes step to a new sample 1 ns after its own edge and keep it to the next
     omega = 2 * np.pi * tone
-    edges = clock_edges(edge_count)
-    clock = clock_points(edges, vdd)
-    stop = edges[-1] + 10e-9
-    time = grid(stop, np.concatenate((clock[0], edges + 1e-9)))
+    edges, clock, time = edge_grid(edge_count, vdd)
     columns = {}
     for pair, first, gain, delay in (("a", 1, gains[0], delays[0]), ("b", 0, gains[1], delays[1])):
         instants = edges[first::2]
@@ -336,10 +338,7 @@ def held_record(path, cube=0.0, quadrature=0.0, gains=(0.99, 0.99), delays=(0.4e
     # switch bench's columns; each pair holds gain (x + cube x^3 + quadrature x^2 dx/dt / omega) + offset of
     # the input x at its own instant, pair A from the falling edges (odd index)
     omega = 2 * np.pi * FIN
-    edges = clock_edges(edge_count)
-    stop = edges[-1] + 10e-9
-    clock = clock_points(edges, vdd)
-    time = grid(stop, np.concatenate((clock[0], edges + 1e-9)))
+    edges, clock, time = edge_grid(edge_count, vdd)
     source = amplitude * np.sin(omega * time + phase)
     level = np.interp(time, *clock)
     columns = {}
