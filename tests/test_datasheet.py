@@ -313,24 +313,55 @@ def test_documents_carry_every_marker():
             assert text.count(begin) == 1 and text.count(end) == 1, f"{path.name}: {name}"
 
 
-def test_sweeps_record_gives_both_curves_and_its_run():
-    curves, name = datasheet.sweep_record(ROOT / "doc" / "sweeps.rst")
+def sweeps_page(path):
+    """A Model sweeps record with known values: each corner's SFDR is 70 dB plus its index and less the row,
+    its on-resistance 30 ohm plus ten times its index plus the row."""
+    corners = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_1v62"]
+
+    def table(header, labels, value):
+        lines = [".. list-table::", "   :header-rows: 1", "", f"   * - {header}"] + [f"     - {c}" for c in corners]
+        for row, label in enumerate(labels):
+            lines.append(f"   * - {label}")
+            lines += [f"     - {value(row, index):.1f}" for index in range(len(corners))]
+        return "\n".join(lines)
+
+    text = ("Model sweeps\n============\n\nIt was run once on 2026-12-25 (starting 10:08 UTC) on commit abc1234, "
+            "whose circuit is that of def5678.\n\n"
+            + table("Input (MHz)", ["0.986", "9.854", "19.053"], lambda row, index: 70 + index - row) + "\n\n"
+            + table("Amplitude (mVpp)", ["60", "600"], lambda row, index: 60.0) + "\n\n"
+            + table("Input (V)", ["0.1", "0.4", "0.7"], lambda row, index: 30 + 10 * index + row) + "\n")
+    path.write_text(text)
+    return path
+
+
+def test_sweeps_record_gives_both_curves_and_its_run(tmp_path):
+    curves, name = datasheet.sweep_record(sweeps_page(tmp_path / "sweeps.rst"))
     frequency, sfdr = curves["Input (MHz)"]
     level, resistance = curves["Input (V)"]
-    assert frequency.size == 10 and frequency[0] == pytest.approx(0.986)
-    assert level.tolist() == pytest.approx([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7])
-    assert resistance["ss_hot"][0] == pytest.approx(46.3)
-    assert name == "9da95a1 (2026-12-25)"
+    assert frequency.tolist() == pytest.approx([0.986, 9.854, 19.053])
+    assert sfdr["ss_hot"].tolist() == pytest.approx([72.0, 71.0, 70.0])
+    assert sfdr["tt"][0] < sfdr["ff_hot_1v62"][0]
+    assert level.tolist() == pytest.approx([0.1, 0.4, 0.7])
+    assert resistance["ss_cold"].tolist() == pytest.approx([40.0, 41.0, 42.0])
+    assert name == "abc1234 (2026-12-25)"
+
+
+def test_present_sweeps_record_reads():
+    curves, name = datasheet.sweep_record(ROOT / "doc" / "sweeps.rst")
+    assert set(curves) >= {"Input (MHz)", "Input (V)"}
 
 
 def test_garbled_sweeps_record_fails(tmp_path):
-    text = (ROOT / "doc" / "sweeps.rst").read_text()
-    page = tmp_path / "sweeps.rst"
-    page.write_text(text.replace("     - 46.3", "     - n/a", 1))
+    page = sweeps_page(tmp_path / "sweeps.rst")
+    text = page.read_text()
+    page.write_text(text.replace("     - 72.0", "     - n/a", 1))
     with pytest.raises(MeasureError, match="not a number"):
         datasheet.sweep_record(page)
     page.write_text(text.replace("on commit", "on"))
     with pytest.raises(MeasureError, match="which commit"):
+        datasheet.sweep_record(page)
+    page.write_text(text.replace("Input (V)", "Level (V)"))
+    with pytest.raises(MeasureError, match="Input \\(V\\)"):
         datasheet.sweep_record(page)
 
 
