@@ -1,4 +1,4 @@
-CELLS := dbb_switch hold_caps lift_driver edge_driver mux bias out_clamp well_junction
+CELLS := dbb_switch hold_caps lift_driver edge_driver mux bias out_clamp
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/core.spice build/netlists/wake_ctrl.spice
 CORE_CELLS := edge_driver dbb_switch hold_caps lift_driver
 PYTHON ?= python3
@@ -55,8 +55,8 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/core_extracted.spice
 
-# Magic's extraction of core without each well's fixed capacitance to its deep n-well, which the well_junction
-# cells carry as the kit's junction in every simulation of the drawn core
+# Magic's extraction of core without each well's fixed capacitance to its deep n-well, which the top level's
+# well_junctions carry as the kit's junction in every simulation of the drawn core
 build/layout/core_extracted.spice: build/layout/core.gds build/netlists/core.spice layout/well_caps.py
 	signoff extract layout/draw.toml core
 	$(PYTHON) layout/well_caps.py build/extracted/core.spice build/netlists/core.spice $@

@@ -8,7 +8,7 @@ T {switch: 24 um keeps Ron under 100 ohm at 0.55 V input, ss, 85 C, 1.62 V} 60 -
 T {dummy: half the switch, on the hold side, takes back its half of the channel charge} 360 -70 0 0 0.2 0.2 {}
 T {body transistor: 1 um is enough to follow the input through the well capacitance} 660 -70 0 0 0.2 0.2 {}
 T {body capacitor: 4.4 um square (about 39 fF) holds the floating body to its input, so that the lift no longer pushes it forward of a falling input in hold} 60 -110 0 0 0.2 0.2 {}
-T {BODY is a port for the well's junction to DNW, which is simulated outside the drawn cell (well_junction)} 960 -70 0 0 0.2 0.2 {}
+T {BODY is a port for the well's junction to DNW, which is simulated outside the drawn core (well_junctions in the top level)} 960 -70 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=IN}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -200 -140 0 0 {name=p3 lab=PHI}

@@ -43,7 +43,7 @@ def remove_well_caps(text, bodies, supply="VDD"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="layout/well_caps.py",
                                      description="Magic's extraction of core without each switch well's fixed "
-                                                 "capacitance to its deep n-well, which well_junction carries")
+                                                 "capacitance to its deep n-well, which the top level's well_junctions carry")
     parser.add_argument("extracted")
     parser.add_argument("schematic")
     parser.add_argument("output")

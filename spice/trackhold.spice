@@ -20,12 +20,18 @@ xwires VBP SELA SELAB SELB SELBB OUTP OUTN VSS wire_estimates
 
 .ends trackhold
 
-* the switches' well junctions to their deep n-well, which the extracted core gives only as a fixed capacitance
+* each switch well's junction to its deep n-well, the kit's pw2dn card for the drawn well (89 um^2, 39 um of
+* perimeter) without its series resistance, which stalls ngspice even in reverse bias; Magic extracts the junction as
+* a fixed 13.5 fF, which the simulated extraction of core leaves out
 .subckt well_junctions BODY_AP BODY_AN BODY_BP BODY_BN DNW
-xjunction_ap BODY_AP DNW well_junction
-xjunction_an BODY_AN DNW well_junction
-xjunction_bp BODY_BP DNW well_junction
-xjunction_bn BODY_BN DNW well_junction
+djunction_ap BODY_AP DNW pw_dnw_junction area=89 pj=39
+djunction_an BODY_AN DNW pw_dnw_junction area=89 pj=39
+djunction_bp BODY_BP DNW pw_dnw_junction area=89 pj=39
+djunction_bn BODY_BN DNW pw_dnw_junction area=89 pj=39
+.model pw_dnw_junction d level=3 tlevc=1 area=1e12 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 ik={2.08e-009/1e-12} bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17
++ xti=3.0 tref=30
 .ends well_junctions
 
 .subckt wire_estimates VBP SELA SELAB SELB SELBB OUTP OUTN VSS
