@@ -210,7 +210,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F6
      - Magic extracts each well's junction to the deep n-well as a fixed 13 fF, against 33 fF to 49 fF from the kit's card for the drawn well, and the cancellation capacitors were sized on the 13 fF.
      - Margins of body_forward and feedthrough not known
-     - The kit's junction took 68 % to 74 % of the feedthrough row's margin in scratch runs, so every bench carries it: core has body ports, a well_junction cell carries the card from each body to VDD, and the simulated extraction leaves Magic's fixed capacitance out. The cancellation capacitors went from 3.1 um to 2.95 um square.
+     - The kit's junction took 68 % to 74 % of the feedthrough row's margin in scratch runs, so every bench carries it: core has body ports, the top level's well_junctions carry the card from each body to VDD beside the wire estimates, and the simulated extraction leaves Magic's fixed capacitance out. The cancellation capacitors went from 3.1 um to 2.95 um square.
      - scratch runs of the body, feedthrough and switch decks at ff_hot and ss_cold with and without the junction (design failures, Well junction in every bench); every bench; test_well_caps.py
    * - F7
      - The datasheet's key SFDR figure was without mismatch, while the same run's seeds give an untrimmed fs/2 tone of -53.9 dBc to -21.1 dBc.

@@ -217,7 +217,7 @@ Well junction in every bench
    switch_held_hd3 (dBc), max -74    -88.80, -87.54          -76.38, -76.24
    ================================  ======================  ======================
 
-   The feedthrough row lost 68 % of its margin at ff_hot and 74 % at ss_cold, so every bench now carries the junction. The kit's own pw2dn card stalls ngspice with a time step too small even in reverse bias, and signoff takes only kit devices, resistors and capacitors in a project's own extraction, so the junction cannot sit inside the extracted core. Core therefore has four ports, BODY_AP to BODY_BN, on the body capacitors' bottom-plate risers, and a leaf cell, well_junction, carries the card without its series resistance from each body to VDD in the top level and in every deck that instantiates core. The simulated extraction of core is Magic's with the four well capacitances left out (layout/well_caps.py), so nothing counts twice. LVS and DRC of core are unchanged.
+   The feedthrough row lost 68 % of its margin at ff_hot and 74 % at ss_cold, so every bench now carries the junction. The kit's own pw2dn card stalls ngspice with a time step too small even in reverse bias, and signoff takes only kit devices, resistors and capacitors in a project's own extraction, so the junction cannot sit inside the extracted core. Core therefore has four ports, BODY_AP to BODY_BN, on the body capacitors' bottom-plate risers, and the top level carries the card without its series resistance from each body to VDD as a parasitic, well_junctions, beside its wire estimates, which every deck that instantiates core places too. A leaf cell of its own was tried first, but signoff/core.toml then judged core_skew and core_offset_difference on a cell with no layout and failed them. The simulated extraction of core is Magic's with the four well capacitances left out (layout/well_caps.py), so nothing counts twice. LVS and DRC of core are unchanged.
 
    The cancellation capacitors had been sized on the extracted 13.5 fF. With the junction their best size fell from 3.1 um to 2.95 um square. Reruns of the junction's feedthrough decks with the four capacitors edited in the netlist gave, in dB:
 
