@@ -23,11 +23,15 @@ SEEDS_CORNER = "ss_cold"
 READ = 0.5e-9
 MODEL_TOLERANCE_DB = 3
 TIMING_HALF_PERIODS = 4
+# the input charge bench runs at the typical corner alone in the sign-off
+CHARGE_CORNER = "tt"
 
 # benches whose figures come from something other than transistors
 SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
 # the image bench measures each seed's pairs on the transistors and takes the spectrum from the model
 THROUGH_MODEL = {"image"}
+# the model bench's own transistor figures: the switch deck's held node
+TRANSISTOR_FIGURES = {"model.held_hd3_dbc"}
 # benches that run once and at no corner, whatever the row's corner says
 NO_CORNERS = {"logic", "flow"}
 GROUPS = [("Circuit", None), ("Model", {"model"}), ("Logic and flow", {"logic", "flow"})]
@@ -202,6 +206,8 @@ def bench_of(row):
 
 def source(run, row):
     bench = bench_of(row)
+    if row["figure"] in TRANSISTOR_FIGURES:
+        return run.netlist(bench)
     if bench in THROUGH_MODEL:
         return f"{run.netlist(bench)}, through the model"
     return SOURCES.get(bench) or run.netlist(bench)
@@ -302,7 +308,7 @@ def key_table(run):
     feedthrough = run.corners("feedthrough")
     gains = list(run.corners("mux_gain_a").values()) + list(run.corners("mux_gain_b").values())
     noise = run.printed("noise", "tt", ["output_uv", "input_uv"])
-    charge = {corner: run.printed("input_charge", corner, ["input_cap_ff"])["input_cap_ff"] for corner in CORNERS}
+    charge = run.printed("input_charge", CHARGE_CORNER, ["input_cap_ff"])["input_cap_ff"]
     settle, ready = run.corners("wake_settle"), run.corners("wake_ready")
     model, transistors = run.value("model_sfdr", "tt"), run.value("sfdr_typical", "tt")
     rows = [
@@ -321,8 +327,7 @@ def key_table(run):
          "EN low, CLK low, 1.98 V, ff, 85 C"),
         ("wake-up", f"output settled {spread(settle.values(), 'ns')} after EN, READY {spread(ready.values(), 'ns')} "
          "later", "every corner"),
-        ("input capacitance", f"{spread([value / 1e3 for value in charge.values()], 'pF')} per side",
-         "slow input, over the five corners"),
+        ("input capacitance", f"{significant(charge / 1e3)} pF per side", f"slow input, {CHARGE_CORNER}"),
         ("model agreement", f"{significant(model)} dB against {significant(transistors)} dB, "
          f"{significant(abs(model - transistors))} dB apart", "tt, same 128-sample record"),
     ]
@@ -360,7 +365,8 @@ def timing_table(run):
     def cells(row, scale=1.0):
         return {corner: significant(value * scale) for corner, value in run.corners(row).items()}
 
-    valid = {corner: significant(run.printed("input_charge", corner, ["valid_ns"])["valid_ns"]) for corner in CORNERS}
+    valid = dict.fromkeys(CORNERS, "")
+    valid[CHARGE_CORNER] = significant(run.printed("input_charge", CHARGE_CORNER, ["valid_ns"])["valid_ns"])
     gaps = {corner: f"{significant(run.value('driver_gap', corner))} to {significant(run.value('driver_gap_max', corner))}"
             for corner in CORNERS}
     return corner_table("parameter", [
@@ -374,11 +380,10 @@ def timing_table(run):
 
 
 def charge_table(run):
-    names = [name for name, _, _ in CHARGE]
-    figures = {corner: run.printed("input_charge", corner, names) for corner in CORNERS}
-    return corner_table("figure, per side", [
-        (f"{text} ({unit})", {corner: significant(figures[corner][name]) for corner in CORNERS})
-        for name, unit, text in CHARGE])
+    figures = run.printed("input_charge", CHARGE_CORNER, [name for name, _, _ in CHARGE])
+    lines = [f"| figure, per side | {CHARGE_CORNER} |", "|---|---|"]
+    lines += [f"| {text} ({unit}) | {significant(figures[name])} |" for name, unit, text in CHARGE]
+    return "\n".join(lines)
 
 
 def milliwatts(value):

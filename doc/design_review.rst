@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A track time-constant budget of 0.4 ns capped the hold capacitor near 1 pF, although the product of on-resistance and capacitance sets the switch distortion.
      - A budget that blocks the fix
      - The budget is gone. The hold capacitor stays at 1.1 pF with the 24 um switch, because 28 um and 32 um switches lost more at ss, -40 C than they gained at ff, 85 C, 1.62 V, where the held node misses its row by 0.2 dB.
-     - switch bench (switch_held_hd3 at every corner); ron bench (ron_ohm_025, ron_ohm_055, switch_ron_ratio)
+     - switch deck, run by the model bench (switch_held_hd3 at every corner); ron bench (ron_ohm_025, ron_ohm_055, switch_ron_ratio)
    * - C4
      - The first circuit's sfdr bench gave 44.3 dB at ff, 85 C, 1.62 V, outside the four locked corners, and the image rose to -57 dBc at sf and at ss, 1.98 V, -40 C.
      - Breaks sfdr at a corner that was not run
@@ -111,12 +111,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The budget gave nothing to the kick, and the first whole circuit was 4.7 dB to 8.2 dB worse than its mux bench.
      - Breaks sfdr at the hot corners
      - Whole-path budget of -64.5 dBc. The idle pair keeps a trickle through its tail and sends it to VSS, so its sources and channels stay near their operating point.
-     - sfdr bench (held_hd3_dbc); switch bench, clocked with the lift and the real mux (switch_held_hd3)
+     - sfdr bench (held_hd3_dbc); switch deck, clocked with the lift and the real mux and run by the model bench (switch_held_hd3)
    * - H2
      - A MOS-capacitor lift has a charge that depends on the held voltage, which attenuates the held signal and bends near threshold at ss, -40 C.
      - Breaks sfdr at ss and the noise budget
      - The hold capacitors' own bottom plates are the lift capacitors, stepped by a follower from the replica level. No MOS capacitor is on the held node.
-     - switch bench (lift_mv, held_gain, held_hd3_dbc at every corner); headroom at ss_cold; the image decks run the whole sampled path
+     - switch deck, run by the model bench (held_hd3_dbc at every corner); lift_mv and held_gain by `python3 -m measure.switch` on its record; headroom at ss_cold; the image decks run the whole sampled path
    * - H3
      - At a path gain near 0.42 the output node alone gives 0.29 mV at the input, and the total is about 0.5 mV against a 0.3 mV budget.
      - Breaks the noise budget, and the estimate reads low
@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - E8
      - No deck saved the floating bodies, and an input that falls in hold with the lift pushing the body up could forward-bias the body's input-side junction.
      - Risk of hold leakage and distortion at ff_hot
-     - A deck of its own saves the four bodies (under the grounded-body fault they are no nets, and the switch bench must still run). See the design failures (Floating body in hold).
+     - A deck of its own saves the four bodies, now through core's body ports. See the design failures (Floating body in hold).
      - body bench (body_forward_v, body_input_v, body_held_v) with the row body_forward at every corner; test_known_bump, test_worst_of_the_switches in both orders, test_tracking_is_left_out
    * - E9
      - Dual-edge sampling turns the clock's duty-cycle error into sampling skew one for one, 500 ps for 1 % at 20 MHz.

@@ -69,8 +69,8 @@ def synthetic_run(path, rows=ROWS, seeds=None, items=None, charge=None, memory=N
               "checks": {"spec": {"items": items}, "goals": {"items": [{"name": "model_error_db", "status": "pass"}]}}}
     (path / "report.json").write_text(json.dumps(report))
 
+    write_log(path / "spec" / "input_charge" / "tt", "post.log", charge or CHARGE)
     for corner in CORNERS:
-        write_log(path / "spec" / "input_charge" / corner, "post.log", (charge or {}).get(corner, CHARGE))
         write_log(path / "spec" / "sfdr" / corner, "post.log",
                   (memory or {}).get(corner, {"memory_a_pct": 0.15, "memory_b_pct": 0.16}))
     write_log(path / "spec" / "noise" / "tt", "post.log", NOISE)
@@ -219,18 +219,17 @@ def test_garbled_log_fails(tmp_path):
 
 
 def test_corner_figures_stay_in_their_columns(tmp_path):
-    charge = {corner: dict(CHARGE, input_cap_ff=2000.0 + 100 * index, valid_ns=20.0 + index)
-              for index, corner in enumerate(CORNERS)}
-    run = synthetic_run(tmp_path, charge=charge)
-    assert "| 2000 | 2100 | 2200 | 2300 | 2400 |" in datasheet.charge_table(run)
-    assert "| 20.0 | 21.0 | 22.0 | 23.0 | 24.0 |" in datasheet.timing_table(run)
+    run = synthetic_run(tmp_path, charge=dict(CHARGE, input_cap_ff=2346.0, valid_ns=21.5))
+    assert "| total for a slow input, both pairs and the static part (fF) | 2350 |" in datasheet.charge_table(run)
+    assert "| output within 1 mV of its read value, after the edge (ns) | 21.5 |  |  |  |  |" in datasheet.timing_table(run)
     assert "| 0.840 to 0.870 | 1.47 to 1.52 |" in datasheet.timing_table(run)
+    assert "2.35 pF per side" in datasheet.key_table(run)
 
 
-def test_a_corner_without_its_log_fails(tmp_path):
+def test_input_charge_without_its_log_fails(tmp_path):
     run = synthetic_run(tmp_path)
-    (tmp_path / "spec" / "input_charge" / "ss_hot" / "post.log").unlink()
-    with pytest.raises(MeasureError, match="ss_hot"):
+    (tmp_path / "spec" / "input_charge" / "tt" / "post.log").unlink()
+    with pytest.raises(MeasureError, match="input_charge"):
         datasheet.charge_table(run)
 
 
@@ -381,3 +380,11 @@ def test_timing_window_ends_with_the_record(tmp_path):
     write_record(path, time, columns)
     with pytest.raises(MeasureError, match="sela"):
         datasheet.timing_window(path, 1.8)
+
+
+def test_held_node_of_the_model_bench_is_a_transistor_figure(tmp_path):
+    run = synthetic_run(tmp_path)
+    (tmp_path / "spec" / "model" / "tt").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "spec" / "model" / "tt" / "cells.spice").write_text(EXTRACTED.format(bench="model"))
+    assert datasheet.source(run, {"figure": "model.held_hd3_dbc"}) == "extracted"
+    assert datasheet.source(run, {"figure": "model.sfdr_db"}) == "model"
