@@ -70,6 +70,6 @@ Four planted faults are patches that signoff applies to a copy of the project, a
 | patch in tests/faults | change | row it fails |
 |---|---|---|
 | switch_body_to_vss | switches without their deep n-well, every body on VSS | switch_ron_ratio |
-| mux_degeneration_width | pair B's middle degeneration resistor 2.58 um wide instead of 2.85 um | image (its spectrum from the model) |
+| mux_degeneration_width | pair B's middle degeneration resistor 2.58 um wide instead of 2.85 um | image_systematic (its spectrum from the model) |
 | drive_en_rising_edge | DRIVE_EN released on a rising CLK edge | logic_bench |
 | phase_wire_detour | pair A's PHA line with a 720 um metal5 serpentine | core_skew, signoff/core.toml |
