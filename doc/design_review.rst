@@ -200,8 +200,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F4
      - At reltol=1e-5 the image bench's worst seed of cd9e196 read -49.9997 dBc, and the image deck has no wake-up controller on CLK, whose flops moved the pairs' gain difference by 0.04 % in the model's deck.
      - The image row not met on the converged figure, and a load missing from its deck
-     - The image deck runs at reltol=1e-5. With the well junctions the netlist draws each seed anew, and the worst of the 20 seeds is -52.25 dBc. CLK's real load in the image deck is not built yet and stands on the pending list with the second edge driver.
-     - image bench, 20 seeds at ss_cold (image row); the three worst seeds at both tolerances (design failures, Converged whole-circuit figures)
+     - The image deck runs at reltol=1e-5. Each change of the netlist draws the seeds anew: -52.25 dBc at worst with the well junctions as a cell of their own, -48.13 dBc with them in the top level, so the row stands on the pending list until the second edge driver. CLK's real load in the image deck is not built yet and stands there too.
+     - image bench, 20 seeds at ss_cold (image row, pending); the three worst seeds at both tolerances (design failures, Converged whole-circuit figures and Image seeds drawn anew)
    * - F5
      - The body bench's hold window ran from one clock edge to the next and missed the end of the hold, where the lift is released and the dummy turns off.
      - A guard row that cannot see its failure

@@ -249,3 +249,11 @@ Model's own distortion
 
    At ff_hot_1v62 the held term moved the model by only 0.16 dB. A copy of the switch deck that also saved the outputs, at ff_hot_1v62, gave the running mux an in-phase cube of -0.0081 against -0.0067 from its DC transfer curve and the held node together, so most of the remaining 2.27 dB is the mux's own third-order term in operation, which the DC curve does not see.
 
+Sign-off time with converged figures
+   The `.ci/run` of 435f911 on a clean clone, the first with the sfdr bench, the model's path deck and the image deck at reltol=1e-5, took 32.9 minutes against the 30 that CI aims at: signoff/trackhold.toml's rows 1413 s and its planted faults 454 s, on 8 cores. The runs are CPU-bound (about 190 minutes of single-thread runs), and the mux fault reran the whole model bench at tt, about 8.5 minutes on its own. The switch bench's deck ran twice a corner, once as the switch bench and once inside the model bench for the held node's terms. The switch_held_hd3 row now takes its figure from the model bench's run of the same deck, which saves about 17 minutes of runs. The `.ci/run` of 64f38f7 with that change took 36.3 minutes, because the mux fault, moved to the image row, reran the 20 mismatch seeds (536 s), and the image row failed in that run without the fault (see Image seeds drawn anew), so the fault could catch nothing. The mux fault now fails a row of its own, image_systematic: the image bench at ss_cold without mismatch, -70.85 dBc against the -66 dBc that the budgets of systematic skew and gain difference allow (`signoff sim signoff/trackhold.toml image --corner ss_cold --samples 0` on 50cf3f2's tree, 2026-12-25), one short run that still takes its spectrum from the model. Runs start in the order of the benches in signoff/trackhold.toml (checked with two timed command benches in a scratch configuration), and the model bench, which started after 14 to 18 minutes and ran alone at the end, now comes second.
+
+   Two savings were tried and not taken. Running the sfdr deck to 380 ns at reltol=1e-4 and resuming at reltol=1e-5 (`stop when`, `option`, `resume`) gave 73.54 dB at tt and 67.20 dB at ss_hot, the figures of reltol=1e-4, so ngspice keeps the tolerance it started with. Steps of at most 1 ns in the wake bench gave the same figures from 9 % fewer time points.
+
+Image seeds drawn anew
+   The image row's 20 seeds draw their mismatch from the device order of the netlist, so every change of the netlist draws them anew. With the well junctions as a leaf cell of their own, the worst seed read -52.25 dBc (`signoff sim` on c266b99 and the `.ci/run` of 435f911). With the junctions in the top level, the same circuit gave -48.13 dBc at seed 3, with 65.5 ps of skew and a skew sigma of 33 ps over the 20 seeds (`.ci/run` of 64f38f7, reltol=1e-5). The row stands on the pending list with that figure until the second edge driver, sized for a random skew sigma of 10 ps at ss_cold, gives it its margin.
+
