@@ -23,30 +23,30 @@ The rows of the specification, each over its corners or at its worst mismatch se
 <!-- results begin: written by doc/datasheet.py -->
 | row | limit | result | from | status |
 |---|---|---|---|---|
-| aperture_typical | -2.5 to 2.5 ns | 0.687 ns (tt) | extracted | met |
+| aperture_typical | -2.5 to 2.5 ns | 0.683 ns (tt) | extracted | met |
 | aperture | -2.5 to 2.5 ns | 0.530 to 1.05 ns over 5 corners | extracted | met |
-| sfdr_typical | 64 dB min | 73.2 dB (tt) | extracted | met |
-| sfdr | 60 dB min | 67.3 to 73.2 dB over 5 corners | extracted | met |
-| sfdr_stretch | 66 dB min, stretch | 67.3 to 73.2 dB over 5 corners | extracted | printed |
-| feedthrough | -45 dB max | -85.1 to -63.2 dB over 5 corners | extracted | met |
-| image | -50 dBc max | -50.1 dBc (worst of 20 seeds, ss_cold) | extracted, through the model | met |
+| sfdr_typical | 64 dB min | 76.5 dB (tt) | extracted | met |
+| sfdr | 60 dB min | 67.5 to 76.5 dB over 5 corners | extracted | met |
+| sfdr_stretch | 66 dB min, stretch | 67.5 to 76.5 dB over 5 corners | extracted | printed |
+| feedthrough | -45 dB max | -75.8 to -60.5 dB over 5 corners | extracted | met |
+| image | -50 dBc max | -48.1 dBc (worst of 20 seeds, ss_cold) | extracted, through the model | missed |
 | power | 1.8 mW max | 1.72 mW (tt) | extracted | met |
 | sleep_current | 2 uA max | 0.00722 uA (ff_hot) | extracted | met |
 | wake_settle | 400 ns max | 274 ns over 5 corners | extracted | met |
 | wake_ready | 0 ns min | 75.6 to 75.8 ns over 5 corners | extracted | met |
-| tail_headroom | 0.2 V min | 0.333 V (ss_cold) | extracted | met |
-| model_sfdr | none, stretch | 72.3 dB (tt) | model | printed |
+| tail_headroom | 0.2 V min | 0.332 V (ss_cold) | extracted | met |
+| model_sfdr | none, stretch | 77.2 dB (tt) | model | printed |
 | noise | none, stretch | 143 to 162 uV over 5 corners | extracted | printed |
 | logic_bench | 0 max | 0 | RTL | met |
 | logic_reset | 0 max | 0 | RTL | met |
 | flow_routing | 0 max | 0 | routed | met |
 | flow_slack_slow | 0 ns min | 0.391 ns | routed | met |
 | flow_slack_fast | 0 ns min | 0.204 ns | routed | met |
-| model_error_db | 3 dB max | 0.890 dB (tt) | model against extracted | met |
+| model_error_db | 3 dB max | 0.683 dB (tt) | model against extracted | met |
 
 The run ended with SIGNOFF OPEN.
 
-Written by doc/datasheet.py from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- results end -->
 
 ## Use
@@ -63,7 +63,7 @@ The project needs `signoff`, xschem, Yosys with read_slang, ngspice, Magic, the 
 | `make sweeps` | the model's sweeps and the on-resistance deck |
 | `make datasheet RUN="..."` | the generated tables of this file and of the datasheet, and its curves, from build/signoff/trackhold, with RUN naming that run |
 
-Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending. signoff/core.toml judges the drawn core alone with DRC, LVS, core_skew and core_offset_difference. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/, side by side, each into its own log under build/ci. On a clean clone of fd952ef it took 18.7 minutes on the 8-core design machine, within the 30 minutes that CI aims at.
+Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending. signoff/core.toml judges the drawn core alone with DRC, LVS, core_skew and core_offset_difference. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/, side by side, each into its own log under build/ci. On a clean clone of d918f3c it took 21.8 minutes on the 8-core design machine (20.5 minutes in a second run of the same commit), within the 30 minutes that CI aims at.
 
 Four planted faults are patches that signoff applies to a copy of the project, and each must fail its row:
 

@@ -10,18 +10,18 @@ The figures are those of the transistor-level circuit, with the core as Magic ex
 | figure | value | conditions |
 |---|---|---|
 | sample rate | 40 MS/s | 20 MHz clock, both edges |
-| SFDR without mismatch | 73.2 dB typical, 67.3 dB worst corner (ss_hot), with an fs/2 tone before trim of -53.9 to -21.1 dBc over 20 mismatch seeds | 0.6 Vpp differential at 19.0625 MHz, the seeds at ss_cold |
-| image at fs/2 - fin before trim | -50.1 dBc worst of 20 mismatch seeds | ss_cold, 19.0625 MHz |
-| hold feedthrough | -63.2 dB worst corner | 19.0625 MHz |
-| path gain | 0.356 to 0.397 | over the five corners |
-| output noise | 153 uV rms (0.41 mV referred to the input), an estimate | tt |
+| SFDR without mismatch | 76.5 dB typical, 67.5 dB worst corner (ss_hot), with an fs/2 tone before trim of -48.1 to -20.9 dBc over 20 mismatch seeds | 0.6 Vpp differential at 19.0625 MHz, the seeds at ss_cold |
+| image at fs/2 - fin before trim | -48.1 dBc worst of 20 mismatch seeds | ss_cold, 19.0625 MHz |
+| hold feedthrough | -60.5 dB worst corner | 19.0625 MHz |
+| path gain | 0.357 to 0.397 | over the five corners |
+| output noise | 153 uV rms (0.409 mV referred to the input), an estimate | tt |
 | power | 1.72 mW | 1.8 V, 27 C, 40 MS/s |
 | sleep current | 7.22 nA | EN low, CLK low, 1.98 V, ff, 85 C |
 | wake-up | output settled 274 ns after EN, READY 75.6 to 75.8 ns later | every corner |
-| input capacitance | 2.16 to 2.73 pF per side | slow input, over the five corners |
-| model agreement | 72.3 dB against 73.2 dB, 0.890 dB apart | tt, same 128-sample record |
+| input capacitance | 2.44 pF per side | slow input, tt |
+| model agreement | 77.2 dB against 76.5 dB, 0.683 dB apart | tt, same 128-sample record |
 
-Carried over from the previous datasheet until doc/datasheet.py writes it from one whole run. Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, the input capacitance from the `signoff sim` runs of the input charge bench on 2026-12-25, 09:45 to 10:10 UTC, on the shared working tree after 18f41f4.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- key end -->
 
 ## Pins
@@ -59,18 +59,18 @@ Pair A tracks while CLK is high and samples on its falling edge. Pair B tracks w
 <!-- timing begin: written by doc/datasheet.py -->
 | parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|
-| aperture, effective sampling instant after the edge (ns) | 0.687 | 1.05 | 0.988 | 0.530 | 0.773 |
-| sampling skew between the pairs (ps) | 2.62 | 4.62 | 7.23 | -6.12 | 0.880 |
-| gap between the pairs' switch gates (ns) | 0.838 to 0.874 | 1.47 to 1.52 | 1.20 to 1.25 | 0.572 to 0.597 | 0.855 to 0.893 |
-| output within 1 mV of its read value, after the edge (ns) | 20.6 | 22.5 | 22.9 | 18.8 | 20.4 |
+| aperture, effective sampling instant after the edge (ns) | 0.683 | 1.05 | 0.977 | 0.530 | 0.771 |
+| sampling skew between the pairs (ps) | 2.63 | 4.61 | 7.23 | -6.13 | 0.885 |
+| gap between the pairs' switch gates (ns) | 0.838 to 0.874 | 1.47 to 1.52 | 1.20 to 1.25 | 0.572 to 0.597 | 0.856 to 0.893 |
+| output within 1 mV of its read value, after the edge (ns) | 20.6 |  |  |  |  |
 | output settled after EN (ns) | 274 | 274 | 274 | 274 | 274 |
 | READY after the output has settled (ns) | 75.7 | 75.8 | 75.8 | 75.6 | 75.7 |
 
-Carried over from the previous datasheet until doc/datasheet.py writes it from one whole run. Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, the output's valid time from the `signoff sim` runs of the input charge bench on 2026-12-25, 09:45 to 10:10 UTC, on the shared working tree after 18f41f4.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- timing end -->
 
 <!-- timing_curve begin: written by doc/datasheet.py -->
-Timing at tt with full scale at 19.0625 MHz, from the `signoff sim` run of the input charge bench at tt on 2026-12-25, 09:45 UTC, on the shared working tree after 18f41f4, with the core extracted. The dashed lines are the read instants, 0.5 ns before each edge, and the shaded spans are where the output is within 1 mV of its read value, from 20.6 ns after the edge:
+Timing at tt with full scale at 19.0625 MHz, from the .ci/run of d918f3c on a clean clone, 2026-12-25. The dashed lines are the read instants, 0.5 ns before each edge, and the shaded spans are where the output is within 1 mV of its read value, from 20.6 ns after the edge:
 
 ![timing](datasheet/timing.png)
 <!-- timing_curve end -->
@@ -88,17 +88,17 @@ Each input sees a static capacitance and, at the start of each track, the sampli
 The input charge bench drives the whole circuit through 200 ohm per side with the input at mid-scale, then steps it to 0.3 V differential in the middle of a half period and back, and ends with full scale at 19.0625 MHz. The charge through each source resistor is integrated over each half period, from one read instant to the next. The charge of the half period with the step less that of the next, over the step, is the static capacitance, and the charge of the next half period over the step is the sampling capacitance. Kicks are the largest excursion of the integrated charge within a half period, positive when drawn from the source. They are split into the common-mode part (the mean of the two sides) and the differential part (half their difference).
 
 <!-- input begin: written by doc/datasheet.py -->
-| figure, per side | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
-|---|---|---|---|---|---|
-| sampling capacitance, drawn by each pair as it starts to track (fF) | 1140 | 1280 | 1280 | 1020 | 1020 |
-| static capacitance (fF) | 149 | 164 | 168 | 132 | 134 |
-| total for a slow input, both pairs and the static part (fF) | 2440 | 2720 | 2730 | 2160 | 2170 |
-| common-mode kick at each sampling instant, mid-scale (fC) | 39.2 | 26.5 | 32.8 | 51.7 | 38.6 |
-| common-mode kick at each sampling instant, 0.3 V differential (fC) | 39.3 | 26.5 | 32.8 | 51.7 | 38.7 |
-| differential kick, 0.3 V differential, in the input's sense (fC) | -1.80 | -1.61 | -1.28 | -1.89 | -1.52 |
-| net charge of a half period, DC input (fC) | -0.0501 | -0.0440 | -0.0962 | 0.121 | -0.0257 |
+| figure, per side | tt |
+|---|---|
+| sampling capacitance, drawn by each pair as it starts to track (fF) | 1140 |
+| static capacitance (fF) | 149 |
+| total for a slow input, both pairs and the static part (fF) | 2440 |
+| common-mode kick at each sampling instant, mid-scale (fC) | 39.2 |
+| common-mode kick at each sampling instant, 0.3 V differential (fC) | 39.3 |
+| differential kick, 0.3 V differential, in the input's sense (fC) | -1.80 |
+| net charge of a half period, DC input (fC) | -0.0501 |
 
-Written by doc/datasheet.py from the `signoff sim` runs of the input charge bench at each corner on 2026-12-25, 09:45 to 10:10 UTC, on the shared working tree after 18f41f4, with the core extracted.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- input end -->
 
 ## Results
@@ -110,44 +110,58 @@ Circuit:
 
 | row | unit | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| aperture_typical | ns | -2.5 to 2.5 | 0.687 |  |  |  |  | extracted | met |
-| aperture | ns | -2.5 to 2.5 | 0.687 | 1.05 | 0.988 | 0.530 | 0.773 | extracted | met |
-| sfdr_typical | dB | 64 min | 73.2 |  |  |  |  | extracted | met |
-| sfdr | dB | 60 min | 73.2 | 69.1 | 67.3 | 68.8 | 72.0 | extracted | met |
-| sfdr_stretch | dB | 66 min, stretch | 73.2 | 69.1 | 67.3 | 68.8 | 72.0 | extracted | printed |
-| feedthrough | dB | -45 max | -78.6 | -69.9 | -65.8 | -85.1 | -63.2 | extracted | met |
-| image | dBc | -50 max |  | -50.1 (worst of 20) |  |  |  | extracted, through the model | met |
+| aperture_typical | ns | -2.5 to 2.5 | 0.683 |  |  |  |  | extracted | met |
+| aperture | ns | -2.5 to 2.5 | 0.683 | 1.05 | 0.977 | 0.530 | 0.771 | extracted | met |
+| sfdr_typical | dB | 64 min | 76.5 |  |  |  |  | extracted | met |
+| sfdr | dB | 60 min | 76.5 | 71.8 | 67.5 | 68.4 | 72.9 | extracted | met |
+| sfdr_stretch | dB | 66 min, stretch | 76.5 | 71.8 | 67.5 | 68.4 | 72.9 | extracted | printed |
+| feedthrough | dB | -45 max | -75.8 | -61.4 | -60.5 | -67.1 | -60.9 | extracted | met |
+| image | dBc | -50 max |  | -48.1 (worst of 20) |  |  |  | extracted, through the model | missed |
 | power | mW | 1.8 max | 1.72 |  |  |  |  | extracted | met |
 | sleep_current | uA | 2 max |  |  |  | 0.00722 |  | extracted | met |
 | wake_settle | ns | 400 max | 274 | 274 | 274 | 274 | 274 | extracted | met |
 | wake_ready | ns | 0 min | 75.7 | 75.8 | 75.8 | 75.6 | 75.7 | extracted | met |
-| tail_headroom | V | 0.2 min |  | 0.333 |  |  |  | extracted | met |
+| tail_headroom | V | 0.2 min |  | 0.332 |  |  |  | extracted | met |
 | noise | uV | none, stretch | 153 | 143 | 162 | 160 | 155 | extracted | printed |
-| wake_clamp | mV | 1 max | 0.502 | 0.433 | 0.616 | 0.276 | 0.318 | extracted | met |
-| switch_held_hd3 | dBc | -74 max | -85.9 | -76.4 | -76.0 | -88.8 | -80.9 | extracted | met |
-| body_forward | V | 0.3 max | 0.183 | 0.0984 | 0.151 | 0.259 | 0.207 | extracted | met |
-| mux_gain_a |  | 0.35 to 0.45 | 0.379 | 0.397 | 0.380 | 0.363 | 0.356 | extracted | met |
-| mux_gain_b |  | 0.35 to 0.45 | 0.379 | 0.397 | 0.380 | 0.363 | 0.356 | extracted | met |
-| mux_hd3 | dBc | -72 max | -74.8 | -74.7 | -73.1 | -74.4 | -74.0 | extracted | met |
-| mux_vbp_settling | mV | 1 max | 0.0469 | 0.000100 | 0.252 | 0.0960 | 0.294 | extracted | met |
+| input_capacitance | fF | none, stretch | 2440 |  |  |  |  | extracted | printed |
+| wake_clamp | mV | 1 max | 0.506 | 0.437 | 0.617 | 0.276 | 0.319 | extracted | met |
+| sfdr_ss_cold | dB | none, stretch |  | 71.8 |  |  |  | extracted | printed |
+| sfdr_ss_hot | dB | none, stretch |  |  | 67.5 |  |  | extracted | printed |
+| sfdr_ff_hot | dB | none, stretch |  |  |  | 68.4 |  | extracted | printed |
+| sfdr_ff_hot_1v62 | dB | none, stretch |  |  |  |  | 72.9 | extracted | printed |
+| body_forward | V | 0.3 max | 0.206 | 0.140 | 0.185 | 0.269 | 0.223 | extracted | met |
+| mux_gain_a |  | 0.35 to 0.45 | 0.379 | 0.397 | 0.380 | 0.363 | 0.357 | extracted | met |
+| mux_gain_b |  | 0.35 to 0.45 | 0.379 | 0.397 | 0.380 | 0.363 | 0.357 | extracted | met |
+| mux_hd3 | dBc | -72 max | -74.9 | -74.7 | -73.2 | -74.5 | -74.0 | extracted | met |
+| mux_vbp_settling | mV | 1 max | 0.0469 | 0.000100 | 0.252 | 0.0950 | 0.293 | extracted | met |
 | mux_idle_pair | nA | 70 max | 0.00359 | 1.29e-06 | 0.0495 | 0.352 | 0.311 | extracted | met |
-| driver_skew | ps | -8 to 8 | 2.62 | 4.62 | 7.23 | -6.12 | 0.880 | extracted | met |
+| driver_skew | ps | -8 to 8 | 2.63 | 4.61 | 7.23 | -6.13 | 0.885 | extracted | met |
 | driver_overlap | ps | 0 max | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| driver_gap | ns | 0.2 min | 0.838 | 1.47 | 1.20 | 0.572 | 0.855 | extracted | met |
+| driver_gap | ns | 0.2 min | 0.838 | 1.47 | 1.20 | 0.572 | 0.856 | extracted | met |
 | driver_gap_max | ns | 0.3 max | 0.874 | 1.52 | 1.25 | 0.597 | 0.893 | extracted | missed, out of reach after three attempts |
 | driver_delay_a | ns | 0.45 min |  |  |  | 0.804 |  | extracted | met |
 | driver_delay_b | ns | 0.45 min |  |  |  | 0.798 |  | extracted | met |
+| image_systematic | dBc | -66 max |  | -70.9 |  |  |  | extracted, through the model | met |
 | switch_ron_ratio |  | 1.55 max |  |  | 1.54 |  |  | extracted | met |
 
 Model:
 
 | row | unit | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | from | status |
 |---|---|---|---|---|---|---|---|---|---|
-| model_sfdr | dB | none, stretch | 72.3 |  |  |  |  | model | printed |
-| model_sfdr_4096 | dB | none, stretch | 72.3 | 69.0 | 67.4 | 69.3 | 75.3 | model | printed |
-| model_sfdr_min | dB | 60 min | 72.3 | 69.0 | 67.4 | 69.3 | 75.3 | model | met |
-| model_sfdr_typical | dB | 64 min | 72.3 |  |  |  |  | model | met |
-| model_error_db | dB | 3 max | 0.890 |  |  |  |  | model against extracted | met |
+| model_sfdr | dB | none, stretch | 77.2 |  |  |  |  | model | printed |
+| model_sfdr_4096 | dB | none, stretch | 77.2 | 72.0 | 67.7 | 68.0 | 75.2 | model | printed |
+| model_sfdr_min | dB | 60 min | 77.2 | 71.9 | 67.7 | 68.0 | 75.2 | model | met |
+| model_sfdr_typical | dB | 64 min | 77.2 |  |  |  |  | model | met |
+| model_sfdr_ss_cold | dB | none, stretch |  | 71.9 |  |  |  | model | printed |
+| model_sfdr_ss_hot | dB | none, stretch |  |  | 67.7 |  |  | model | printed |
+| model_sfdr_ff_hot | dB | none, stretch |  |  |  | 68.0 |  | model | printed |
+| model_sfdr_ff_hot_1v62 | dB | none, stretch |  |  |  |  | 75.2 | model | printed |
+| switch_held_hd3 | dBc | -74 max | -85.6 | -76.2 | -75.9 | -87.6 | -80.8 | extracted | met |
+| model_error_db | dB | 3 max | 0.683 |  |  |  |  | model against extracted | met |
+| model_error_ss_cold_db | dB | 3 max |  | 0.159 |  |  |  | model against extracted | met |
+| model_error_ss_hot_db | dB | 3 max |  |  | 0.212 |  |  | model against extracted | met |
+| model_error_ff_hot_db | dB | 3 max |  |  |  | 0.416 |  | model against extracted | met |
+| model_error_ff_hot_1v62_db | dB | 3 max |  |  |  |  | 2.27 | model against extracted | met |
 
 Logic and flow:
 
@@ -159,7 +173,7 @@ Logic and flow:
 | flow_slack_slow | ns | 0 min | 0.391 |  |  |  |  | routed | met |
 | flow_slack_fast | ns | 0 min | 0.204 |  |  |  |  | routed | met |
 
-Written by doc/datasheet.py from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- results end -->
 
 ## Model and transistors
@@ -169,15 +183,15 @@ The model bench runs the sfdr bench's 128-sample record through the model with t
 <!-- model begin: written by doc/datasheet.py -->
 | corner | transistors (dB) | model (dB) | model less transistors (dB) |
 |---|---|---|---|
-| tt | 73.2 | 72.3 | -0.890 |
-| ss_cold | 69.1 | 69.0 | -0.0900 |
-| ss_hot | 67.3 | 67.4 | 0.0400 |
-| ff_hot | 68.8 | 69.3 | 0.530 |
-| ff_hot_1v62 | 72.0 | 75.3 | 3.29 |
+| tt | 76.5 | 77.2 | 0.683 |
+| ss_cold | 71.8 | 71.9 | 0.159 |
+| ss_hot | 67.5 | 67.7 | 0.212 |
+| ff_hot | 68.4 | 68.0 | -0.416 |
+| ff_hot_1v62 | 72.9 | 75.2 | 2.27 |
 
-The model and the transistors are more than 3 dB apart at ff_hot_1v62 (+3.29 dB).
+The model is within 3 dB of the transistors at every corner.
 
-Written by doc/datasheet.py from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- model end -->
 
 ## Power
@@ -195,7 +209,7 @@ The power bench runs the whole circuit at 40 MS/s with the 19.0625 MHz tone and 
 | IBIAS pin | reference current at the VDD level | 9.96 | 0.0179 |
 | total | | 955 | 1.72 |
 
-Written by doc/datasheet.py from the `signoff sim` run of the power bench at tt on 2026-12-25, 09:07 UTC, on the shared working tree after cd9e196, with the core extracted.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- power end -->
 
 ## Noise
@@ -213,7 +227,7 @@ ngspice has no periodic noise analysis, so the noise is an estimate, not a measu
 | switches | 11.6 |
 | total | 153 |
 
-Written by doc/datasheet.py from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- noise end -->
 
 ## Memory, offsets and the fs/2 tone
@@ -223,9 +237,10 @@ Each output sample keeps a small part of the previous one while the output settl
 <!-- memory begin: written by doc/datasheet.py -->
 | share of the previous sample (%) | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|
-| both pairs, alike within 0.002 % | 0.15 | 0.42 | 0.59 | 0.04 | -0.05 |
+| pair A | 0.184 | 0.519 | 0.753 | -0.0248 | -0.0865 |
+| pair B | 0.184 | 0.519 | 0.755 | -0.0246 | -0.0870 |
 
-Carried over from the previous datasheet until doc/datasheet.py writes it from one whole run. Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
 <!-- memory end -->
 
 The image bench draws 20 fixed mismatch seeds at ss_cold and measures each pair's path gain, offset and sampling instant, then takes the image and the fs/2 tone from the model's spectrum with those parameters. No row judges the offsets. Their difference between the pairs appears as a tone at fs/2, which the path-gain trim that follows must remove together with the gain difference and the image of the skew.
@@ -233,40 +248,39 @@ The image bench draws 20 fixed mismatch seeds at ss_cold and measures each pair'
 <!-- seeds begin: written by doc/datasheet.py -->
 | figure | unit | least | greatest | seed of the largest size |
 |---|---|---|---|---|
-| output offset, either pair | mV | -8.5 | 7.6 | |
-| offset difference between the pairs | mV | | 10.5 | 20 |
-| tone at fs/2 | dBc | -53.9 | -21.1 | |
-| image at fs/2 - fin | dBc | | -50.1 | 19 |
-| sampling skew, B less A | ps | -50.5 | 50.5 | |
-| path gain difference | % | -0.16 | 0.30 | |
+| output offset, pair A | mV | -7.67 | 10.4 | 2 |
+| output offset, pair B | mV | -7.10 | 7.58 | 13 |
+| offset difference, B less A | mV | -10.8 | 7.54 | 2 |
+| tone at fs/2 | dBc | -48.1 | -20.9 | 7 |
+| image at fs/2 - fin | dBc | -81.0 | -48.1 | 15 |
+| sampling skew, B less A | ps | -37.5 | 65.5 | 3 |
+| path gain difference, A less B | % | -0.301 | 0.251 | 6 |
 
-Carried over from the previous datasheet until doc/datasheet.py writes it from one whole run. Figures from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25, 20 mismatch seeds at ss_cold.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25, 20 mismatch seeds at ss_cold.
 <!-- seeds end -->
 
 ## Curves
 
 <!-- curves begin: written by doc/datasheet.py -->
-Output spectrum at tt and at ss_hot, the other corner with the lowest SFDR, 128 samples without a window, from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25:
+Output spectrum at tt and at ss_hot, the other corner with the lowest SFDR, 128 samples without a window, from the .ci/run of d918f3c on a clean clone, 2026-12-25:
 
 ![output spectrum](datasheet/spectrum.png)
 
-SFDR against corner, transistors and model, from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25:
+SFDR against corner, transistors and model, from the .ci/run of d918f3c on a clean clone, 2026-12-25:
 
 ![SFDR against corner](datasheet/sfdr_corners.png)
 
-Wake-up at tt with a 0.3 V differential DC input, EN 5 ns before a rising CLK edge, from the `signoff run` of `.ci/run` on a clean clone of fd952ef on 2026-12-25:
+Wake-up at tt with a 0.3 V differential DC input, EN 5 ns before a rising CLK edge, from the .ci/run of d918f3c on a clean clone, 2026-12-25:
 
 ![wake-up](datasheet/wake.png)
 
-SFDR against input frequency from the model at each corner, 0.6 Vpp differential, 4096 samples at 40 MS/s, from the Model sweeps record of 9da95a1 (2026-12-25):
+SFDR against input frequency from the model at each corner, 0.6 Vpp differential, 4096 samples at 40 MS/s, from the Model sweeps record of 6fc1026 (2026-12-25):
 
 ![SFDR against input frequency](datasheet/sfdr_frequency.png)
 
-On-resistance of one tracking switch against its input level, 1 mV across it, from the on-resistance deck of the Model sweeps record of 9da95a1 (2026-12-25):
+On-resistance of one tracking switch against its input level, 1 mV across it, from the on-resistance deck of the Model sweeps record of 6fc1026 (2026-12-25):
 
 ![on-resistance](datasheet/on_resistance.png)
-
-The spectrum, SFDR against corner and wake-up curves are carried over from the previous datasheet until doc/datasheet.py draws them from one whole run.
 <!-- curves end -->
 
 ## Testbenches
