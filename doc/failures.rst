@@ -272,6 +272,6 @@ Second edge driver
 
    The stage split over the 20 seeds at ss_cold (the two commands of `make stages`, the simulation with six runs at a time, 2026-12-25) gives a skew sigma of 5.72 ps against the 10 ps budget: receiver and replica 1.81 ps (2 % of the variance), split 0.69 ps (3 %), and the chains, the phase gate and the output stage 5.69 ps (94 %), against 4 ps, 6 ps and 6 ps. The driver-only deck gives 11.4 uA in the replica and 0.9 uA in the receiver at tt, and the split's own current was not measured apart from the core's. With the earlier receiver at 0.35 um, the image bench with the controller's cells on CLK (`signoff sim ... image --corner ss_cold --schematic --samples 20`, 2026-12-25) gave a worst seed of -56.83 dBc (seed 10, -0.28 % of gain difference and -6.5 ps of skew), a skew sigma of 6.46 ps and a gain difference sigma of 0.13 %.
 
-   After EN the input node must come down from VDD, where it rests in sleep, to the replica level. At ss_cold, where res_xhigh_po is highest, its mean is still 48.6 mV above the replica level when DRIVE_EN rises 130 ns after EN, and 0.5 mV at 300 ns (a copy of the wake deck that saves the node, on the schematic, 2026-12-25). The wake rows are met, but the first sampling edges carry up to about 15 ps of extra skew until READY. A shorter time constant widens the input swing further, so this stands on the pending list too.
+   After EN the input node must come down from VDD, where it rests in sleep, to the replica level. At ss_cold, where res_xhigh_po is highest, its mean was still 58 mV above the replica level when DRIVE_EN rose 130 ns after EN, and 0.8 mV 150 ns later (a copy of the wake deck that saves the node, with the receiver at 0.35 um, 2026-12-25). The wake rows are met, but the first sampling edges carry up to about 18 ps of extra skew until READY. A shorter time constant widens the input swing further, so this stands on the pending list too.
 
    driver_gap_max was judged again on the new driver: three attempts on the sense and the phase gate (doc/attempts/driver_gap_max-1.rst to -3.rst) bring gap_max within 0.3 ns at every corner on the schematic but take the gap under 0.2 ns at ff_hot, because the gap's spread between ff, 85 C and ss, -40 C stays at 2.1.

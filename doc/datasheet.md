@@ -327,5 +327,5 @@ wake_ctrl is synthesisable SystemVerilog. It is checked by a self-checking Veril
 - The non-overlap gap between the pairs' switch gates is larger than the 0.3 ns of the driver_gap_max row at every corner, and three recorded attempts did not reach it. No overlap was found at any corner.
 - The sampling skew depends on the clock's edge rate. With 1 ns edges instead of 200 ps, the edge driver's skew on the schematic rises to +4.1 ps to +29.1 ps over the corners and crossings, an image of about -55 dBc at worst at 19.0625 MHz. Clock edges of 200 ps or faster are assumed.
 - The receiver's coupled input swings from about -0.45 V to 2.3 V at ff, 1.98 V, 85 C, beyond the rails, so its gates see up to about 2.5 V for a few nanoseconds of each half period.
-- After EN, the receiver's input is still about 49 mV from its threshold at ss, -40 C when the driver starts, and the first samples before READY carry up to about 15 ps of extra skew.
+- After EN, the receiver's input is still about 58 mV from its threshold at ss, -40 C when the driver starts, and the first samples before READY carry up to about 18 ps of extra skew.
 - The mux, bias, output clamp and controller are not drawn. Their wire loads are estimates.
