@@ -1,6 +1,6 @@
 # trackhold datasheet
 
-trackhold is a differential dual-edge track-and-hold for the 10-bit SAR ADC of a SKY130 microcontroller, delivered as a hard macro. It samples at 40 MS/s from a 20 MHz clock, one sample on each clock edge, from 1.62 V to 1.98 V and -40 C to 85 C. Two pairs of dynamic body bias switches (nfet_01v8_lvt in deep n-well, each with a half-width dummy and a body transistor that ties the body to the input while tracking and floats it in hold) take turns onto cap_mim_m3_1 hold capacitors, and a 2:1 PMOS mux passes the pair that is holding to resistive loads. After each sampling instant a lift driver raises the bottom plates of the pair's hold capacitors, so that the selected mux tail keeps its headroom at the input peak. A matched edge driver makes both sampling edges: CLK is coupled through a MIM capacitor onto a receiver inverter that a replica of its own finger holds at its threshold, so that both edges are decided at CLK's mean whatever the balance of n and p, and an inverter and a pass gate directly behind it start the two copied delay chains. A bias mirror with power-down feeds the mux tails, and a wake-up controller sequences enable.
+trackhold is a differential dual-edge track-and-hold for the 10-bit SAR ADC of a SKY130 microcontroller, delivered as a hard macro. It samples at 40 MS/s from a 20 MHz clock, one sample on each clock edge, from 1.62 V to 1.98 V and -40 C to 85 C. Two pairs of dynamic body bias switches (nfet_01v8_lvt in deep n-well, each with a half-width dummy and a body transistor that ties the body to the input while tracking and floats it in hold) take turns onto cap_mim_m3_1 hold capacitors, and a 2:1 PMOS mux passes the pair that is holding to resistive loads. After each sampling instant a lift driver raises the bottom plates of the pair's hold capacitors, so that the selected mux tail keeps its headroom at the input peak. A matched edge driver makes both sampling edges, a bias mirror with power-down feeds the mux tails, and a wake-up controller sequences enable.
 
 ## Key figures
 
@@ -325,7 +325,4 @@ wake_ctrl is synthesisable SystemVerilog. It is checked by a self-checking Veril
 
 - At the process corners sf and fs, outside the five sign-off corners, the edge driver's receiver moves the sampling skew to -109 ps to +47 ps and the SFDR falls to 43.6 dB to 58.9 dB (the crossings record). A receiver whose switching point does not follow the n/p skew is needed there.
 - The non-overlap gap between the pairs' switch gates is larger than the 0.3 ns of the driver_gap_max row at every corner, and three recorded attempts did not reach it. No overlap was found at any corner.
-- The sampling skew depends on the clock's edge rate. With 1 ns edges instead of 200 ps, the edge driver's skew on the schematic rises to +4.1 ps to +29.1 ps over the corners and crossings, an image of about -55 dBc at worst at 19.0625 MHz. Clock edges of 200 ps or faster are assumed.
-- The receiver's coupled input swings from about -0.45 V to 2.3 V at ff, 1.98 V, 85 C, beyond the rails, so its gates see up to about 2.5 V for a few nanoseconds of each half period.
-- After EN, the receiver's input is still about 58 mV from its threshold at ss, -40 C when the driver starts, and the first samples before READY carry up to about 18 ps of extra skew.
 - The mux, bias, output clamp and controller are not drawn. Their wire loads are estimates.
