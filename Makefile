@@ -6,7 +6,7 @@ PYTHON ?= python3
 TEST_JOBS ?= 8
 CROSSING_BENCHES ?= sfdr switch ron mux edge_driver
 
-.PHONY: all netlists logic test signoff sfdr crossings stages sweeps clean layout layout-png layout-check datasheet
+.PHONY: all netlists logic test signoff sfdr crossings sweeps clean layout layout-png layout-check datasheet
 all: netlists
 
 netlists: $(NETLISTS)
@@ -49,12 +49,6 @@ crossings: netlists layout
 
 sweeps: netlists layout
 	sweeps/run
-
-# the driver's random skew by stage over seeds 1 to 20 at ss_cold, on the schematic, three single-threaded runs
-# at a time
-stages: netlists
-	signoff sim crossings/stages.toml driver_stages --corner ss_cold --schematic --samples 20 --seed 0 -j 3 --out build/stages
-	$(PYTHON) -m measure.stages build/stages
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3

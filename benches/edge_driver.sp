@@ -11,10 +11,8 @@ VVDD vdd 0 {vdd}
 VBIAS bias_en 0 PWL(0 0 1n 0 1.2n {vdd})
 VDRIVE drive_en 0 PWL(0 0 10n 0 10.2n {vdd})
 
-* clock through 50 ohm, 50 % duty at mid-swing, first rise centred at 25 ns; 200 ps edges unless
-* a run sets clk_edge (--at clk_edge=1n)
-.param clk_edge=200p
-VCLK clk_src 0 PULSE(0 {vdd} {25n-clk_edge/2} {clk_edge} {clk_edge} {25n-clk_edge} 50n)
+* clock, 200 ps edges through 50 ohm
+VCLK clk_src 0 PULSE(0 {vdd} 24.9n 200p 200p 24.8n 50n)
 RCLK clk_src clk 50
 
 * core with its switches, held at mid input, and the mux's select and input loads

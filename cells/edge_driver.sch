@@ -19,93 +19,96 @@ C {ipin.sym} -600 -330 0 0 {name=p11 lab=BIAS_EN}
 C {iopin.sym} -600 -290 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -600 -260 0 0 {name=p13 lab=VSS}
 
-T {coupling and replica} -340 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -600 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 -630 0 1 {name=lCC_1 lab=CLK}
-C {lab_pin.sym} -300 -570 0 1 {name=lCC_2 lab=rcv_in}
-C {sky130_fd_pr/res_xhigh_po.sym} -100 -600 0 0 {name=RB W=0.35 L=18 model=res_xhigh_po mult=1 spiceprefix=X}
-C {lab_pin.sym} -100 -630 0 1 {name=lRB_1 lab=rcv_in}
-C {lab_pin.sym} -100 -570 0 1 {name=lRB_2 lab=vref}
-C {lab_pin.sym} -120 -600 0 0 {name=lRB_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MPCL W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -400 0 0 {name=lMPCL_g lab=BIAS_EN}
-C {lab_pin.sym} -280 -370 0 1 {name=lMPCL_d lab=rcv_in}
-C {lab_pin.sym} -280 -430 0 1 {name=lMPCL_s lab=VDD}
-C {lab_pin.sym} -280 -400 0 1 {name=lMPCL_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -550 0 0 {name=MPRR W=3.75 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -550 0 0 {name=lMPRR_g lab=vref}
-C {lab_pin.sym} 120 -520 0 1 {name=lMPRR_d lab=vref}
-C {lab_pin.sym} 120 -580 0 1 {name=lMPRR_s lab=VDD}
-C {lab_pin.sym} 120 -550 0 1 {name=lMPRR_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MNRR W=1.5 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -400 0 0 {name=lMNRR_g lab=vref}
-C {lab_pin.sym} 120 -430 0 1 {name=lMNRR_d lab=vref}
-C {lab_pin.sym} 120 -370 0 1 {name=lMNRR_s lab=rfoot}
-C {lab_pin.sym} 120 -400 0 1 {name=lMNRR_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=MNRF W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -250 0 0 {name=lMNRF_g lab=BIAS_EN}
-C {lab_pin.sym} 120 -280 0 1 {name=lMNRF_d lab=rfoot}
-C {lab_pin.sym} 120 -220 0 1 {name=lMNRF_s lab=VSS}
-C {lab_pin.sym} 120 -250 0 1 {name=lMNRF_b lab=VSS}
-T {CC and RB: about 130 kohm on 0.2 pF, near half a clock period;
-rcv_in swings about 0.8 of CLK, for a steep crossing
-MPCL: holds rcv_in at VDD in sleep, the receiver off
-MPRR, MNRR: one finger of the receiver, the same width and length,
-so that its threshold is the receiver's at every corner
-MNRF: foot, opens the replica in sleep} -340 -170 0 0 0.2 0.2 {}
+T {sleep control} -340 -720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -550 0 0 {name=MPBE W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -550 0 0 {name=lMPBE_g lab=BIAS_EN}
+C {lab_pin.sym} -280 -520 0 1 {name=lMPBE_d lab=bias_enb}
+C {lab_pin.sym} -280 -580 0 1 {name=lMPBE_s lab=VDD}
+C {lab_pin.sym} -280 -550 0 1 {name=lMPBE_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -400 0 0 {name=MNBE W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -400 0 0 {name=lMNBE_g lab=BIAS_EN}
+C {lab_pin.sym} -280 -430 0 1 {name=lMNBE_d lab=bias_enb}
+C {lab_pin.sym} -280 -370 0 1 {name=lMNBE_s lab=VSS}
+C {lab_pin.sym} -280 -400 0 1 {name=lMNBE_b lab=VSS}
+T {minimum inverter, bias_enb
+is high in sleep} -340 -320 0 0 0.2 0.2 {}
 
 T {receiver} 560 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -550 0 0 {name=MPR1 W=3.75 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -550 0 0 {name=lMPR1_g lab=rcv_in}
-C {lab_pin.sym} 620 -520 0 1 {name=lMPR1_d lab=clk_n}
-C {lab_pin.sym} 620 -580 0 1 {name=lMPR1_s lab=VDD}
-C {lab_pin.sym} 620 -550 0 1 {name=lMPR1_b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -550 0 0 {name=MPR2 W=3.75 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -550 0 0 {name=lMPR2_g lab=rcv_in}
-C {lab_pin.sym} 820 -520 0 1 {name=lMPR2_d lab=clk_n}
-C {lab_pin.sym} 820 -580 0 1 {name=lMPR2_s lab=VDD}
-C {lab_pin.sym} 820 -550 0 1 {name=lMPR2_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MNR1 W=1.5 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -400 0 0 {name=lMNR1_g lab=rcv_in}
-C {lab_pin.sym} 620 -430 0 1 {name=lMNR1_d lab=clk_n}
-C {lab_pin.sym} 620 -370 0 1 {name=lMNR1_s lab=VSS}
-C {lab_pin.sym} 620 -400 0 1 {name=lMNR1_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MNR2 W=1.5 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -400 0 0 {name=lMNR2_g lab=rcv_in}
-C {lab_pin.sym} 820 -430 0 1 {name=lMNR2_d lab=clk_n}
-C {lab_pin.sym} 820 -370 0 1 {name=lMNR2_s lab=VSS}
-C {lab_pin.sym} 820 -400 0 1 {name=lMNR2_b lab=VSS}
-T {two fingers of the replica: offset sigma about 5 mV at ss_cold,
-under 2 ps of skew; L 0.25 gives the least spread of skew from
-cold to hot on the extracted core} 560 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -550 0 0 {name=MPRH W=12 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -550 0 0 {name=lMPRH_g lab=bias_enb}
+C {lab_pin.sym} 620 -520 0 1 {name=lMPRH_d lab=rcv_top}
+C {lab_pin.sym} 620 -580 0 1 {name=lMPRH_s lab=VDD}
+C {lab_pin.sym} 620 -550 0 1 {name=lMPRH_b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MPR W=3.6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -400 0 0 {name=lMPR_g lab=CLK}
+C {lab_pin.sym} 620 -370 0 1 {name=lMPR_d lab=clk_n}
+C {lab_pin.sym} 620 -430 0 1 {name=lMPR_s lab=rcv_top}
+C {lab_pin.sym} 620 -400 0 1 {name=lMPR_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=MNR W=3 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -250 0 0 {name=lMNR_g lab=CLK}
+C {lab_pin.sym} 620 -280 0 1 {name=lMNR_d lab=clk_n}
+C {lab_pin.sym} 620 -220 0 1 {name=lMNR_s lab=VSS}
+C {lab_pin.sym} 620 -250 0 1 {name=lMNR_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=MNRO W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 -250 0 0 {name=lMNRO_g lab=bias_enb}
+C {lab_pin.sym} 820 -280 0 1 {name=lMNRO_d lab=clk_n}
+C {lab_pin.sym} 820 -220 0 1 {name=lMNRO_s lab=VSS}
+C {lab_pin.sym} 820 -250 0 1 {name=lMNRO_b lab=VSS}
+T {MPRH: wide so that its drop is small, opens the receiver in sleep
+MPR, MNR: L 0.35, lvt pmos against nmos keeps the threshold
+near mid-supply at every corner
+MNRO: minimum, holds clk_n low in sleep} 560 -170 0 0 0.2 0.2 {}
 
 T {split} 1060 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MPHI W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MPHI W=4.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -400 0 0 {name=lMPHI_g lab=clk_n}
 C {lab_pin.sym} 1120 -370 0 1 {name=lMPHI_d lab=clk_hi}
 C {lab_pin.sym} 1120 -430 0 1 {name=lMPHI_s lab=VDD}
 C {lab_pin.sym} 1120 -400 0 1 {name=lMPHI_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MNHI W=2.62 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MNHI W=2.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -250 0 0 {name=lMNHI_g lab=clk_n}
 C {lab_pin.sym} 1120 -280 0 1 {name=lMNHI_d lab=clk_hi}
 C {lab_pin.sym} 1120 -220 0 1 {name=lMNHI_s lab=VSS}
 C {lab_pin.sym} 1120 -250 0 1 {name=lMNHI_b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MNTG W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MNTG W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 100 0 0 {name=lMNTG_g lab=VDD}
 C {lab_pin.sym} 1120 70 0 1 {name=lMNTG_d lab=clk_lo}
 C {lab_pin.sym} 1120 130 0 1 {name=lMNTG_s lab=clk_n}
 C {lab_pin.sym} 1120 100 0 1 {name=lMNTG_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 250 0 0 {name=MPTG W=1.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 250 0 0 {name=MPTG W=0.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 0 {name=lMPTG_g lab=VSS}
 C {lab_pin.sym} 1120 280 0 1 {name=lMPTG_d lab=clk_lo}
 C {lab_pin.sym} 1120 220 0 1 {name=lMPTG_s lab=clk_n}
 C {lab_pin.sym} 1120 250 0 1 {name=lMPTG_b lab=VDD}
-T {pass gate wide, so that its wires slow it little at 1.62 V, 85 C
-MNHI against the pass gate sets the mean skew on the extracted core
-MPHI minimum: drives only the non-sampling edge, and its gate
-is load on the receiver
-no keepers: with the pass gate they latch clk_n
-and move its threshold apart for the two edges} 1060 340 0 0 0.2 0.2 {}
+T {MPHI, MNHI: twice the first cut, against
+the mismatch of the sampling skew
+MNTG, MPTG: pass gate of the
+non-inverting branch, sized on the
+drawn driver for the same skew in
+both paths over the corners} 1060 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -400 0 0 {name=MPXH W=3.36 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1330 -400 0 0 {name=lMPXH_g lab=clk_lo}
+C {lab_pin.sym} 1370 -370 0 1 {name=lMPXH_d lab=clk_hi}
+C {lab_pin.sym} 1370 -430 0 1 {name=lMPXH_s lab=VDD}
+C {lab_pin.sym} 1370 -400 0 1 {name=lMPXH_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -250 0 0 {name=MNXH W=1.68 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1330 -250 0 0 {name=lMNXH_g lab=clk_lo}
+C {lab_pin.sym} 1370 -280 0 1 {name=lMNXH_d lab=clk_hi}
+C {lab_pin.sym} 1370 -220 0 1 {name=lMNXH_s lab=VSS}
+C {lab_pin.sym} 1370 -250 0 1 {name=lMNXH_b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 100 0 0 {name=MPXL W=3.36 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1330 100 0 0 {name=lMPXL_g lab=clk_hi}
+C {lab_pin.sym} 1370 130 0 1 {name=lMPXL_d lab=clk_lo}
+C {lab_pin.sym} 1370 70 0 1 {name=lMPXL_s lab=VDD}
+C {lab_pin.sym} 1370 100 0 1 {name=lMPXL_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 250 0 0 {name=MNXL W=1.68 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1330 250 0 0 {name=lMNXL_g lab=clk_hi}
+C {lab_pin.sym} 1370 220 0 1 {name=lMNXL_d lab=clk_lo}
+C {lab_pin.sym} 1370 280 0 1 {name=lMNXL_s lab=VSS}
+C {lab_pin.sym} 1370 250 0 1 {name=lMNXL_b lab=VSS}
+T {MPXH, MNXH, MPXL, MNXL: long, line up the crossings
+of clk_hi and clk_lo, strong enough that the skew
+stays within 8 ps from cold to hot} 1310 -170 0 0 0.2 0.2 {}
 
 T {equal delay in both paths} 1760 -720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MPDH1 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -128,42 +131,42 @@ C {lab_pin.sym} 1980 -250 0 0 {name=lMNDH2_g lab=hi1}
 C {lab_pin.sym} 2020 -280 0 1 {name=lMNDH2_d lab=hi2}
 C {lab_pin.sym} 2020 -220 0 1 {name=lMNDH2_s lab=VSS}
 C {lab_pin.sym} 2020 -250 0 1 {name=lMNDH2_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MPDH3 W=3.36 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MPDH3 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -400 0 0 {name=lMPDH3_g lab=hi2}
 C {lab_pin.sym} 2220 -370 0 1 {name=lMPDH3_d lab=hi3}
 C {lab_pin.sym} 2220 -430 0 1 {name=lMPDH3_s lab=VDD}
 C {lab_pin.sym} 2220 -400 0 1 {name=lMPDH3_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -250 0 0 {name=MNDH3 W=1.68 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -250 0 0 {name=MNDH3 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -250 0 0 {name=lMNDH3_g lab=hi2}
 C {lab_pin.sym} 2220 -280 0 1 {name=lMNDH3_d lab=hi3}
 C {lab_pin.sym} 2220 -220 0 1 {name=lMNDH3_s lab=VSS}
 C {lab_pin.sym} 2220 -250 0 1 {name=lMNDH3_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPDH4 W=3.36 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPDH4 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -400 0 0 {name=lMPDH4_g lab=hi3}
 C {lab_pin.sym} 2420 -370 0 1 {name=lMPDH4_d lab=hi4}
 C {lab_pin.sym} 2420 -430 0 1 {name=lMPDH4_s lab=VDD}
 C {lab_pin.sym} 2420 -400 0 1 {name=lMPDH4_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MNDH4 W=1.68 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MNDH4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 -250 0 0 {name=lMNDH4_g lab=hi3}
 C {lab_pin.sym} 2420 -280 0 1 {name=lMNDH4_d lab=hi4}
 C {lab_pin.sym} 2420 -220 0 1 {name=lMNDH4_s lab=VSS}
 C {lab_pin.sym} 2420 -250 0 1 {name=lMNDH4_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MPDH5 W=3.36 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MPDH5 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 -400 0 0 {name=lMPDH5_g lab=hi4}
 C {lab_pin.sym} 2620 -370 0 1 {name=lMPDH5_d lab=hi5}
 C {lab_pin.sym} 2620 -430 0 1 {name=lMPDH5_s lab=VDD}
 C {lab_pin.sym} 2620 -400 0 1 {name=lMPDH5_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -250 0 0 {name=MNDH5 W=1.68 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -250 0 0 {name=MNDH5 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 -250 0 0 {name=lMNDH5_g lab=hi4}
 C {lab_pin.sym} 2620 -280 0 1 {name=lMNDH5_d lab=hi5}
 C {lab_pin.sym} 2620 -220 0 1 {name=lMNDH5_s lab=VSS}
 C {lab_pin.sym} 2620 -250 0 1 {name=lMNDH5_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPDH6 W=3.36 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPDH6 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 -400 0 0 {name=lMPDH6_g lab=hi5}
 C {lab_pin.sym} 2820 -370 0 1 {name=lMPDH6_d lab=hi6}
 C {lab_pin.sym} 2820 -430 0 1 {name=lMPDH6_s lab=VDD}
 C {lab_pin.sym} 2820 -400 0 1 {name=lMPDH6_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MNDH6 W=1.68 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MNDH6 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 -250 0 0 {name=lMNDH6_g lab=hi5}
 C {lab_pin.sym} 2820 -280 0 1 {name=lMNDH6_d lab=hi6}
 C {lab_pin.sym} 2820 -220 0 1 {name=lMNDH6_s lab=VSS}
@@ -188,49 +191,48 @@ C {lab_pin.sym} 1980 250 0 0 {name=lMNDL2_g lab=lo1}
 C {lab_pin.sym} 2020 220 0 1 {name=lMNDL2_d lab=lo2}
 C {lab_pin.sym} 2020 280 0 1 {name=lMNDL2_s lab=VSS}
 C {lab_pin.sym} 2020 250 0 1 {name=lMNDL2_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPDL3 W=3.36 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPDL3 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 100 0 0 {name=lMPDL3_g lab=lo2}
 C {lab_pin.sym} 2220 130 0 1 {name=lMPDL3_d lab=lo3}
 C {lab_pin.sym} 2220 70 0 1 {name=lMPDL3_s lab=VDD}
 C {lab_pin.sym} 2220 100 0 1 {name=lMPDL3_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=MNDL3 W=1.68 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=MNDL3 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 250 0 0 {name=lMNDL3_g lab=lo2}
 C {lab_pin.sym} 2220 220 0 1 {name=lMNDL3_d lab=lo3}
 C {lab_pin.sym} 2220 280 0 1 {name=lMNDL3_s lab=VSS}
 C {lab_pin.sym} 2220 250 0 1 {name=lMNDL3_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=MPDL4 W=3.36 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=MPDL4 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 100 0 0 {name=lMPDL4_g lab=lo3}
 C {lab_pin.sym} 2420 130 0 1 {name=lMPDL4_d lab=lo4}
 C {lab_pin.sym} 2420 70 0 1 {name=lMPDL4_s lab=VDD}
 C {lab_pin.sym} 2420 100 0 1 {name=lMPDL4_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=MNDL4 W=1.68 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=MNDL4 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 250 0 0 {name=lMNDL4_g lab=lo3}
 C {lab_pin.sym} 2420 220 0 1 {name=lMNDL4_d lab=lo4}
 C {lab_pin.sym} 2420 280 0 1 {name=lMNDL4_s lab=VSS}
 C {lab_pin.sym} 2420 250 0 1 {name=lMNDL4_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MPDL5 W=3.36 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MPDL5 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 100 0 0 {name=lMPDL5_g lab=lo4}
 C {lab_pin.sym} 2620 130 0 1 {name=lMPDL5_d lab=lo5}
 C {lab_pin.sym} 2620 70 0 1 {name=lMPDL5_s lab=VDD}
 C {lab_pin.sym} 2620 100 0 1 {name=lMPDL5_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MNDL5 W=1.68 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MNDL5 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 250 0 0 {name=lMNDL5_g lab=lo4}
 C {lab_pin.sym} 2620 220 0 1 {name=lMNDL5_d lab=lo5}
 C {lab_pin.sym} 2620 280 0 1 {name=lMNDL5_s lab=VSS}
 C {lab_pin.sym} 2620 250 0 1 {name=lMNDL5_b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=MPDL6 W=3.36 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=MPDL6 W=3.36 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 100 0 0 {name=lMPDL6_g lab=lo5}
 C {lab_pin.sym} 2820 130 0 1 {name=lMPDL6_d lab=lo6}
 C {lab_pin.sym} 2820 70 0 1 {name=lMPDL6_s lab=VDD}
 C {lab_pin.sym} 2820 100 0 1 {name=lMPDL6_b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MNDL6 W=1.68 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MNDL6 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 250 0 0 {name=lMNDL6_g lab=lo5}
 C {lab_pin.sym} 2820 220 0 1 {name=lMNDL6_d lab=lo6}
 C {lab_pin.sym} 2820 280 0 1 {name=lMNDL6_s lab=VSS}
 C {lab_pin.sym} 2820 250 0 1 {name=lMNDL6_b lab=VSS}
 T {clk_hi row for pair A, clk_lo row for pair B, alike stage by stage
-1.68/3.36 um, wide against mismatch
-stages 3 to 6 at L 0.25/0.3 set the delay at ff_hot} 1760 -170 0 0 0.2 0.2 {}
+1.68/3.36 um, wide against mismatch; the chain sets the delay at ff_hot} 1760 -170 0 0 0.2 0.2 {}
 
 T {phase gates} 3060 -720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -550 0 0 {name=MPGAA W=6 L=0.2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}

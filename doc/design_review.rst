@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, the review of the drawn core added E1 to E11, and the review of the finished specification added F1 to F8 and G1 to G4. F1, G1, G2 and G3 concern the second edge driver.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, the review of the drawn core added E1 to E11, and the review of the finished specification added F1 to F8 and G1 to G4. F1, G1, G2 and G3 concern the second edge driver and are not built yet; they stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -187,11 +187,6 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The image row holds with no margin
      - The sampling edge was followed stage by stage over the 20 seeds: the split carries 69 % of the variance and the receiver 15 %. Three sizings of the split for matching (doc/attempts/image-skew-1.rst to -3.rst) halved the sigma to about 13 ps but none held the mean skew within 8 ps at the five corners, so the drawn driver is unchanged. The image row held by 1.4 dB on the core of that search, and by 0.1 dB (-50.11 dBc at seed 19, 50.5 ps of skew) in the `.ci/run` of cde03c4, whose body capacitors and mux loads draw the seeds' mismatch anew (design failures, Random skew by stage).
      - image bench, 20 seeds at ss_cold; doc/attempts/image-skew-1.rst to -3.rst
-   * - F1
-     - The first edge driver's skew on the extracted core was -109 ps at sf, 1.62 V, -40 C, -74 ps at sf, 1.98 V, -40 C, +47 ps at fs, 1.62 V, -40 C and -18.6 ps at ss, 1.98 V, -40 C, and the SFDR fell to 43.6 dB at sf, 1.62 V, -40 C, each set by the image.
-     - The main figure fails on skewed silicon
-     - Second edge driver: CLK AC-coupled onto the receiver inverter, held at the threshold of a replica of one of its fingers, the split directly behind it without keepers, copied chains. Sized on the extracted core, where its pass gate slows under its wires.
-     - edge_driver bench at the five corners (driver_skew) and signoff/crossings.toml at sf, 1.62 V, -40 C, fs, 1.62 V, -40 C and ss, 1.98 V, -40 C on the extracted core; make crossings; design failures, Second edge driver
    * - F2
      - reltol=1e-4 is not converged for the whole circuit: the sfdr deck at tt gave 73.2 dB at reltol=1e-4 and 76.6 dB at reltol=1e-5, and model_error_db compared two figures at reltol=1e-4.
      - The sfdr rows and the model's agreement judged on unconverged figures
@@ -205,8 +200,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F4
      - At reltol=1e-5 the image bench's worst seed of cd9e196 read -49.9997 dBc, and the image deck has no wake-up controller on CLK, whose flops moved the pairs' gain difference by 0.04 % in the model's deck.
      - The image row not met on the converged figure, and a load missing from its deck
-     - The image deck runs at reltol=1e-5 and carries the controller's cells on CLK, with its outputs open. The second edge driver brought the random skew sigma to about 6 ps, and the row its margin. A row of the project's own, image_skew_sigma, holds the skew's sigma over the same 20 seeds within the 10 ps budget.
-     - image bench, 20 seeds at ss_cold (image, image_skew_sigma, image_systematic); design failures, Second edge driver
+     - The image deck runs at reltol=1e-5. Each change of the netlist draws the seeds anew: -52.25 dBc at worst with the well junctions as a cell of their own, -48.13 dBc with them in the top level, so the row stands on the pending list until the second edge driver. CLK's real load in the image deck is not built yet and stands there too.
+     - image bench, 20 seeds at ss_cold (image row, pending); the three worst seeds at both tolerances (design failures, Converged whole-circuit figures and Image seeds drawn anew)
    * - F5
      - The body bench's hold window ran from one clock edge to the next and missed the end of the hold, where the lift is released and the dummy turns off.
      - A guard row that cannot see its failure
@@ -227,21 +222,6 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Slows every reader and every change
      - README with the IP, its block diagram, one results table and its use; pins, timing and curves in the datasheet; overturned design failures say so in their first sentence; comments as labels; the mirror in benches/fixture.spice and the wire estimates in the top level, which every deck and command deck includes.
      - reading; test_power.py (the power deck's blocks against the top level)
-   * - G1
-     - A differential receiver against a static mid-supply reference was built three times for the first circuit and gave -44 ps to -172 ps of skew.
-     - Would break sfdr, sfdr_typical and image
-     - The AC-coupled receiver at its replica's threshold. On the schematic it holds the driver bench within -1.9 ps to +9.1 ps over the five corners and 18 crossings with 200 ps edges, and +4.1 ps to +29.1 ps with 1 ns edges, which stands on the pending list.
-     - edge_driver bench with --schematic at the 23 conditions, 200 ps and 1 ns edges (design failures, Second edge driver; pending driver_edges)
-   * - G2
-     - The circuit measured 1.72 mW at tt against the locked 1.8 mW, and a 60 uA receiver would have taken it to about 1.82 mW.
-     - Breaks power
-     - The receiver and its replica draw about 12 uA at tt (11.4 uA in the replica), and the power bench prints each block's supply current.
-     - power bench (power row and its breakdown by block); driver-only deck for the replica and receiver currents
-   * - G3
-     - An offset between the receiver and its replica moves the two edges apart by about 0.25 ps/mV at 1.62 V, and the receiver was not in the skew budget.
-     - Costs the image row's margin
-     - The replica is one finger of the receiver, drawn between its two fingers. Over the 20 seeds at ss_cold the receiver and replica carry 1.81 ps of sigma, the split 0.69 ps and the chains and gate stages 5.69 ps, 5.72 ps together.
-     - make stages (measure/stages.py, tests/test_stages.py); image_skew_sigma
    * - G4
      - With the sfdr deck converged and the model's path deck at reltol=1e-4, the model's agreement would read 4.3 dB against the locked 3 dB.
      - Breaks model_error_db as the plan words it

@@ -19,7 +19,7 @@ Mux third harmonic
    Superseded by Mux third harmonic under the held common mode at ss, 85 C, where the lifted held common mode and shorter loads meet the -72 dBc row at every corner. The mux bench gave -61.9 dBc of third harmonic at tt and -52.0 dBc at ff_hot against a -72 dBc budget. The input device whose gate is at 0.25 V drives the higher output, about 0.47 V, so it runs about 0.1 V from triode at the hot corners, where the lvt threshold drops to 0.34 V, and its output conductance at L 0.35 um is large (gds/gm about 0.08). Three attempts were recorded. A PMOS cascode on the drains was worse (-41 to -60 dBc), because its source sits at 0.6 V to 0.7 V and pushes the input device into triode. Wider input devices (W 150 and 200 um), an output common mode of 0.34 V to 0.36 V, and half the current with twice the resistors each moved the figure by 1.5 dB or less. With the drains held deep in saturation the same pair still gives only -72.3 dBc at tt, so the budget was out of reach for this topology with a 0.4 V output common mode.
 
 Edge driver skew
-   Superseded by Second edge driver, whose AC-coupled receiver replaced the inverter receiver of this entry. Its schematic skew figures were superseded by Edge driver on its drawn wires and, at sf and fs, by Edge driver skew at sf and fs. The first receivers decided each clock edge against a VDD/2 reference, and the skew between the two sampling edges came out at -44 ps (tt), -134 ps (ss, -40 C), -71 ps (ss, 85 C) and +2 ps (ff, 85 C) against an 8 ps budget. A single-ended clock against a static reference moves the pair's common mode with CLK: on a rising edge the clock transistor turns on through its gate, on a falling edge the reference transistor takes over only as the tail node discharges, and slow internal nodes turn that difference into tens of ps. At ss, -40 C a pair at a 0.81 V common mode also has almost no tail headroom. Six such receivers were tried: a symmetric OTA, the same behind an R-C compensated attenuator, a linear preamplifier with two comparators, a linear low-pass in front of the preamplifier, and two AC-coupled variants. None held 8 ps at every corner.
+   The inverter receiver of this entry stands, and its schematic skew figures were superseded by Edge driver on its drawn wires and, at sf and fs, by Edge driver skew at sf and fs. The first receivers decided each clock edge against a VDD/2 reference, and the skew between the two sampling edges came out at -44 ps (tt), -134 ps (ss, -40 C), -71 ps (ss, 85 C) and +2 ps (ff, 85 C) against an 8 ps budget. A single-ended clock against a static reference moves the pair's common mode with CLK: on a rising edge the clock transistor turns on through its gate, on a falling edge the reference transistor takes over only as the tail node discharges, and slow internal nodes turn that difference into tens of ps. At ss, -40 C a pair at a 0.81 V common mode also has almost no tail headroom. Six such receivers were tried: a symmetric OTA, the same behind an R-C compensated attenuator, a linear preamplifier with two comparators, a linear low-pass in front of the preamplifier, and two AC-coupled variants. None held 8 ps at every corner.
 
    The receiver is now a CMOS inverter, whose switching point stays within 12 mV to 36 mV of mid-supply at the four corners with an nfet_01v8 and a pfet_01v8_lvt of equal length (0.35 um). Its output is split into the two falling edges by an inverter and a pass gate of matched delay, and a weak cross-coupled pair lines up their crossings, which cut the spread of skew over the corners from about 29 ps to about 5 ps. The skew on the schematic was -4.4 ps (tt), -2.0 ps (ss, -40 C), +2.9 ps (ss, 85 C) and -3.4 ps (ff, 85 C). A receiver pair of length 0.5 um added -20 ps to -40 ps at ss, -40 C from its unequal rise and fall, and a first latch at 0.15 um held the receiver output at 0.6 V so that no edge came through.
 
@@ -116,7 +116,7 @@ Lift line beside the other pair's held nodes
    The difference fell from 0.142 mV to 0.012 mV at tt and from 0.170 mV to 0.003 mV at ff, 85 C, 1.62 V. The sfdr bench at ff, 85 C on 1ecd030 (`signoff sim signoff/trackhold.toml sfdr --corner ff_hot -j 1`, 2026-12-24) gave an SFDR of 69.4 dB, set by the image at -69.4 dBc, with the fs/2 bin of the output at -104.5 dBc. The feedthrough bench on 1ecd030 gave -54.5 dB at ss, -40 C and -64.0 dB at ff, 85 C. These figures converge with the tolerance (see Transient tolerance).
 
 Random skew by stage
-   Superseded by Second edge driver, where the same split of the random skew is made on the new receiver and split. The drawn driver's random skew was split stage by stage with a copy of the edge_driver deck that measures the mid-supply crossing of every node on both sampling paths (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24). The sampling skew had a sigma of 26.5 ps over those seeds. The split carried 20.7 ps of it (69 % of the variance), the receiver 5.5 ps (15 %), and each of the six chain stages, the phase gate and the output stage 2.3 ps to 4.6 ps, about 9 ps together. A 10 mV threshold shift of one device in the extracted netlist at the same corner moved the skew by -6.4 ps (MNHI), -5.3 ps (MPR), +4.9 ps (MNTG), -4.6 ps (the first chain pfet of pair A) and +4.5 ps (MPHI), and by 2.6 ps or less for each keeper and for MNR and MPTG. Weighted by the kit's threshold mismatch for each device's area, the 0.55/0.15 um pass gate nmos and the lvt receiver pfet carry the most, and then the split inverter and the first chain stage.
+   The drawn driver's random skew was split stage by stage with a copy of the edge_driver deck that measures the mid-supply crossing of every node on both sampling paths (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24). The sampling skew had a sigma of 26.5 ps over those seeds. The split carried 20.7 ps of it (69 % of the variance), the receiver 5.5 ps (15 %), and each of the six chain stages, the phase gate and the output stage 2.3 ps to 4.6 ps, about 9 ps together. A 10 mV threshold shift of one device in the extracted netlist at the same corner moved the skew by -6.4 ps (MNHI), -5.3 ps (MPR), +4.9 ps (MNTG), -4.6 ps (the first chain pfet of pair A) and +4.5 ps (MPHI), and by 2.6 ps or less for each keeper and for MNR and MPTG. Weighted by the kit's threshold mismatch for each device's area, the 0.55/0.15 um pass gate nmos and the lvt receiver pfet carry the most, and then the split inverter and the first chain stage.
 
    The split inverter and the pass gate at twice the length and the same strength, with a receiver twice as wide, brought the sigma in the same decks to 12.8 ps, with 6.8 ps left in the split. The long pass gate, though, loses strength at low supply and high temperature faster than the inverter beside it, and the mean skew became +18 ps to +55 ps over the five corners. Retrimming the pass gate nmos and the receiver nmos, and then widening the keepers, gave at best -10 ps to +21 ps (sigma 14.5 ps), with ff_hot and ff_hot_1v62 always about 30 ps apart, against the 8 ps of the driver_skew row. These three attempts were run on the extracted netlist with the sizes edited, and are recorded for the image row. None was drawn, and the driver is unchanged. The image bench on the present core (`signoff sim` with 20 seeds at ss, -40 C, on 2026-12-24) gives a skew sigma of 24.2 ps (-40.6 ps to +41.7 ps), a gain difference sigma of 0.13 % and a worst image of -51.4 dBc at seed 6, so the row is met by 1.4 dB. In the `.ci/run` of cde03c4 (2026-12-25), with the body capacitors and the 32 um mux loads, the same 20 seeds give -50.5 ps to +50.5 ps of skew and a worst image of -50.11 dBc at seed 19, 0.1 dB inside the row. A pass gate that keeps the split inverter's supply dependence at the longer length is still needed. With the split matched, the chain and the gates still leave about 9 ps.
 
@@ -257,21 +257,3 @@ Sign-off time with converged figures
 Image seeds drawn anew
    The image row's 20 seeds draw their mismatch from the device order of the netlist, so every change of the netlist draws them anew. With the well junctions as a leaf cell of their own, the worst seed read -52.25 dBc (`signoff sim` on c266b99 and the `.ci/run` of 435f911). With the junctions in the top level, the same circuit gave -48.13 dBc at seed 3, with 65.5 ps of skew and a skew sigma of 33 ps over the 20 seeds (`.ci/run` of 64f38f7, reltol=1e-5). The row stands on the pending list with that figure until the second edge driver, sized for a random skew sigma of 10 ps at ss_cold, gives it its margin.
 
-Second edge driver
-   The receiver is now AC-coupled. CLK reaches the receiver inverter through a 9 um square cap_mim_m3_1 capacitor, and a replica of one of its two fingers, input tied to output, holds the input node at the receiver's own threshold through 18 um of res_xhigh_po (about 130 kohm on 0.2 pF). The split follows directly, an inverter for pair A and a pass gate for pair B, and the chains behind it are the copies they were. The search ran in a scratch deck of the driver alone with its outputs loaded by the switch gates, at 10 and then all 23 conditions, each step confirmed with the edge_driver bench, and the last sizes were set on the extracted core.
-
-   - The keepers that lined up clk_hi and clk_lo on the first driver form a latch with the pass gate around clk_n, which moves the receiver's effective threshold apart for the two edges. With 5 ns clock edges pair A decided 0.4 V below the replica level and pair B 0.25 V above it, and 1 ns edges gave -44 ps to -63 ps of skew. The keepers are gone.
-   - With the first driver's split sizes the pass gate was too weak and the skew was +59 ps at tt.
-   - An lvt receiver pfet balances the two edges' overdrive better (-5.3 ps to +3.0 ps over 10 conditions), but its replica draws 20 uA to 36 uA. The receiver stays on pfet_01v8 and nfet_01v8.
-   - A second inverter of the receiver's own fingers between the receiver and the split made the skew the same at 200 ps and 1 ns edges, but gave +56 ps to +117 ps at ss, -40 C from its slow, unequal edges.
-   - With the faster front end the delay from CLK to PHA at ff_hot fell to 0.35 ns against the 0.45 ns of driver_delay_a, so chain stages 3 to 6 are at 0.3/0.25 um, which moves the skew by less than 0.5 ps.
-   - At a coupling ratio of about 0.8 and a time constant near half a clock period, the input node swings from -0.37 V to 1.97 V at tt and from -0.45 V to 2.28 V at ff_hot, so the receiver's gates see up to about 2.5 V for a few nanoseconds of each half period. A capacitor from the input node to VSS that lowered the ratio to about 0.6 kept the swing within about -0.15 V to 1.75 V but widened the spread of skew over the 23 conditions from 9 ps to between 14 ps and 25 ps, set at ss, -40 C. The larger ratio is kept, and the overstress stands on the pending list.
-   - Sized on the schematic (receiver at 0.35 um, pass gate 1.0/0.8 um, split inverter 4.8/2.0 um), the driver bench gave -5.26 ps to +5.23 ps over the 23 conditions, but drawn and extracted it gave +20.3 ps at ss_hot: the pass gate slows more under its wires than the inverter, most at 1.62 V and 85 C. A pass gate of 2.0/1.6 um, a minimum split pfet (it drives only the non-sampling edge and loads the receiver), the split nmos at 2.62 um and the receiver and replica at 0.25 um brought the extracted core to -6.42 ps (sf, 1.62 V, -40 C) to +5.81 ps (ff_hot) over the five corners and the three crossings of signoff/crossings.toml (`signoff sim` of the edge_driver bench, 2026-12-25). Of these, the receiver's length cut the spread from cold to hot the most (15.5 ps at 0.35 um, 12.3 ps at 0.25 um).
-
-   With those sizes the schematic gives, with 200 ps clock edges, -1.91 ps (fs, 1.62 V, -40 C) to +9.06 ps (sf, 1.98 V, 85 C) over the five corners and the 18 crossings of crossings/crossings.toml, outside 8 ps at sf, 1.98 V, 85 C and ss, 1.98 V, 85 C (8.37 ps), and with 1 ns edges (`--at clk_edge=1n`) +4.09 ps (fs, 1.62 V, -40 C) to +29.07 ps (sf, 1.98 V, 85 C), outside 8 ps at 20 of the 23 (`signoff sim ... edge_driver --schematic` at each, 2026-12-25). The slower the edge, the more of the decision is left to the receiver's finite gain, where the output's rise from VSS for pair A and its fall from VDD for pair B are unequal swings through unequal devices. The 1 ns figure stands on the pending list.
-
-   The stage split over the 20 seeds at ss_cold (the two commands of `make stages`, the simulation with six runs at a time, 2026-12-25) gives a skew sigma of 5.72 ps against the 10 ps budget: receiver and replica 1.81 ps (2 % of the variance), split 0.69 ps (3 %), and the chains, the phase gate and the output stage 5.69 ps (94 %), against 4 ps, 6 ps and 6 ps. The driver-only deck gives 11.4 uA in the replica and 0.9 uA in the receiver at tt, and the split's own current was not measured apart from the core's. With the earlier receiver at 0.35 um, the image bench with the controller's cells on CLK (`signoff sim ... image --corner ss_cold --schematic --samples 20`, 2026-12-25) gave a worst seed of -56.83 dBc (seed 10, -0.28 % of gain difference and -6.5 ps of skew), a skew sigma of 6.46 ps and a gain difference sigma of 0.13 %.
-
-   After EN the input node must come down from VDD, where it rests in sleep, to the replica level. At ss_cold, where res_xhigh_po is highest, its mean was still 58 mV above the replica level when DRIVE_EN rose 130 ns after EN, and 0.8 mV 150 ns later (a copy of the wake deck that saves the node, with the receiver at 0.35 um, 2026-12-25). The wake rows are met, but the first sampling edges carry up to about 18 ps of extra skew until READY. A shorter time constant widens the input swing further, so this stands on the pending list too.
-
-   driver_gap_max was judged again on the new driver: three attempts on the sense and the phase gate (doc/attempts/driver_gap_max-1.rst to -3.rst) bring gap_max within 0.3 ns at every corner on the schematic but take the gap under 0.2 ns at ff_hot, because the gap's spread between ff, 85 C and ss, -40 C stays at 2.1.

@@ -542,18 +542,19 @@ pin VBP metal3 -0.2 -0.6 0.2 0
 
 # edge driver devices
 set invert_p [kit sky130_fd_pr__pfet_01v8 w 0.84 l 0.2 nf 1]
-set receive_p [kit sky130_fd_pr__pfet_01v8 w 3.75 l 0.25 nf 1]
-set receive_n [kit sky130_fd_pr__nfet_01v8 w 1.5 l 0.25 nf 1]
-# the 4 um replica foot is folded into two fingers to fit the row height
-set foot_n [kit sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 2]
-set split_p [kit sky130_fd_pr__pfet_01v8 w 0.5 l 0.15 nf 1]
-set split_n [kit sky130_fd_pr__nfet_01v8 w 2.62 l 0.15 nf 1]
-set pass_p [kit sky130_fd_pr__pfet_01v8 w 1.6 l 0.15 nf 1]
-set pass_n [kit sky130_fd_pr__nfet_01v8 w 2.0 l 0.15 nf 1]
+set invert_n [kit sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1]
+set receive_p [kit sky130_fd_pr__pfet_01v8_lvt w 3.6 l 0.35 nf 1]
+set receive_n [kit sky130_fd_pr__nfet_01v8 w 3 l 0.35 nf 1]
+# the 12 um receiver head is folded into two fingers to fit the row height
+set head_p [kit sky130_fd_pr__pfet_01v8 w 6 l 0.2 nf 2]
+set split_p [kit sky130_fd_pr__pfet_01v8 w 4.4 l 0.15 nf 1]
+set split_n [kit sky130_fd_pr__nfet_01v8 w 2.2 l 0.15 nf 1]
+set pass_p [kit sky130_fd_pr__pfet_01v8 w 0.8 l 0.15 nf 1]
+set pass_n [kit sky130_fd_pr__nfet_01v8 w 0.55 l 0.15 nf 1]
+set keep_p [kit sky130_fd_pr__pfet_01v8 w 3.36 l 0.35 nf 1]
+set keep_n [kit sky130_fd_pr__nfet_01v8 w 1.68 l 0.35 nf 1]
 set delay_p [kit sky130_fd_pr__pfet_01v8 w 3.36 l 0.2 nf 1]
 set delay_n [kit sky130_fd_pr__nfet_01v8 w 1.68 l 0.15 nf 1]
-set slow_p [kit sky130_fd_pr__pfet_01v8 w 3.36 l 0.3 nf 1]
-set slow_n [kit sky130_fd_pr__nfet_01v8 w 1.68 l 0.25 nf 1]
 set gate_p [kit sky130_fd_pr__pfet_01v8 w 1.5 l 0.2 nf 1]
 set gate_n [kit sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1]
 # the sampling edge's pull-up, two fingers of 3 um
@@ -567,9 +568,6 @@ set sense_n [kit sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1]
 set hold_p [kit sky130_fd_pr__pfet_01v8 w 1 l 0.2 nf 1]
 set select_p [kit sky130_fd_pr__pfet_01v8 w 2 l 0.2 nf 1]
 set select_n [kit sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1]
-set coupling [device sky130_fd_pr__cap_mim_m3_1 w 9 l 9]
-set coupling_shapes [shapes $coupling]
-set bias_resistor [kit sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 18 guard 0]
 load edge_driver -silent
 
 proc height {device} {
@@ -658,68 +656,34 @@ foreach k {1 2 3 4 5 6 7 8 9 10 11} gap {0 5.1 5.3 5.3 5.1 5.0 5.0 5.0 5.0 5.0 5
     dict set slot $k $slot_x
 }
 
-# receiver and delay chains, below the strip that holds the coupling capacitor and the bias resistor
-set strip_low -10.7
-set band_low [band $strip_low [list $invert_p $receive_p $split_p $pass_p $delay_p $slow_p] \
-    [list $foot_n $receive_n $split_n $pass_n $delay_n $slow_n] {
-    {rcv_in hi1 hi4 lo1 lo4} {BIAS_EN hi2 hi5 lo2 lo5} {vref hi3 hi6 lo3 lo6} {clk_hi rfoot clk_lo} clk_n
+# receiver and delay chains
+set band_low [band 0 [list $head_p $receive_p $split_p $delay_p] [list $receive_n $split_n $delay_n] {
+    {rcv_top hi1 hi4 lo1 lo4} {bias_enb hi2 hi5 lo2 lo5} {CLK BIAS_EN hi3 hi6 lo3 lo6}
+    clk_hi clk_lo clk_n
 }]
-set chain_vdd $rail_vdd
-
-# clamp and replica foot
-column -11.6 [list $invert_p {rcv_in VDD} BIAS_EN] [list $foot_n {VSS rfoot VSS} BIAS_EN]
-
-# the replica sets the receiver's threshold, so it is drawn as a third finger between the two
-column -6.0 [list $receive_p {clk_n VDD} rcv_in] [list $receive_n {clk_n VSS} rcv_in]
-column 0 [list $receive_p {vref VDD} vref] [list $receive_n {vref rfoot} vref]
-column 6.0 [list $receive_p {clk_n VDD} rcv_in] [list $receive_n {clk_n VSS} rcv_in]
-
-# the pass gate slows more under load than the inverter, so its output keeps clear of its first stage's output while
-# the inverter's runs beside its own, or pair B would sample late
-column -24.2 [list $split_p {clk_hi VDD} clk_n] [list $split_n {clk_hi VSS} clk_n]
+column -3.2 [list $receive_p {rcv_top clk_n} CLK] [list $receive_n {VSS clk_n} CLK]
+column -9.0 [list $head_p {VDD rcv_top VDD} bias_enb] [list $invert_n {VSS clk_n} bias_enb]
+column -14.5 [list $split_p {VDD clk_hi} clk_n] [list $split_n {VSS clk_hi} clk_n]
+column -20.5 [list $keep_p {VDD clk_hi} clk_lo] [list $keep_n {VSS clk_hi} clk_lo]
 set mirror -1
-column -19.6 [list $pass_p {clk_lo clk_n} VSS] {}
-column -21.6 {} [list $pass_n {clk_lo clk_n} VDD]
-
+column -3.2 [list $invert_p {VDD bias_enb} BIAS_EN] [list $invert_n {VSS bias_enb} BIAS_EN]
+column -9.0 [list $pass_p {clk_n clk_lo} VSS] {}
+column -14.5 {} [list $pass_n {clk_n clk_lo} VDD]
+column -20.5 [list $keep_p {VDD clk_lo} clk_hi] [list $keep_n {VSS clk_lo} clk_hi]
 foreach sign {1 -1} {
     set mirror $sign
     set input clk_hi
     for {set k 1} {$k <= 6} {incr k} {
-        set stage [expr {$k <= 2 ? "delay" : "slow"}]
-        half [dict get $slot [expr {$k + 5}]] [list [set ${stage}_p] [list VDD hi$k] $input] \
-            [list [set ${stage}_n] [list VSS hi$k] $input]
+        half [dict get $slot [expr {$k + 5}]] [list $delay_p [list VDD hi$k] $input] [list $delay_n [list VSS hi$k] $input]
         set input hi$k
     }
     drop [name hi6] [dict get $slot 9] [dict get $tracks hi6]
 }
 set mirror 1
-
-# coupling capacitor, flipped to bring its bottom plate's contact down beside the clamp, CLK on its top plate
-set coupling_x -10.13
-set coupling_y -5.0
-place $coupling $coupling_x $coupling_y 0h
-lassign [span [dict get $coupling_shapes via3] 0] contact_left
-lassign [span [dict get $coupling_shapes via3] 2] - contact_right
-drop rcv_in [expr {$coupling_x - ($contact_left + $contact_right) / 2.0}] $coupling_y
-lassign [span [dict get $coupling_shapes mimcapcontact] 0] plate_left
-lassign [span [dict get $coupling_shapes mimcapcontact] 3] - plate_top
-rect metal4 [expr {$coupling_x - $plate_left - 0.5}] [expr {$coupling_y + $plate_top - 0.3}] -2.95 0
-lassign [span [dict get $coupling_shapes metal3] 0] bottom_left
-
-# bias resistor from the bottom plate to the replica, right of the capacitor
-set resistor_x 6.6
-place [lindex $bias_resistor 0] $resistor_x $coupling_y 90
-set ends [lmap r [dict get [lindex $bias_resistor 1] xpolycontact] {expr {abs(([lindex $r 1] + [lindex $r 3]) / 2.0)}}]
-set resistor_end [tcl::mathfunc::max {*}$ends]
-set x [expr {$resistor_x - $resistor_end}]
-via13 $x $coupling_y
-rect metal3 [expr {$coupling_x - $bottom_left - 0.3}] [expr {$coupling_y - 0.25}] [expr {$x + 0.25}] [expr {$coupling_y + 0.25}]
-set x [expr {$resistor_x + $resistor_end}]
-drop vref $x $coupling_y
-via34 $x $coupling_y
-via13 $x $coupling_y
-
-drop BIAS_EN 3.2 0
+drop CLK -3.2 0
+set mirror -1
+drop BIAS_EN -3.2 0
+set mirror 1
 set chain_end [dict get $tracks hi6]
 set chain_vss $rail_vss
 draw_tracks
@@ -773,7 +737,7 @@ draw_tracks
 
 # supply trunks joining the bands
 foreach x [list -$driver_trunk_vdd $driver_trunk_vdd] {
-    rect metal2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] $chain_vdd
+    rect metal2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] -0.5
 }
 foreach x [list -$driver_trunk_vss $driver_trunk_vss] {
     rect metal2 [expr {$x - 0.3}] [expr {$driver_vss - 0.5}] [expr {$x + 0.3}] $chain_vss

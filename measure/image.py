@@ -26,9 +26,7 @@ vsignal_n srcn 0 sin(0.4 -0.15 {tone})
 rsource_p srcp inp 200
 rsource_n srcn inn 200
 
-* driver and bias enabled from the start, in place of the wake-up sequence; the controller stays on CLK
-* as its load, with its outputs left open
-xwake clk enable wake_bias_en wake_drive_en wake_clamp wake_ready vdd 0 wake_ctrl
+* driver and bias enabled from the start, in place of the wake-up sequence
 xcore inp inn clk enable enable hap han hbp hbn sela selab selb selbb vbp vdd 0
 + body_ap body_an body_bp body_bn core
 xwells body_ap body_an body_bp body_bn vdd well_junctions
