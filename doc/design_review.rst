@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, the review of the drawn core added E1 to E11, and the review of the finished specification added F1 to F8 and G1 to G4. F1, G1, G2 and G3 concern the second edge driver and are not built yet; they stand on the pending list.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, the review of the drawn core added E1 to E11, and the review of the finished specification added F1 to F8 and G1 to G4. F1, G1, G2 and G3 concern the second edge driver. One was built, drawn and taken back, because with the clock stopped it does not hold its state (design failures, Second edge driver taken back), so they stand on the pending list.
 
 .. list-table::
    :header-rows: 1

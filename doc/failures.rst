@@ -258,5 +258,5 @@ Image seeds drawn anew
    The image row's 20 seeds draw their mismatch from the device order of the netlist, so every change of the netlist draws them anew. With the well junctions as a leaf cell of their own, the worst seed read -52.25 dBc (`signoff sim` on c266b99 and the `.ci/run` of 435f911). With the junctions in the top level, the same circuit gave -48.13 dBc at seed 3, with 65.5 ps of skew and a skew sigma of 33 ps over the 20 seeds (`.ci/run` of 64f38f7, reltol=1e-5). The row stands on the pending list with that figure until the second edge driver, sized for a random skew sigma of 10 ps at ss_cold, gives it its margin.
 
 Second edge driver taken back
-   A second edge driver was built and drawn: CLK coupled through a 9 um cap_mim_m3_1 capacitor onto a receiver inverter that a replica of one of its fingers holds at its threshold through 18 um of res_xhigh_po, the split directly behind it without keepers, and chain stages 3 to 6 longer. On its extracted core the edge_driver bench gave -6.42 ps to +5.81 ps of skew over the five corners and at sf, 1.62 V, -40 C, fs, 1.62 V, -40 C and ss, 1.98 V, -40 C, signoff/core.toml passed with core_skew within -4.89 ps to +0.61 ps, and on the schematic its random skew sigma over the 20 seeds at ss_cold was 5.72 ps (`signoff sim`, 2026-12-25). Its clean-clone `.ci/run` of 5c97278 (2026-12-25, 40.7 minutes, with a niced `make crossings` beside it that was stopped unfinished) failed, while sfdr (68.4 dB to 79.0 dB), the image row (-52.1 dBc at worst, seed 9), power (1.73 mW) and the crossings configuration were met. The feedthrough bench stops CLK low after eight periods, and with no clock the coupled input drifts back to the receiver's threshold, so the driver no longer holds its state, and feedthrough read -1.6 dB at ff_hot and missed at four of the five corners. The model bench's held gains came out negative at ff_hot and ff_hot_1v62 (-0.86 and -0.20), so the model rows gave no value there, and model_error_db read 8.2 dB at tt (model 87.2 dB against 79.0 dB). On the extracted core the image bench's skew sigma over the 20 seeds was 16.4 ps against 10 ps. The receiver's input also swings beyond the rails (up to about 2.5 V across the receiver's gates at 1.98 V), its skew with 1 ns clock edges reaches +29 ps on the schematic, and after EN its input is still 49 mV from the threshold at ss_cold when the driver starts. The first edge driver stands. The second is kept in the history of main (dee3dae to 27f26cd, taken back by the three commits after them) and stays open with these findings: a receiver that keeps a defined state with the clock stopped, for example with a symmetric hysteresis that delays both edges alike, is needed before it can return.
+   A second edge driver was built and drawn: CLK coupled through a 9 um cap_mim_m3_1 capacitor onto a receiver inverter that a replica of one of its fingers holds at its threshold through 18 um of res_xhigh_po, the split directly behind it without keepers, and chain stages 3 to 6 longer. On its extracted core the edge_driver bench gave -6.42 ps to +5.81 ps of skew over the five corners and at sf, 1.62 V, -40 C, fs, 1.62 V, -40 C and ss, 1.98 V, -40 C, signoff/core.toml passed with core_skew within -4.89 ps to +0.61 ps, and on the schematic its random skew sigma over the 20 seeds at ss_cold was 5.72 ps (`signoff sim`, 2026-12-25, the edge_driver bench at reltol=1e-4, whose convergence was not checked on this driver). Its clean-clone `.ci/run` of 5c97278 (2026-12-25, 40.7 minutes, with a niced `make crossings` beside it that was stopped unfinished) failed, while sfdr (68.4 dB to 79.0 dB), the image row (-52.1 dBc at worst, seed 9), power (1.73 mW) and the crossings configuration were met. The feedthrough bench stops CLK low after eight periods, and with no clock the coupled input drifts back to the receiver's threshold, so the driver no longer holds its state, and feedthrough read -1.6 dB at ff_hot and missed at four of the five corners. The model bench's held gains came out negative at ff_hot and ff_hot_1v62 (-0.86 and -0.20), so the model rows gave no value there, and model_error_db read 8.2 dB at tt (model 87.2 dB against 79.0 dB). On the extracted core the image bench's skew sigma over the 20 seeds was 16.4 ps against 10 ps. The receiver's input also swings beyond the rails (up to about 2.5 V across the receiver's gates at 1.98 V), its skew with 1 ns clock edges reaches +29 ps on the schematic, and after EN its input is still 49 mV from the threshold at ss_cold when the driver starts. The first edge driver stands. The second is kept in the history of main (dee3dae to 27f26cd, taken back by the three commits after them) and stays open with these findings: a receiver that keeps a defined state with the clock stopped, for example with a symmetric hysteresis that delays both edges alike, is needed before it can return.
 
