@@ -77,7 +77,7 @@ layout-check: layout netlists build/netlists/core_drawn.spice
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# generated tables of doc/datasheet.md and README.md, and the datasheet's curves, from the last signoff run; RUN names that run
+# generated tables of doc/datasheet.md and README.md, and the datasheet's curves, from the last signoff run, the Model sweeps record and the crossings record; RUN names that signoff run
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet RUN="the run that made build/signoff/trackhold"' >&2; exit 2; }
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { echo 'make datasheet needs matplotlib' >&2; exit 2; }

@@ -1,5 +1,5 @@
 """Tables and curves of doc/datasheet.md and the results table of README.md, from one `signoff run` of
-signoff/trackhold.toml and the Model sweeps record."""
+signoff/trackhold.toml, the Model sweeps record and the crossings record."""
 import argparse
 import csv
 import json
@@ -23,6 +23,9 @@ SEEDS_CORNER = "ss_cold"
 READ = 0.5e-9
 MODEL_TOLERANCE_DB = 3
 TIMING_HALF_PERIODS = 4
+# resistors and capacitors of the sign-off corners of each process; a crossing at others names its own
+SIGNOFF_RC = {"tt": "typical", "ss": "high", "ff": "low"}
+CROSSING_COLUMNS = ["Corner", "Process", "VDD (V)", "Temp (C)", "R, C", "SFDR (dB)"]
 # the input charge bench runs at the typical corner alone in the sign-off
 CHARGE_CORNER = "tt"
 
@@ -299,7 +302,9 @@ def seed_figures(run):
     return found
 
 
-def key_table(run):
+def key_table(run, crossing):
+    """crossing: the lowest SFDR of the crossings at the sign-off corners' processes, and where, from
+    crossing_record."""
     sfdr = run.corners("sfdr")
     worst = min(CORNERS, key=sfdr.get)
     seeds = seed_figures(run)
@@ -314,7 +319,7 @@ def key_table(run):
     rows = [
         ("sample rate", "40 MS/s", "20 MHz clock, both edges"),
         ("SFDR without mismatch", f"{significant(sfdr['tt'])} dB typical, {significant(sfdr[worst])} dB worst "
-         f"corner ({worst}), with an fs/2 tone before trim of {spread(tones, 'dBc')} over {len(tones)} mismatch "
+         f"of the five sign-off corners ({worst}), {significant(crossing[0])} dB at {crossing[1]}, with an fs/2 tone before trim of {spread(tones, 'dBc')} over {len(tones)} mismatch "
          "seeds", f"0.6 Vpp differential at 19.0625 MHz, the seeds at {SEEDS_CORNER}"),
         ("image at fs/2 - fin before trim", f"{significant(max(images.values()))} dBc worst of {len(images)} "
          f"mismatch seeds", f"{SEEDS_CORNER}, 19.0625 MHz"),
@@ -566,15 +571,21 @@ def read_list_tables(text):
     return tables
 
 
-def sweep_record(path):
-    """The sweeps record's SFDR against input frequency and on-resistance against input level, and its run."""
+def record_text(path, what):
+    """The text of a record of `make sweeps` or `make crossings`, and its run as commit (date)."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
     match = re.search(r"run once on (\d{4}-\d{2}-\d{2}).*?on commit (\w+)", text, re.DOTALL)
     if not match:
-        raise MeasureError(f"{path} does not say on which commit and date the sweeps ran")
+        raise MeasureError(f"{path} does not say on which commit and date the {what} ran")
+    return text, f"{match.group(2)} ({match.group(1)})"
+
+
+def sweep_record(path):
+    """The sweeps record's SFDR against input frequency and on-resistance against input level, and its run."""
+    text, name = record_text(path, "sweeps")
     curves = {}
     for table in read_list_tables(text):
         if not table or table[0][1:] != CORNERS:
@@ -585,10 +596,35 @@ def sweep_record(path):
                                     for index, corner in enumerate(CORNERS)})
         except (ValueError, IndexError):
             raise MeasureError(f"{path}: the table {table[0][0]!r} has a cell that is not a number") from None
-    for name in ("Input (MHz)", "Input (V)"):
-        if name not in curves:
-            raise MeasureError(f"{path} has no table headed {name!r} with the five corners")
-    return curves, f"{match.group(2)} ({match.group(1)})"
+    for heading in ("Input (MHz)", "Input (V)"):
+        if heading not in curves:
+            raise MeasureError(f"{path} has no table headed {heading!r} with the five corners")
+    return curves, name
+
+
+def crossing_record(path):
+    """The crossings record's lowest SFDR at the processes of the sign-off corners (sf and fs left out), where
+    it was met, and the record's run."""
+    text, name = record_text(path, "crossings")
+    tables = [table for table in read_list_tables(text) if table and table[0][:6] == CROSSING_COLUMNS]
+    if len(tables) != 1:
+        raise MeasureError(f"{path} has not one table headed {', '.join(CROSSING_COLUMNS)}")
+    found = []
+    for row in tables[0][1:]:
+        if len(row) < len(CROSSING_COLUMNS):
+            raise MeasureError(f"{path}: the crossing {row[0]!r} has too few cells")
+        if row[1] not in SIGNOFF_RC:
+            continue
+        try:
+            vdd, temp, value = float(row[2]), float(row[3]), float(row[5])
+        except ValueError:
+            raise MeasureError(f"{path}: the crossing {row[0]!r} has a cell that is not a number") from None
+        where = f"{row[1]}, {vdd:g} V, {temp:g} C" + ("" if row[4] == SIGNOFF_RC[row[1]] else f", {row[4]} R and C")
+        found.append((value, where))
+    if not found:
+        raise MeasureError(f"{path} has no crossing at {', '.join(SIGNOFF_RC)}")
+    value, where = min(found)
+    return value, where, name
 
 
 def plot_per_corner(pyplot, curve, labels, target):
@@ -655,6 +691,7 @@ def main(argv=None):
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--curves", default=str(ROOT / "doc" / "datasheet"))
     parser.add_argument("--sweeps", default=str(ROOT / "doc" / "sweeps.rst"), help="the Model sweeps record")
+    parser.add_argument("--crossings", default=str(ROOT / "doc" / "crossings.rst"), help="the crossings record")
     args = parser.parse_args(argv)
 
     try:
@@ -662,8 +699,10 @@ def main(argv=None):
         rows, goals = read_configuration(ROOT / "signoff" / "trackhold.toml")
         curves, sweeps_name = sweep_record(args.sweeps)
         memory, seeds, count = mismatch_tables(run)
+        crossing = crossing_record(args.crossings)
         sheet = {
-            "key": signed(key_table(run), args.run_name),
+            "key": signed(key_table(run, crossing), f"{args.run_name}, and the SFDR at {crossing[1]} from the "
+                          f"crossings record, make crossings on {crossing[2]}"),
             "timing": signed(timing_table(run), args.run_name),
             "input": signed(charge_table(run), args.run_name),
             "results": signed(results_tables(run, rows, goals), args.run_name),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, the review of the drawn core added E1 to E11, and the review of the finished specification added F1 to F8 and G1 to G4. F1, G1, G2 and G3 concern the second edge driver. One was built, drawn and taken back, because with the clock stopped it does not hold its state (design failures, Second edge driver taken back), so they stand on the pending list.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirement and the plan. The table keeps each fault they could show with a failing case, its severity, the fix taken into the plan and the bench, test or run that covers it. A second reading of the plan added D1 and D2, the review of the held common-mode revision added C1 to C4 and H1 to H5, the review of the drawn core added E1 to E11, the review of the finished specification added F1 to F8 and G1 to G4, and a reading of the datasheet added I1. F1, G1, G2 and G3 concern the second edge driver. One was built, drawn and taken back, because with the clock stopped it does not hold its state (design failures, Second edge driver taken back), so they stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +175,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - E9
      - Dual-edge sampling turns the clock's duty-cycle error into sampling skew one for one, 500 ps for 1 % at 20 MHz.
      - Risk to the user, outside the bench's ideal clock
-     - The README states the duty-cycle tolerance and that the clock must come from a divide-by-two or a duty-cycle corrector.
-     - README (Clock)
+     - The datasheet states the duty-cycle tolerance, asks for equal rise and fall times and names a duty-cycle corrector as the source.
+     - datasheet (Clock, pin CLK)
    * - E10
      - The out_of_reach entries of driver_gap_max were text, which signoff reads as file names, and described an earlier driver.
      - A recorded miss that cannot stand at a release
@@ -227,4 +227,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Breaks model_error_db as the plan words it
      - The model's path deck runs at reltol=1e-5, as the sfdr deck does.
      - model bench at tt against the sfdr bench at tt, both at reltol=1e-5 (model_error_db)
-
+   * - I1
+     - The datasheet offered a divide-by-two for CLK, and omitted equal clock edges, EN low at power-up and 58.6 dB SFDR at ss, 1.98 V, -40 C.
+     - Misleads a converter designer
+     - The datasheet states each.
+     - datasheet; test_datasheet.py (key SFDR)

@@ -36,6 +36,8 @@ ROWS = {
     "power": [1.719],
     "logic_bench": [0.0],
 }
+# the crossings record's lowest SFDR outside sf and fs, where, and its run
+CROSSING = (58.64, "ss, 1.98 V, -40 C", "abc1234 (2026-12-24)")
 SINGLE = {"sleep_current": ("ff_hot", 0.007225)}
 NOISE = {"output_uv": 152.8, "input_uv": 408.5, "tails_uv": 125.1, "loads_uv": 66.2, "degeneration_uv": 40.1,
          "hold_uv": 31.2, "mux_pair_uv": 24.5, "switches_uv": 11.6}
@@ -223,7 +225,7 @@ def test_corner_figures_stay_in_their_columns(tmp_path):
     assert "| total for a slow input, both pairs and the static part (fF) | 2350 |" in datasheet.charge_table(run)
     assert "| output within 1 mV of its read value, after the edge (ns) | 21.5 |  |  |  |  |" in datasheet.timing_table(run)
     assert "| 0.840 to 0.870 | 1.47 to 1.52 |" in datasheet.timing_table(run)
-    assert "2.35 pF per side" in datasheet.key_table(run)
+    assert "2.35 pF per side" in datasheet.key_table(run, CROSSING)
 
 
 def test_input_charge_without_its_log_fails(tmp_path):
@@ -252,17 +254,17 @@ def test_seed_table_finds_the_largest_in_either_order(tmp_path, first, last):
 
 def test_key_sfdr_is_without_mismatch_with_the_fs2_tone(tmp_path):
     run = synthetic_run(tmp_path)
-    text = datasheet.key_table(run)
+    text = datasheet.key_table(run, CROSSING)
     row = next(line for line in text.splitlines() if line.startswith("| SFDR"))
     assert "without mismatch" in row
-    assert "73.2 dB typical, 67.3 dB worst corner (ss_hot)" in row
+    assert "73.2 dB typical, 67.3 dB worst of the five sign-off corners (ss_hot), 58.6 dB at ss, 1.98 V, -40 C," in row
     assert "fs/2 tone before trim of -49.0 to -47.0 dBc over 3 mismatch seeds" in row
     assert "| input capacitance | 2.40 pF per side |" in text
 
 
 def test_key_worst_corner_in_the_other_order(tmp_path):
     run = synthetic_run(tmp_path, rows=dict(ROWS, sfdr=[66.0, 69.1, 67.3, 68.8, 72.0]))
-    assert "66.0 dB typical, 66.0 dB worst corner (tt)" in datasheet.key_table(run)
+    assert "66.0 dB typical, 66.0 dB worst of the five sign-off corners (tt)" in datasheet.key_table(run, CROSSING)
 
 
 def test_run_without_report_fails(tmp_path):
@@ -362,6 +364,59 @@ def test_garbled_sweeps_record_fails(tmp_path):
     page.write_text(text.replace("Input (V)", "Level (V)"))
     with pytest.raises(MeasureError, match="Input \\(V\\)"):
         datasheet.sweep_record(page)
+
+
+def crossings_page(path, rows):
+    """A crossings record with the given rows of corner, process, VDD, temperature, R and C, and SFDR."""
+    lines = ["Crossings", "=========", "", "`make crossings` was run once on 2026-12-24 (starting 23:29 UTC) on commit "
+             "abc1234: the benches at the crossings.", "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [datasheet.CROSSING_COLUMNS + ["Image (dBc)"]] + [list(row) + ["-60.0"] for row in rows]:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+CROSSINGS = [("ss_cold_1v98", "ss", "1.98", "-40", "high", "58.6"), ("tt_hot", "tt", "1.80", "85", "typical", "73.2"),
+             ("ff_cold", "ff", "1.98", "-40", "low", "65.3"), ("sf_cold", "sf", "1.62", "-40", "typical", "43.6"),
+             ("fs_hot", "fs", "1.62", "85", "typical", "54.6"), ("ss_cold_rclow", "ss", "1.62", "-40", "low", "70.9")]
+
+
+@pytest.mark.parametrize("rows", [CROSSINGS, CROSSINGS[::-1]])
+def test_crossing_is_the_lowest_sfdr_outside_sf_and_fs_in_either_order(tmp_path, rows):
+    value, where, name = datasheet.crossing_record(crossings_page(tmp_path / "crossings.rst", rows))
+    assert value == pytest.approx(58.6)
+    assert where == "ss, 1.98 V, -40 C"
+    assert name == "abc1234 (2026-12-24)"
+
+
+def test_crossing_at_other_resistors_and_capacitors_says_so(tmp_path):
+    rows = [("ss_cold_rclow", "ss", "1.62", "-40", "low", "56.0"), ("tt_hot", "tt", "1.80", "85", "typical", "73.2")]
+    value, where, _ = datasheet.crossing_record(crossings_page(tmp_path / "crossings.rst", rows))
+    assert (value, where) == (pytest.approx(56.0), "ss, 1.62 V, -40 C, low R and C")
+
+
+def test_present_crossings_record_reads():
+    value, where, name = datasheet.crossing_record(ROOT / "doc" / "crossings.rst")
+    assert value < 60 and where.startswith("ss, ")
+
+
+def test_garbled_crossings_record_fails(tmp_path):
+    page = crossings_page(tmp_path / "crossings.rst", CROSSINGS)
+    text = page.read_text()
+    page.write_text(text.replace("     - 58.6", "     - n/a", 1))
+    with pytest.raises(MeasureError, match="not a number"):
+        datasheet.crossing_record(page)
+    page.write_text(text.replace("on commit", "on"))
+    with pytest.raises(MeasureError, match="which commit"):
+        datasheet.crossing_record(page)
+    page.write_text(text.replace("SFDR (dB)", "SNR (dB)"))
+    with pytest.raises(MeasureError, match="not one table"):
+        datasheet.crossing_record(page)
+    crossings_page(page, [row for row in CROSSINGS if row[1] in ("sf", "fs")])
+    with pytest.raises(MeasureError, match="no crossing"):
+        datasheet.crossing_record(page)
+    with pytest.raises(MeasureError, match="cannot read"):
+        datasheet.crossing_record(tmp_path / "missing.rst")
 
 
 def test_timing_window_ends_with_the_record(tmp_path):

@@ -61,7 +61,7 @@ The project needs `signoff`, xschem, Yosys with read_slang, ngspice, Magic, the 
 | `make layout`, `make layout-png`, `make layout-check` | builds the drawn core into build/layout, draws its picture, matches each drawn cell on its own |
 | `make crossings` | the main benches at sf, fs and the supply and temperature crossings that the five corners leave out, too long for CI |
 | `make sweeps` | the model's sweeps and the on-resistance deck |
-| `make datasheet RUN="..."` | the generated tables of this file and of the datasheet, and its curves, from build/signoff/trackhold, with RUN naming that run |
+| `make datasheet RUN="..."` | the generated tables of this file and of the datasheet, and its curves, from build/signoff/trackhold, the Model sweeps record and the crossings record, with RUN naming the run of build/signoff/trackhold |
 
 Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending. signoff/core.toml judges the drawn core alone with DRC, LVS, core_skew and core_offset_difference. `.ci/run` installs what is missing, builds the netlists from source, runs the tests and runs `signoff run` on each configuration in signoff/, side by side, each into its own log under build/ci. On a clean clone of bb3aaa6, whose circuit is that of d918f3c, it took 22.5 minutes on the 8-core design machine (d918f3c itself: 21.8 minutes), within the 30 minutes that CI aims at.
 

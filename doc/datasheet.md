@@ -10,7 +10,7 @@ The figures are those of the transistor-level circuit, with the core as Magic ex
 | figure | value | conditions |
 |---|---|---|
 | sample rate | 40 MS/s | 20 MHz clock, both edges |
-| SFDR without mismatch | 76.5 dB typical, 67.5 dB worst corner (ss_hot), with an fs/2 tone before trim of -48.1 to -20.9 dBc over 20 mismatch seeds | 0.6 Vpp differential at 19.0625 MHz, the seeds at ss_cold |
+| SFDR without mismatch | 76.5 dB typical, 67.5 dB worst of the five sign-off corners (ss_hot), 58.6 dB at ss, 1.98 V, -40 C, with an fs/2 tone before trim of -48.1 to -20.9 dBc over 20 mismatch seeds | 0.6 Vpp differential at 19.0625 MHz, the seeds at ss_cold |
 | image at fs/2 - fin before trim | -48.1 dBc worst of 20 mismatch seeds | ss_cold, 19.0625 MHz |
 | hold feedthrough | -60.5 dB worst corner | 19.0625 MHz |
 | path gain | 0.357 to 0.397 | over the five corners |
@@ -21,7 +21,7 @@ The figures are those of the transistor-level circuit, with the core as Magic ex
 | input capacitance | 2.44 pF per side | slow input, tt |
 | model agreement | 77.2 dB against 76.5 dB, 0.683 dB apart | tt, same 128-sample record |
 
-Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25.
+Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-12-25, and the SFDR at ss, 1.98 V, -40 C from the crossings record, make crossings on 5f5c0b4 (2026-12-24).
 <!-- key end -->
 
 ## Pins
@@ -31,8 +31,8 @@ Written by doc/datasheet.py from the .ci/run of d918f3c on a clean clone, 2026-1
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | INP, INN | input | differential input, 0.4 V common mode, 0.6 Vpp differential full scale, driven through up to 200 ohm per side |
 | OUTP, OUTN | output | held differential output, 0.23 V to 0.36 V common mode over the corners, for a 0.5 pF load per side |
-| CLK | input | 20 MHz, 50 % duty, a sample is taken on each edge |
-| EN | input | high to run, low to sleep, clears the controller asynchronously |
+| CLK | input | 20 MHz, 50 % duty within 0.033 %, equal rise and fall times (see Clock), a sample is taken on each edge |
+| EN | input | high to run, low to sleep, clears the controller asynchronously. EN must be low while VDD ramps up, because it is the controller's only reset |
 | READY | output | high from the seventh rising CLK edge after EN |
 | IBIAS | input | 10 uA sourced into the pin |
 
@@ -79,7 +79,7 @@ After EN rises, the controller powers the bias and the clock receiver at once, c
 
 ## Clock
 
-Both clock edges sample, so any departure of CLK from 50 % duty moves pair B's sampling instant against pair A's one for one. 1 % of duty at 20 MHz is 500 ps of skew. A skew dt between the pairs puts an image at fs/2 - fin of about pi x fin x dt relative to the signal. For an image under -60 dBc at 19.0625 MHz with everything else ideal, dt must stay within 16.7 ps, which is a duty cycle of 50 % +/- 0.033 %. The core's own skew and the pairs' gain difference use part of that. CLK must therefore come from a divide-by-two of a 40 MHz clock or through a duty-cycle corrector, because no pin or pad clock holds that duty cycle. A clock whose duty cycle drifts shows up as the image, which the path-gain trim that follows does not remove. The benches use an ideal 50 % clock with 200 ps edges.
+Both clock edges sample, so any departure of CLK from 50 % duty moves pair B's sampling instant against pair A's one for one. 1 % of duty at 20 MHz is 500 ps of skew. A skew dt between the pairs puts an image at fs/2 - fin of about pi x fin x dt relative to the signal. For an image under -60 dBc at 19.0625 MHz with everything else ideal, dt must stay within 16.7 ps, which is a duty cycle of 50 % +/- 0.033 %. The core's own skew and the pairs' gain difference use part of that. Unequal rise and fall times at CLK move the skew in the same way, so the figures hold only for equal rise and fall times. CLK therefore needs a source whose duty cycle and edge balance at the pin hold that bound, such as a duty-cycle corrector. A divide-by-two of a 40 MHz clock built from the kit's standard cells and a clock buffer holds neither, and with it the SFDR falls below the specification's 60 dB. A clock whose duty cycle drifts shows up as the image, which the path-gain trim that follows does not remove. The benches use an ideal 50 % clock with equal 200 ps rise and fall times.
 
 ## Input
 
@@ -323,6 +323,6 @@ wake_ctrl is synthesisable SystemVerilog. It is checked by a self-checking Veril
 
 ## Limitations
 
-- At the process corners sf and fs, outside the five sign-off corners, the edge driver's receiver moves the sampling skew to -109 ps to +47 ps and the SFDR falls to 43.6 dB to 58.9 dB (the crossings record). A receiver whose switching point does not follow the n/p skew is needed there.
+- At ss, 1.98 V, -40 C, inside the stated supply and temperature ranges, the edge driver's skew reaches -18.6 ps and the SFDR is 58.6 dB, under the specification's 60 dB (the crossings record, make crossings on 5f5c0b4, 2026-12-24, at reltol=1e-4, on an earlier circuit than that of the sign-off run). At the process corners sf and fs, outside the five sign-off corners, the edge driver's receiver moves the sampling skew to -109 ps to +47 ps and the SFDR falls to 43.6 dB to 58.9 dB (the crossings record). A receiver whose switching point does not follow the n/p skew is needed there.
 - The non-overlap gap between the pairs' switch gates is larger than the 0.3 ns of the driver_gap_max row at every corner, and three recorded attempts did not reach it. No overlap was found at any corner.
 - The mux, bias, output clamp and controller are not drawn. Their wire loads are estimates.
