@@ -23,8 +23,6 @@ SEEDS_CORNER = "ss_cold"
 READ = 0.5e-9
 MODEL_TOLERANCE_DB = 3
 TIMING_HALF_PERIODS = 4
-# resistors and capacitors of the sign-off corners of each process; a crossing at others names its own
-SIGNOFF_RC = {"tt": "typical", "ss": "high", "ff": "low"}
 CROSSING_COLUMNS = ["Corner", "Process", "VDD (V)", "Temp (C)", "R, C", "SFDR (dB)"]
 # the input charge bench runs at the typical corner alone in the sign-off
 CHARGE_CORNER = "tt"
@@ -181,6 +179,21 @@ def read_configuration(configuration):
     return rows + data.get("spec", []), goals + data.get("goal", [])
 
 
+def signoff_rc(configuration):
+    """The resistors and capacitors of the sign-off corners of each process, from the corners of the configuration
+    and of the file that it includes, "typical" where a corner names none, as the crossings record writes them."""
+    data = tomllib.load(open(configuration, "rb"))
+    corners = data.get("corner", [])
+    if "include" in data:
+        corners = tomllib.load(open(ROOT / data["include"], "rb")).get("corner", []) + corners
+    found = {}
+    for corner in corners:
+        found.setdefault(corner["process"], set()).add(corner.get("res", "typical"))
+    if not found or any(len(kinds) != 1 for kinds in found.values()):
+        raise MeasureError(f"{configuration}: not one resistor corner for each process of its corners: {found}")
+    return {process: kinds.pop() for process, kinds in found.items()}
+
+
 def limit_text(row, unit=""):
     low, high = row.get("min"), row.get("max")
     unit = f" {unit}" if unit else ""
@@ -319,8 +332,9 @@ def key_table(run, crossing):
     rows = [
         ("sample rate", "40 MS/s", "20 MHz clock, both edges"),
         ("SFDR without mismatch", f"{significant(sfdr['tt'])} dB typical, {significant(sfdr[worst])} dB worst "
-         f"of the five sign-off corners ({worst}), {significant(crossing[0])} dB at {crossing[1]}, with an fs/2 tone before trim of {spread(tones, 'dBc')} over {len(tones)} mismatch "
-         "seeds", f"0.6 Vpp differential at 19.0625 MHz, the seeds at {SEEDS_CORNER}"),
+         f"of the five sign-off corners ({worst}), {significant(crossing[0])} dB at {crossing[1]}, with an fs/2 tone "
+         f"before trim of {spread(tones, 'dBc')} over {len(tones)} mismatch seeds",
+         f"0.6 Vpp differential at 19.0625 MHz, the seeds at {SEEDS_CORNER}"),
         ("image at fs/2 - fin before trim", f"{significant(max(images.values()))} dBc worst of {len(images)} "
          f"mismatch seeds", f"{SEEDS_CORNER}, 19.0625 MHz"),
         ("hold feedthrough", f"{significant(max(feedthrough.values()))} dB worst corner", "19.0625 MHz"),
@@ -602,9 +616,10 @@ def sweep_record(path):
     return curves, name
 
 
-def crossing_record(path):
-    """The crossings record's lowest SFDR at the processes of the sign-off corners (sf and fs left out), where
-    it was met, and the record's run."""
+def crossing_record(path, signoff):
+    """The crossings record's lowest SFDR at the processes of the sign-off corners (signoff, from signoff_rc),
+    where it was met, with the resistors and capacitors where they are not those of the sign-off corners, and the
+    record's run."""
     text, name = record_text(path, "crossings")
     tables = [table for table in read_list_tables(text) if table and table[0][:6] == CROSSING_COLUMNS]
     if len(tables) != 1:
@@ -613,16 +628,16 @@ def crossing_record(path):
     for row in tables[0][1:]:
         if len(row) < len(CROSSING_COLUMNS):
             raise MeasureError(f"{path}: the crossing {row[0]!r} has too few cells")
-        if row[1] not in SIGNOFF_RC:
+        if row[1] not in signoff:
             continue
         try:
             vdd, temp, value = float(row[2]), float(row[3]), float(row[5])
         except ValueError:
             raise MeasureError(f"{path}: the crossing {row[0]!r} has a cell that is not a number") from None
-        where = f"{row[1]}, {vdd:g} V, {temp:g} C" + ("" if row[4] == SIGNOFF_RC[row[1]] else f", {row[4]} R and C")
+        where = f"{row[1]}, {vdd:g} V, {temp:g} C" + ("" if row[4] == signoff[row[1]] else f", {row[4]} R and C")
         found.append((value, where))
     if not found:
-        raise MeasureError(f"{path} has no crossing at {', '.join(SIGNOFF_RC)}")
+        raise MeasureError(f"{path} has no crossing at {', '.join(signoff)}")
     value, where = min(found)
     return value, where, name
 
@@ -697,9 +712,9 @@ def main(argv=None):
     try:
         run = Run(args.run)
         rows, goals = read_configuration(ROOT / "signoff" / "trackhold.toml")
+        crossing = crossing_record(args.crossings, signoff_rc(ROOT / "signoff" / "trackhold.toml"))
         curves, sweeps_name = sweep_record(args.sweeps)
         memory, seeds, count = mismatch_tables(run)
-        crossing = crossing_record(args.crossings)
         sheet = {
             "key": signed(key_table(run, crossing), f"{args.run_name}, and the SFDR at {crossing[1]} from the "
                           f"crossings record, make crossings on {crossing[2]}"),

@@ -231,4 +231,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The datasheet offered a divide-by-two for CLK, and omitted equal clock edges, EN low at power-up and 58.6 dB SFDR at ss, 1.98 V, -40 C.
      - Misleads a converter designer
      - The datasheet states each.
-     - datasheet; test_datasheet.py (key SFDR)
+     - datasheet; test_key_sfdr_is_without_mismatch_with_the_fs2_tone, test_crossing_is_the_lowest_sfdr_outside_sf_and_fs_in_either_order

@@ -36,7 +36,9 @@ ROWS = {
     "power": [1.719],
     "logic_bench": [0.0],
 }
-# the crossings record's lowest SFDR outside sf and fs, where, and its run
+# the resistors and capacitors of the sign-off corners' processes, and the crossings record's lowest SFDR at
+# them, where, and its run
+SIGNOFF_RC = {"tt": "typical", "ss": "high", "ff": "low"}
 CROSSING = (58.64, "ss, 1.98 V, -40 C", "abc1234 (2026-12-24)")
 SINGLE = {"sleep_current": ("ff_hot", 0.007225)}
 NOISE = {"output_uv": 152.8, "input_uv": 408.5, "tails_uv": 125.1, "loads_uv": 66.2, "degeneration_uv": 40.1,
@@ -383,7 +385,7 @@ CROSSINGS = [("ss_cold_1v98", "ss", "1.98", "-40", "high", "58.6"), ("tt_hot", "
 
 @pytest.mark.parametrize("rows", [CROSSINGS, CROSSINGS[::-1]])
 def test_crossing_is_the_lowest_sfdr_outside_sf_and_fs_in_either_order(tmp_path, rows):
-    value, where, name = datasheet.crossing_record(crossings_page(tmp_path / "crossings.rst", rows))
+    value, where, name = datasheet.crossing_record(crossings_page(tmp_path / "crossings.rst", rows), SIGNOFF_RC)
     assert value == pytest.approx(58.6)
     assert where == "ss, 1.98 V, -40 C"
     assert name == "abc1234 (2026-12-24)"
@@ -391,13 +393,26 @@ def test_crossing_is_the_lowest_sfdr_outside_sf_and_fs_in_either_order(tmp_path,
 
 def test_crossing_at_other_resistors_and_capacitors_says_so(tmp_path):
     rows = [("ss_cold_rclow", "ss", "1.62", "-40", "low", "56.0"), ("tt_hot", "tt", "1.80", "85", "typical", "73.2")]
-    value, where, _ = datasheet.crossing_record(crossings_page(tmp_path / "crossings.rst", rows))
+    value, where, _ = datasheet.crossing_record(crossings_page(tmp_path / "crossings.rst", rows), SIGNOFF_RC)
     assert (value, where) == (pytest.approx(56.0), "ss, 1.62 V, -40 C, low R and C")
 
 
 def test_present_crossings_record_reads():
-    value, where, name = datasheet.crossing_record(ROOT / "doc" / "crossings.rst")
+    signoff = datasheet.signoff_rc(ROOT / "signoff" / "trackhold.toml")
+    assert signoff == SIGNOFF_RC
+    value, where, name = datasheet.crossing_record(ROOT / "doc" / "crossings.rst", signoff)
     assert value < 60 and where.startswith("ss, ")
+
+
+def test_process_with_two_resistor_corners_fails(tmp_path):
+    configuration = tmp_path / "config.toml"
+    configuration.write_text('[[corner]]\nname = "a"\nprocess = "ss"\nres = "high"\n\n'
+                             '[[corner]]\nname = "b"\nprocess = "ss"\nres = "low"\n')
+    with pytest.raises(MeasureError, match="not one resistor corner"):
+        datasheet.signoff_rc(configuration)
+    configuration.write_text('kind = "models"\n')
+    with pytest.raises(MeasureError, match="not one resistor corner"):
+        datasheet.signoff_rc(configuration)
 
 
 def test_garbled_crossings_record_fails(tmp_path):
@@ -405,18 +420,18 @@ def test_garbled_crossings_record_fails(tmp_path):
     text = page.read_text()
     page.write_text(text.replace("     - 58.6", "     - n/a", 1))
     with pytest.raises(MeasureError, match="not a number"):
-        datasheet.crossing_record(page)
+        datasheet.crossing_record(page, SIGNOFF_RC)
     page.write_text(text.replace("on commit", "on"))
     with pytest.raises(MeasureError, match="which commit"):
-        datasheet.crossing_record(page)
+        datasheet.crossing_record(page, SIGNOFF_RC)
     page.write_text(text.replace("SFDR (dB)", "SNR (dB)"))
     with pytest.raises(MeasureError, match="not one table"):
-        datasheet.crossing_record(page)
+        datasheet.crossing_record(page, SIGNOFF_RC)
     crossings_page(page, [row for row in CROSSINGS if row[1] in ("sf", "fs")])
     with pytest.raises(MeasureError, match="no crossing"):
-        datasheet.crossing_record(page)
+        datasheet.crossing_record(page, SIGNOFF_RC)
     with pytest.raises(MeasureError, match="cannot read"):
-        datasheet.crossing_record(tmp_path / "missing.rst")
+        datasheet.crossing_record(tmp_path / "missing.rst", SIGNOFF_RC)
 
 
 def test_timing_window_ends_with_the_record(tmp_path):

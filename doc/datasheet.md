@@ -4,7 +4,7 @@ trackhold is a differential dual-edge track-and-hold for the 10-bit SAR ADC of a
 
 ## Key figures
 
-The figures are those of the transistor-level circuit, with the core as Magic extracts it (wire capacitance, no wire resistance) and the mux, bias, output clamp and controller from their schematics, unless a row says model. The SFDR is that of a circuit without mismatch. Mismatch adds a tone at fs/2 from the offset difference between the pairs, which the converter's trim must remove.
+The figures are those of the transistor-level circuit, with the core as Magic extracts it (wire capacitance, no wire resistance) and the mux, bias, output clamp and controller from their schematics, unless a row says model. The SFDR is that of a circuit without mismatch. Mismatch adds a tone at fs/2 from the offset difference between the pairs, which the converter's trim must remove. The SFDR at ss, 1.98 V, -40 C, like the figures at sf and fs in the Limitations, comes from the crossings record, on the extracted core at reltol=1e-4, and was not repeated at reltol=1e-5.
 
 <!-- key begin: written by doc/datasheet.py -->
 | figure | value | conditions |
@@ -323,6 +323,6 @@ wake_ctrl is synthesisable SystemVerilog. It is checked by a self-checking Veril
 
 ## Limitations
 
-- At ss, 1.98 V, -40 C, inside the stated supply and temperature ranges, the edge driver's skew reaches -18.6 ps and the SFDR is 58.6 dB, under the specification's 60 dB (the crossings record, make crossings on 5f5c0b4, 2026-12-24, at reltol=1e-4, on an earlier circuit than that of the sign-off run). At the process corners sf and fs, outside the five sign-off corners, the edge driver's receiver moves the sampling skew to -109 ps to +47 ps and the SFDR falls to 43.6 dB to 58.9 dB (the crossings record). A receiver whose switching point does not follow the n/p skew is needed there.
+- At ss, 1.98 V, -40 C, inside the stated supply and temperature ranges, the edge driver's skew reaches -18.6 ps and the SFDR is 58.6 dB, under the specification's 60 dB (the crossings record, make crossings on 5f5c0b4, 2026-12-24, extracted core, at reltol=1e-4 and not repeated at reltol=1e-5, on an earlier circuit than that of the sign-off run). At the process corners sf and fs, outside the five sign-off corners, the edge driver's receiver moves the sampling skew to -109 ps to +47 ps and the SFDR falls to 43.6 dB to 58.9 dB (the same run). A receiver whose switching point does not follow the n/p skew is needed there.
 - The non-overlap gap between the pairs' switch gates is larger than the 0.3 ns of the driver_gap_max row at every corner, and three recorded attempts did not reach it. No overlap was found at any corner.
 - The mux, bias, output clamp and controller are not drawn. Their wire loads are estimates.
